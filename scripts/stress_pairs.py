@@ -1,0 +1,357 @@
+"""Terminal pairs of every device under the deck's top instance, as ngspice control scripts."""
+
+import argparse
+import itertools
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+KIT_PREFIXES = ("sky130_fd_pr__", "sky130_fd_sc_", "sky130_ef_sc_")
+GROUND = {"0", "gnd"}
+
+# Terminal names of kit devices, for the report only
+KIT_TERMINALS = {
+    "nfet": ("d", "g", "s", "b"),
+    "pfet": ("d", "g", "s", "b"),
+    "res": ("r0", "r1", "sub"),
+    "cap_mim": ("c0", "c1"),
+    "diode": ("anode", "cathode"),
+}
+
+# Node count of SPICE primitives by first letter
+PRIMITIVE_NODES = {"r": 2, "c": 2, "l": 2, "d": 2, "m": 4, "v": 2, "i": 2,
+                   "e": 4, "g": 4, "f": 2, "h": 2, "b": 2, "j": 3, "s": 4, "w": 2}
+PRIMITIVE_TERMINALS = {"m": ("d", "g", "s", "b"), "d": ("anode", "cathode"),
+                       "j": ("d", "g", "s"), "s": ("p", "n", "cp", "cn"),
+                       "e": ("p", "n", "cp", "cn"), "g": ("p", "n", "cp", "cn")}
+
+
+class StressError(Exception):
+    pass
+
+
+@dataclass
+class Instance:
+    name: str
+    nodes: list
+    target: str  # subcircuit name, or "" for a primitive
+    where: str
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    where: str
+    instances: list = field(default_factory=list)
+    skipped: list = field(default_factory=list)
+
+
+# PARSING
+
+def logical_lines(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise StressError(f"cannot read {path}: {error}") from error
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        for marker in (" $ ", "\t$ ", ";"):
+            if marker in line:
+                line = line[:line.index(marker)].rstrip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise StressError(f"{path}:{number}: continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+            continue
+        lines.append((number, line))
+    return lines
+
+
+def node_tokens(tokens):
+    """Tokens before the first parameter assignment or 'params:'."""
+    nodes = []
+    for token in tokens:
+        if "=" in token or token.lower() == "params:":
+            break
+        nodes.append(token)
+    return nodes
+
+
+class Netlist:
+    def __init__(self, library_pattern):
+        self.subcircuits = {}
+        self.globals = set()
+        self.read_files = set()
+        self.library_pattern = library_pattern
+        self.top = Subcircuit("(deck)", [], "deck")
+
+    def read(self, path, into=None, skip_top_level=False):
+        path = Path(path).resolve()
+        if path in self.read_files:
+            return
+        self.read_files.add(path)
+        current = None
+        in_control = False
+        for number, line in logical_lines(path):
+            where = f"{path}:{number}"
+            tokens = line.split()
+            word = tokens[0].lower()
+            if in_control:
+                if word == ".endc":
+                    in_control = False
+                continue
+            if word == ".control":
+                in_control = True
+            elif word == ".subckt":
+                if current is not None:
+                    raise StressError(f"{where}: .subckt inside {current.name}")
+                if len(tokens) < 2:
+                    raise StressError(f"{where}: .subckt without a name")
+                name = tokens[1].lower()
+                if name in self.subcircuits:
+                    raise StressError(f"{where}: {name} defined twice")
+                current = Subcircuit(name, [t.lower() for t in node_tokens(tokens[2:])], where)
+                self.subcircuits[name] = current
+            elif word == ".ends":
+                if current is None:
+                    raise StressError(f"{where}: .ends without .subckt")
+                if len(tokens) > 1 and tokens[1].lower() != current.name:
+                    raise StressError(f"{where}: .ends {tokens[1]} closes {current.name}")
+                current = None
+            elif word in (".include", ".inc"):
+                if len(tokens) < 2:
+                    raise StressError(f"{where}: .include without a file")
+                self.include(tokens[1].strip("'\""), path.parent, where)
+            elif word == ".global":
+                self.globals.update(t.lower() for t in tokens[1:])
+            elif word.startswith("."):
+                continue
+            else:
+                owner = current if current is not None else self.top
+                if current is None and skip_top_level:
+                    owner = Subcircuit("(ignored)", [], where)
+                self.element(tokens, owner, where)
+        if in_control:
+            raise StressError(f"{path}: .control without .endc")
+        if current is not None:
+            raise StressError(f"{current.where}: {current.name} has no .ends")
+
+    def include(self, name, folder, where):
+        target = Path(os.path.expandvars(name))
+        if not target.is_absolute():
+            target = folder / target
+        pdk = os.environ.get("PDK_ROOT")
+        if pdk and str(target.resolve()).startswith(str(Path(pdk).resolve())):
+            return
+        if not target.exists():
+            raise StressError(f"{where}: included file {name} not found")
+        self.read(target)
+
+    def element(self, tokens, owner, where):
+        name = tokens[0].lower()
+        letter = name[0]
+        if letter == "x":
+            nodes = node_tokens(tokens[1:])
+            if len(nodes) < 2:
+                raise StressError(f"{where}: instance {tokens[0]} has no subcircuit")
+            owner.instances.append(Instance(name, [n.lower() for n in nodes[:-1]],
+                                            nodes[-1].lower(), where))
+        elif letter == "a":
+            owner.skipped.append(name)
+        elif letter == "k":
+            return
+        elif letter in PRIMITIVE_NODES:
+            count = PRIMITIVE_NODES[letter]
+            if len(tokens) < count + 1 or any("=" in t for t in tokens[1:count + 1]):
+                raise StressError(f"{where}: {tokens[0]} needs {count} nodes")
+            owner.instances.append(Instance(name, [t.lower() for t in tokens[1:count + 1]], "", where))
+        else:
+            raise StressError(f"{where}: unknown element {tokens[0]}")
+
+    def lookup(self, name, where):
+        if name in self.subcircuits:
+            return self.subcircuits[name]
+        candidate = ROOT / self.library_pattern.format(cell=name)
+        if candidate.exists():
+            self.read(candidate)
+            if name in self.subcircuits:
+                return self.subcircuits[name]
+        raise StressError(f"{where}: subcircuit {name} is not defined")
+
+
+def kit_terminals(name, count):
+    for key, terminals in KIT_TERMINALS.items():
+        if key in name and len(terminals) == count:
+            return terminals
+    return tuple(f"pin{k + 1}" for k in range(count))
+
+
+def kit_cell_ports(pdk_root):
+    ports = {}
+    if not pdk_root:
+        return ports
+    library = Path(pdk_root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not library.exists():
+        return ports
+    for line in library.read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt":
+            ports[fields[1].lower()] = [f.lower() for f in fields[2:] if "=" not in f]
+    return ports
+
+
+# FLATTENING
+
+@dataclass
+class Device:
+    path: str
+    terminals: tuple
+    nets: tuple
+
+
+def flatten(netlist, top_instance, cell_ports):
+    found = [i for i in netlist.top.instances if i.name == top_instance]
+    if not found:
+        raise StressError(f"the deck has no instance {top_instance}")
+    devices, skipped = [], []
+
+    def walk(instance, mapping, path, stack):
+        sub = netlist.lookup(instance.target, instance.where)
+        if sub.name in stack:
+            raise StressError(f"{instance.where}: {sub.name} instantiates itself")
+        if len(instance.nodes) != len(sub.ports):
+            raise StressError(f"{instance.where}: {instance.name} has {len(instance.nodes)} nodes, "
+                              f"{sub.name} has {len(sub.ports)} ports")
+        local = dict(zip(sub.ports, (mapping(n) for n in instance.nodes)))
+
+        def net(node):
+            if node in GROUND:
+                return "0"
+            if node in netlist.globals:
+                return node
+            return local.get(node, f"{path}.{node}")
+
+        skipped.extend(f"{path}.{name}" for name in sub.skipped)
+        if sub.name.endswith("_wires"):
+            return
+        for child in sub.instances:
+            child_path = f"{path}.{child.name}"
+            if child.target == "":
+                terminals = PRIMITIVE_TERMINALS.get(child.name[0],
+                                                    tuple(f"n{k + 1}" for k in range(len(child.nodes))))
+                devices.append(Device(child_path, terminals, tuple(net(n) for n in child.nodes)))
+            elif child.target.startswith(KIT_PREFIXES):
+                known = cell_ports.get(child.target)
+                if known is not None and len(known) != len(child.nodes):
+                    raise StressError(f"{child.where}: {child.name} has {len(child.nodes)} nodes, "
+                                      f"{child.target} has {len(known)} ports")
+                terminals = tuple(known) if known else kit_terminals(child.target, len(child.nodes))
+                devices.append(Device(child_path, terminals, tuple(net(n) for n in child.nodes)))
+            else:
+                walk(child, net, child_path, stack | {sub.name})
+
+    def deck_net(node):
+        return "0" if node in GROUND else node
+
+    walk(found[0], deck_net, top_instance, frozenset())
+    return devices, skipped
+
+
+def terminal_pairs(devices):
+    """Each distinct pair of nets, with the first device terminal pair that sees it."""
+    pairs = {}
+    for device in devices:
+        for (ta, na), (tb, nb) in itertools.combinations(zip(device.terminals, device.nets), 2):
+            if na == nb:
+                continue
+            key = tuple(sorted((na, nb)))
+            if key not in pairs:
+                pairs[key] = f"{device.path} {ta}-{tb}"
+    return dict(sorted(pairs.items()))
+
+
+# OUTPUT
+
+def voltage(net):
+    return "0" if net == "0" else f"v({net})"
+
+
+def difference(a, b):
+    if a == "0":
+        return f"abs({voltage(b)})"
+    if b == "0":
+        return f"abs({voltage(a)})"
+    return f"abs({voltage(a)} - {voltage(b)})"
+
+
+def save_script(pairs, generator_line):
+    nets = sorted({n for key in pairs for n in key if n != "0"})
+    lines = ["*ng_script", f"* {generator_line}"]
+    for start in range(0, len(nets), 8):
+        lines.append("save " + " ".join(voltage(n) for n in nets[start:start + 8]))
+    return "\n".join(lines) + "\n"
+
+
+def pairs_script(pairs, generator_line):
+    lines = ["*ng_script", f"* {generator_line}",
+             "let stress_max = -1", 'set stress_pair = "none"']
+    for (a, b), label in pairs.items():
+        lines += [f"let stress_value = vecmax({difference(a, b)})",
+                  "if stress_value > stress_max",
+                  "  let stress_max = stress_value",
+                  f'  set stress_pair = "{label} ({a}, {b})"',
+                  "end"]
+    lines += ['echo "vstress_v = $&stress_max"', 'echo "stress set by $stress_pair"']
+    return "\n".join(lines) + "\n"
+
+
+def generate(deck, top_instance, output, library_pattern="spice/{cell}.sp", pdk_root=None):
+    netlist = Netlist(library_pattern)
+    netlist.read(deck)
+    cell_ports = kit_cell_ports(pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT"))
+    devices, skipped = flatten(netlist, top_instance.lower(), cell_ports)
+    if not devices:
+        raise StressError(f"{top_instance} holds no device")
+    pairs = terminal_pairs(devices)
+    generator_line = (f"Generated by scripts/stress_pairs.py from {deck}, instance {top_instance}. "
+                      "Do not edit.")
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    save_path = output.with_name(output.name + "_save.ngs")
+    pairs_path = output.with_name(output.name + "_pairs.ngs")
+    save_path.write_text(save_script(pairs, generator_line))
+    pairs_path.write_text(pairs_script(pairs, generator_line))
+    return devices, pairs, skipped, save_path, pairs_path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", help="bench deck holding the top instance")
+    parser.add_argument("output", help="output stem; writes STEM_save.ngs and STEM_pairs.ngs")
+    parser.add_argument("--top", default="xdut", help="top instance of the IP in the deck")
+    parser.add_argument("--library", default="spice/{cell}.sp",
+                        help="where a cell not included by the deck is found, from the project root")
+    args = parser.parse_args(argv)
+    try:
+        devices, pairs, skipped, save_path, pairs_path = generate(
+            args.deck, args.top, args.output, args.library)
+    except StressError as error:
+        print(f"stress_pairs: {error}", file=sys.stderr)
+        return 1
+    nets = {n for key in pairs for n in key if n != "0"}
+    print(f"{len(devices)} devices, {len(pairs)} terminal pairs, {len(nets)} saved nodes")
+    for name in skipped:
+        print(f"not a device, left out: {name}")
+    print(f"wrote {save_path} and {pairs_path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,57 @@
+* ragnegrail_amp: two-stage Miller error amplifier with a proportional-integral response
+
+.include ragnegrail_amp_wires.sp
+
+.subckt ragnegrail_amp VDD VSS VREF EN TAP OUT
+
+* ENABLE INVERTER
+xeninvp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xeninvn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* BIAS FROM VREF
+* The switch sits on the VREF side so that no current is drawn from VREF while
+* disabled. A switch below the diode would leave NB floating up to VREF.
+xrefsw RTOP ENB VREF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrbias RTOP NB VSS sky130_fd_pr__res_xhigh_po_0p35 l=180  ; about 1.2 Mohm, 0.5 uA at tt
+xbiasdiode NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbiasmirror PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpbiasdiode PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* BIAS OFF WHILE DISABLED
+xnboff NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpboff PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xxoff X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* FIRST STAGE
+xtail S PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 0.5 uA, 1:1 with the PMOS diode
+* Thick-oxide pair because TAP reaches -0.81 V while VDD is 1.98 V. Bodies on
+* the common source to keep the sources low enough for 1.62 V and cold.
+* 20 x 4 um each for an offset sigma near 1 mV.
+xintap D1 TAP S S sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xinref X VSS S S sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xloaddiode D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadmirror X D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SECOND STAGE
+* 12 times the current density of the load mirror, so X rests where D1 does
+* and the systematic offset stays small. Short and narrow to keep X light.
+xsecond OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsecondload OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 3 uA
+
+* MILLER RC
+xrzero OUT NZ VSS sky130_fd_pr__res_xhigh_po_0p35 l=30  ; proportional gain with the pair's gm
+xcmiller NZ X sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; integral corner near a quarter of crossover
+
+* PASS CURRENT LIMIT
+* A 1/400 replica of the pass device compares the pass current against a
+* mirrored reference and pulls X down once the pass current passes about
+* three times its 100 uA operating value. The gate and the Miller capacitor
+* then stay near their operating point during start-up, so the loop leaves
+* the limit within a microsecond instead of slewing the whole gate swing.
+xsense K OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlimitref K NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 2 uA
+xlimit X K VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xwires VSS TAP S D1 X NZ OUT NB PB K ragnegrail_amp_wires
+
+.ends ragnegrail_amp
