@@ -1,5 +1,3 @@
-"""Measurements on sampled ngspice waveforms."""
-
 import math
 
 import numpy as np
@@ -25,7 +23,7 @@ def check_waveform(time, value):
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise MeasurementError("waveform holds NaN or infinite values")
     if np.any(np.diff(time) < 0):
-        raise MeasurementError("time is not monotonic")
+        raise MeasurementError("time runs backwards")
     if time[-1] <= time[0]:
         raise MeasurementError("waveform spans no time")
     return time, value
@@ -36,11 +34,17 @@ def check_window(time, start, stop, minimum=0.0):
         raise MeasurementError("window limits must be finite")
     if stop <= start:
         raise MeasurementError(f"window {start:g} to {stop:g} is empty")
-    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+    span = time[-1] - time[0]
+    if start < time[0] - 1e-9 * span or stop > time[-1] + 1e-9 * span:
         raise MeasurementError(
             f"window {start:g} to {stop:g} lies outside the run {time[0]:g} to {time[-1]:g}")
     if stop - start < minimum * (1 - 1e-9):
-        raise MeasurementError(f"window {stop - start:g} s is shorter than {minimum:g} s")
+        raise MeasurementError(f"window of {stop - start:g} s is shorter than {minimum:g} s")
+
+
+def check_final(final):
+    if not math.isfinite(final) or final == 0:
+        raise MeasurementError("final value must be finite and non-zero")
 
 
 # INTEGRALS
@@ -51,7 +55,7 @@ def cumulative_integral(time, value):
 
 
 def integral_at(time, value, cumulative, t):
-    """Exact trapezoidal integral from time[0] to each t, linear between samples."""
+    """Trapezoidal integral from time[0] to each t, with the signal linear between samples."""
     t = np.atleast_1d(np.asarray(t, dtype=float))
     index = np.clip(np.searchsorted(time, t, side="right") - 1, 0, time.size - 2)
     t0 = time[index]
@@ -65,7 +69,7 @@ def integral_at(time, value, cumulative, t):
 def whole_periods(start, stop, period):
     count = math.floor((stop - start) / period + 1e-6)
     if count < 1:
-        raise MeasurementError(f"window {stop - start:g} s holds no whole period of {period:g} s")
+        raise MeasurementError(f"window of {stop - start:g} s holds no whole period of {period:g} s")
     return count
 
 
@@ -82,7 +86,7 @@ def cycle_average(time, value, start, stop, period=CLOCK_PERIOD):
 
 
 def final_average(time, value, window=1e-6, period=CLOCK_PERIOD):
-    """Cycle average over the last window of the run, whole periods ending at the last point."""
+    """Cycle average over whole periods ending at the last sample."""
     time, value = check_waveform(time, value)
     stop = time[-1]
     start = stop - whole_periods(0.0, window, period) * period
@@ -90,6 +94,7 @@ def final_average(time, value, window=1e-6, period=CLOCK_PERIOD):
 
 
 def ripple(time, value, start, stop):
+    """Peak to peak of the raw samples in the window, edges interpolated."""
     time, value = check_waveform(time, value)
     check_window(time, start, stop)
     inside = value[(time > start) & (time < stop)]
@@ -109,27 +114,28 @@ def drift(time, value, start, stop, period=CLOCK_PERIOD):
 
 # SLIDING CYCLE AVERAGE
 
-def sliding_average(time, value, start, period=CLOCK_PERIOD):
-    """Average over the period ending at each sample from start + period on."""
+def sliding_average(time, value, start, stop=None, period=CLOCK_PERIOD):
+    """Average over the period that ends at each sample from start + period to stop."""
     time, value = check_waveform(time, value)
-    check_window(time, start, time[-1], period)
+    stop = time[-1] if stop is None else stop
+    check_window(time, start, stop, period)
     cumulative = cumulative_integral(time, value)
-    ends = time[time >= start + period * (1 - 1e-9)]
+    ends = time[(time >= start + period * (1 - 1e-9)) & (time <= stop)]
     if ends.size < 2:
         raise MeasurementError("too few samples after the first period")
-    area = integral_at(time, value, cumulative, ends) - integral_at(time, value, cumulative, ends - period)
+    area = (integral_at(time, value, cumulative, ends)
+            - integral_at(time, value, cumulative, ends - period))
     return ends, area / period
 
 
-def time_into_band(time, value, start, final, tolerance, period=CLOCK_PERIOD):
-    """Time from start to the first instant after which the sliding cycle average stays in the band."""
-    if not math.isfinite(final) or final == 0:
-        raise MeasurementError("final value must be finite and non-zero")
-    ends, average = sliding_average(time, value, start, period)
+def time_into_band(time, value, start, final, tolerance, stop=None, period=CLOCK_PERIOD):
+    """Time from start to the last entry of the sliding cycle average into the band."""
+    check_final(final)
+    ends, average = sliding_average(time, value, start, stop, period)
     band = tolerance * abs(final)
     outside = np.abs(average - final) > band
     if outside[-1]:
-        raise MeasurementError("cycle average is outside the band at the end of the run")
+        raise MeasurementError("the cycle average is outside the band at the end")
     if not outside.any():
         return float(ends[0] - start)
     last = np.nonzero(outside)[0][-1]
@@ -140,39 +146,37 @@ def time_into_band(time, value, start, final, tolerance, period=CLOCK_PERIOD):
     return float(crossing - start)
 
 
-def startup_time(time, value, enable_time, final=None, tolerance=0.02,
-                 period=CLOCK_PERIOD, final_window=1e-6):
-    if final is None:
-        final = final_average(time, value, final_window, period)
-    return time_into_band(time, value, enable_time, final, tolerance, period)
+def startup_time(time, value, enable_time, final, stop=None, tolerance=0.02,
+                 period=CLOCK_PERIOD):
+    return time_into_band(time, value, enable_time, final, tolerance, stop, period)
 
 
-def settling_time(time, value, step_time, final=None, tolerance=0.01,
-                  period=CLOCK_PERIOD, final_window=1e-6):
-    if final is None:
-        final = final_average(time, value, final_window, period)
-    return time_into_band(time, value, step_time, final, tolerance, period)
+def settling_time(time, value, step_time, final, stop=None, tolerance=0.01,
+                  period=CLOCK_PERIOD):
+    return time_into_band(time, value, step_time, final, tolerance, stop, period)
 
 
-def overshoot_count(time, value, step_time, final=None, tolerance=0.01,
-                    period=CLOCK_PERIOD, final_window=1e-6):
-    """Separate excursions of the sliding cycle average past the band on the far side of final.
+def overshoot_count(time, value, step_time, final, stop=None, tolerance=0.01,
+                    period=CLOCK_PERIOD):
+    """Excursions of the sliding cycle average out of the band once it has passed final.
 
-    The far side is the one opposite the largest deviation after the step, which is the
-    side the output approaches from.
+    The approach side is that of the first excursion after the step. Counting starts when
+    the average first crosses final from that side, so a monotonic approach gives 0, a single
+    overshoot 1, and ringing that leaves the band again on either side 2 or more.
     """
-    if final is None:
-        final = final_average(time, value, final_window, period)
-    if not math.isfinite(final) or final == 0:
-        raise MeasurementError("final value must be finite and non-zero")
-    ends, average = sliding_average(time, value, step_time, period)
+    check_final(final)
+    ends, average = sliding_average(time, value, step_time, stop, period)
     deviation = average - final
-    approach = np.sign(deviation[np.argmax(np.abs(deviation))])
-    if approach == 0:
+    outside = np.abs(deviation) > tolerance * abs(final)
+    if not outside.any():
         return 0
-    beyond = -approach * deviation > tolerance * abs(final)
-    entries = np.count_nonzero(beyond[1:] & ~beyond[:-1]) + int(beyond[0])
-    return int(entries)
+    first = np.nonzero(outside)[0][0]
+    approach = np.sign(deviation[first])
+    passed = np.nonzero(approach * deviation[first:] <= 0)[0]
+    if passed.size == 0:
+        return 0
+    after = outside[first + passed[0]:]
+    return int(after[0]) + int(np.count_nonzero(after[1:] & ~after[:-1]))
 
 
 # EDGES
@@ -189,14 +193,47 @@ def first_crossing(time, value, level, rising=True, after=None):
     return float(time[k] + fraction * (time[k + 1] - time[k]))
 
 
-def step_start(time, value, fraction=1e-3):
-    """First time the signal leaves its initial value by the given fraction of its total change."""
+def last_crossing(time, value, level, rising=True, before=None):
     time, value = check_waveform(time, value)
-    swing = value[-1] - value[0]
-    if swing == 0:
-        raise MeasurementError("step signal does not change")
-    progress = (value - value[0]) / swing
-    return first_crossing(time, progress, fraction, rising=True)
+    stop = time[-1] if before is None else before
+    above = value > level if rising else value < level
+    candidates = np.nonzero(~above[:-1] & above[1:] & (time[1:] <= stop))[0]
+    if candidates.size == 0:
+        raise MeasurementError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+    k = candidates[-1]
+    fraction = (level - value[k]) / (value[k + 1] - value[k])
+    return float(time[k] + fraction * (time[k + 1] - time[k]))
+
+
+def enable_edge(time, enable):
+    """First rising crossing of the enable input through the middle of its swing."""
+    time, enable = check_waveform(time, enable)
+    low, high = enable.min(), enable.max()
+    if high - low < 0.5:
+        raise MeasurementError(f"enable swings only {high - low:.3g} V")
+    return first_crossing(time, enable, (low + high) / 2, rising=True)
+
+
+def load_step(time, load, low, high, tolerance=0.2, settle=0.5e-6, fraction=0.1):
+    """Start of the last rising load step from about low to about high, in amperes.
+
+    The step starts where the load magnitude last passes low plus the given fraction of the
+    step before its midpoint. The levels on both sides are checked against low and high.
+    """
+    time, load = check_waveform(time, np.abs(np.asarray(load, dtype=float)))
+    middle = last_crossing(time, load, (low + high) / 2, rising=True)
+    before = (time >= middle - settle - 0.1e-6) & (time <= middle - 0.1e-6)
+    after = (time >= middle + 0.2e-6) & (time <= middle + 0.2e-6 + settle)
+    if not before.any() or not after.any():
+        raise MeasurementError("the load step is too close to an end of the run")
+    level_before = float(np.median(load[before]))
+    level_after = float(np.median(load[after]))
+    for name, level, nominal in (("before", level_before, low), ("after", level_after, high)):
+        if abs(level - nominal) > tolerance * nominal:
+            raise MeasurementError(
+                f"load {name} the step is {level:.4g} A, expected {nominal:.4g} A")
+    threshold = level_before + fraction * (level_after - level_before)
+    return last_crossing(time, load, threshold, rising=True, before=middle)
 
 
 # FILES
@@ -230,4 +267,6 @@ def read_wrdata(path, required):
     if missing:
         raise MeasurementError(f"{path} lacks column {', '.join(missing)}")
     check_waveform(columns["time"], columns["time"])
+    for name in required:
+        check_waveform(columns["time"], columns[name.lower()])
     return columns

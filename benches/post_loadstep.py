@@ -1,0 +1,41 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import measure  # noqa: E402
+
+LOAD_BEFORE = 10e-6
+LOAD_AFTER = 100e-6
+
+
+def figures(path):
+    columns = measure.read_wrdata(path, ["time", "v(vneg)", "i(vload)"])
+    time, vneg, load = columns["time"], columns["v(vneg)"], columns["i(vload)"]
+    step = measure.load_step(time, load, LOAD_BEFORE, LOAD_AFTER)
+    final = measure.final_average(time, vneg)
+    if time[-1] - step < 1.5e-6:
+        raise measure.MeasurementError("the run ends less than 1.5 us after the step")
+    settle = measure.settling_time(time, vneg, step, final)
+    overshoots = measure.overshoot_count(time, vneg, step, final)
+    return {"settle_us": settle * 1e6, "overshoots": overshoots}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post_loadstep: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        values = figures(Path(folder) / "loadstep.dat")
+    except measure.MeasurementError as error:
+        print(f"post_loadstep: {error}", file=sys.stderr)
+        return 1
+    print(f"settle_us = {values['settle_us']:.6g}")
+    print(f"overshoots = {values['overshoots']:d}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+ragnegrail regulation, enable to steady state and disable
+
+.include spice/ragnegrail.sp
+
+.param iload=100u
+
+* SUPPLIES AND REFERENCE
+vvdd vdd 0 {vdd}
+vvref vref_source 0 {vref}
+rvref vref_source vref 500
+
+* CLOCK AND CONTROLS
+* Rising clock edges at 10 ns + k x 50 ns. EN rises at 0.2 us and falls at 7.0 us,
+* after the measuring window of 6.0 to 7.0 us.
+vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+vrst rst_n_source 0 pwl(0 0 50n 0 51n {vdd})
+ven en_source 0 pwl(0 0 200n 0 201n {vdd} 7000n {vdd} 7001n 0)
+rclk clk_source clk 500
+rrst rst_n_source rst_n 500
+ren en_source en 500
+
+* DEVICE UNDER TEST
+xdut vdd 0 vref clk en rst_n vneg ready ragnegrail
+
+* LOAD
+* The sink carries iload only once VNEG is below about -0.2 V, as a real load would.
+cload vneg 0 200p
+bload 0 vneg i = {iload} * 0.5 * (1 + tanh((-v(vneg) - 0.2) / 0.03))
+cready ready 0 10f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+source benches/stress/regulation_save.ngs
+save v(vneg) v(en) v(vdd) i(vvdd) i(vvref) xdut.skip
+tran 0.1n 7.5u
+
+* OUTPUT
+meas tran vout_v avg v(vneg) from=6u to=7u
+meas tran vneg_high max v(vneg) from=6u to=7u
+meas tran vneg_low min v(vneg) from=6u to=7u
+let ripple_mv = 1000 * (vneg_high - vneg_low)
+meas tran vneg_max_v max v(vneg) from=0 to=200n
+
+* SUPPLY AND EFFICIENCY
+meas tran idd_avg avg i(vvdd) from=6u to=7u
+meas tran iref_avg avg i(vvref) from=6u to=7u
+let idd_ua = -1e6 * idd_avg
+let pin = -v(vdd)[0] * idd_avg - {vref} * iref_avg
+let pout_vector = -v(vneg) * {iload} * 0.5 * (1 + tanh((-v(vneg) - 0.2) / 0.03))
+meas tran pout avg pout_vector from=6u to=7u
+let efficiency_pct = 100 * pout / pin
+
+* SKIPPED CYCLES IN THE WINDOW
+meas tran skip_high_ns integ xdut.skip from=6u to=7u
+let skip_fraction = skip_high_ns / (v(vdd)[0] * 1u)
+
+echo "ripple_mv = $&ripple_mv"
+echo "idd_ua = $&idd_ua"
+echo "efficiency_pct = $&efficiency_pct"
+echo "skip_fraction = $&skip_fraction"
+
+source benches/stress/regulation_pairs.ngs
+wrdata $SIGNOFF_DIR/regulation.dat v(vneg) v(en)
+.endc
+
+.end
