@@ -144,9 +144,10 @@ class Netlist:
             raise StressError(f"{current.where}: {current.name} has no .ends")
 
     def include(self, name, folder, where):
+        # ngspice tries the working folder first, which is the project root for our decks
         target = Path(os.path.expandvars(name))
         if not target.is_absolute():
-            target = folder / target
+            target = Path.cwd() / target if (Path.cwd() / target).exists() else folder / target
         pdk = os.environ.get("PDK_ROOT")
         if pdk and str(target.resolve()).startswith(str(Path(pdk).resolve())):
             return
