@@ -181,28 +181,31 @@ def overshoot_count(time, value, step_time, final, stop=None, tolerance=0.01,
 
 # EDGES
 
-def first_crossing(time, value, level, rising=True, after=None):
+def crossings(time, value, level, rising=True):
+    """Interpolated times at which the waveform passes level in the given direction."""
     time, value = check_waveform(time, value)
-    start = time[0] if after is None else after
     above = value > level if rising else value < level
-    candidates = np.nonzero(~above[:-1] & above[1:] & (time[1:] >= start))[0]
-    if candidates.size == 0:
-        raise MeasurementError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
-    k = candidates[0]
+    k = np.nonzero(~above[:-1] & above[1:])[0]
     fraction = (level - value[k]) / (value[k + 1] - value[k])
-    return float(time[k] + fraction * (time[k + 1] - time[k]))
+    return time[k] + fraction * (time[k + 1] - time[k])
+
+
+def first_crossing(time, value, level, rising=True, after=None):
+    times = crossings(time, value, level, rising)
+    if after is not None:
+        times = times[times >= after]
+    if times.size == 0:
+        raise MeasurementError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+    return float(times[0])
 
 
 def last_crossing(time, value, level, rising=True, before=None):
-    time, value = check_waveform(time, value)
-    stop = time[-1] if before is None else before
-    above = value > level if rising else value < level
-    candidates = np.nonzero(~above[:-1] & above[1:] & (time[1:] <= stop))[0]
-    if candidates.size == 0:
+    times = crossings(time, value, level, rising)
+    if before is not None:
+        times = times[times <= before]
+    if times.size == 0:
         raise MeasurementError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
-    k = candidates[-1]
-    fraction = (level - value[k]) / (value[k + 1] - value[k])
-    return float(time[k] + fraction * (time[k + 1] - time[k]))
+    return float(times[-1])
 
 
 def enable_edge(time, enable):
@@ -222,10 +225,10 @@ def load_step(time, load, low, high, tolerance=0.2, settle=0.5e-6, fraction=0.1)
     """
     time, load = check_waveform(time, np.abs(np.asarray(load, dtype=float)))
     middle = last_crossing(time, load, (low + high) / 2, rising=True)
+    if middle - settle - 0.1e-6 < time[0] or middle + 0.2e-6 + settle > time[-1]:
+        raise MeasurementError("the load step is too close to an end of the run")
     before = (time >= middle - settle - 0.1e-6) & (time <= middle - 0.1e-6)
     after = (time >= middle + 0.2e-6) & (time <= middle + 0.2e-6 + settle)
-    if not before.any() or not after.any():
-        raise MeasurementError("the load step is too close to an end of the run")
     level_before = float(np.median(load[before]))
     level_after = float(np.median(load[after]))
     for name, level, nominal in (("before", level_before, low), ("after", level_after, high)):

@@ -1,24 +1,37 @@
 """Terminal pairs of every device under the deck's top instance, as ngspice control scripts."""
 
 import argparse
+import fnmatch
 import itertools
 import os
+import shlex
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
+LIBRARY_PATTERN = "spice/{cell}.sp"
 KIT_PREFIXES = ("sky130_fd_pr__", "sky130_fd_sc_", "sky130_ef_sc_")
 GROUND = {"0", "gnd"}
 
-# Terminal names of kit devices, for the report only
-KIT_TERMINALS = {
-    "nfet": ("d", "g", "s", "b"),
-    "pfet": ("d", "g", "s", "b"),
-    "res": ("r0", "r1", "sub"),
-    "cap_mim": ("c0", "c1"),
-    "diode": ("anode", "cathode"),
+# VOLTAGE RATINGS
+# Terminals, then the rating in volts of pairs that include the gate and of all other pairs.
+# A standard cell's terminals are its ports in the kit's library.
+# The kit states no operating voltage for the MIM capacitor, the xhigh poly resistor or the
+# parasitic well diodes. Its CVC device list names them without one, and the diode model cards
+# give only the breakdown voltage (bv of 16.38 V and 16.95 V), which is no rating. They take the
+# 5 V device's 5.5 V on every pair.
+RATINGS = {
+    "sky130_fd_pr__nfet_01v8": (("d", "g", "s", "b"), 1.98, 1.98),
+    "sky130_fd_pr__pfet_01v8": (("d", "g", "s", "b"), 1.98, 1.98),
+    "sky130_fd_pr__nfet_g5v0d10v5": (("d", "g", "s", "b"), 5.5, 10.5),
+    "sky130_fd_pr__pfet_g5v0d10v5": (("d", "g", "s", "b"), 5.5, 10.5),
+    "sky130_fd_pr__cap_mim_m3_1": (("c0", "c1"), 5.5, 5.5),
+    "sky130_fd_pr__res_xhigh_po*": (("r0", "r1", "sub"), 5.5, 5.5),
+    "sky130_fd_pr__model__parasitic__diode_pw2dn": (("anode", "cathode"), 5.5, 5.5),
+    "sky130_fd_pr__model__parasitic__diode_ps2dn": (("anode", "cathode"), 5.5, 5.5),
+    "sky130_fd_sc_hd__*": (None, 1.98, 1.98),
 }
 
 # Node count of SPICE primitives by first letter
@@ -52,13 +65,15 @@ class Subcircuit:
 
 # PARSING
 
-def logical_lines(path):
+def logical_lines(path, title=False):
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise StressError(f"cannot read {path}: {error}") from error
     lines = []
     for number, raw in enumerate(text.splitlines(), start=1):
+        if title and number == 1:
+            continue
         line = raw.strip()
         for marker in (" $ ", "\t$ ", ";"):
             if marker in line:
@@ -85,21 +100,24 @@ def node_tokens(tokens):
 
 
 class Netlist:
-    def __init__(self, library_pattern):
+    def __init__(self, library_pattern=LIBRARY_PATTERN):
         self.subcircuits = {}
         self.globals = set()
         self.read_files = set()
         self.library_pattern = library_pattern
         self.top = Subcircuit("(deck)", [], "deck")
 
-    def read(self, path, into=None, skip_top_level=False):
+    def read_deck(self, path):
+        self.read(path, title=True)
+
+    def read(self, path, title=False):
         path = Path(path).resolve()
         if path in self.read_files:
             return
         self.read_files.add(path)
         current = None
         in_control = False
-        for number, line in logical_lines(path):
+        for number, line in logical_lines(path, title):
             where = f"{path}:{number}"
             tokens = line.split()
             word = tokens[0].lower()
@@ -135,8 +153,6 @@ class Netlist:
                 continue
             else:
                 owner = current if current is not None else self.top
-                if current is None and skip_top_level:
-                    owner = Subcircuit("(ignored)", [], where)
                 self.element(tokens, owner, where)
         if in_control:
             raise StressError(f"{path}: .control without .endc")
@@ -187,11 +203,11 @@ class Netlist:
         raise StressError(f"{where}: subcircuit {name} is not defined")
 
 
-def kit_terminals(name, count):
-    for key, terminals in KIT_TERMINALS.items():
-        if key in name and len(terminals) == count:
-            return terminals
-    return tuple(f"pin{k + 1}" for k in range(count))
+def device_type(kind, where):
+    for pattern, entry in RATINGS.items():
+        if fnmatch.fnmatchcase(kind, pattern):
+            return entry
+    raise StressError(f"{where}: no voltage rating for device type {kind}")
 
 
 def kit_cell_ports(pdk_root):
@@ -213,8 +229,10 @@ def kit_cell_ports(pdk_root):
 @dataclass
 class Device:
     path: str
+    kind: str  # kit cell, or the element letter of a primitive
     terminals: tuple
     nets: tuple
+    where: str = ""
 
 
 def flatten(netlist, top_instance, cell_ports):
@@ -247,14 +265,19 @@ def flatten(netlist, top_instance, cell_ports):
             if child.target == "":
                 terminals = PRIMITIVE_TERMINALS.get(child.name[0],
                                                     tuple(f"n{k + 1}" for k in range(len(child.nodes))))
-                devices.append(Device(child_path, terminals, tuple(net(n) for n in child.nodes)))
+                devices.append(Device(child_path, f"primitive {child.name[0]}", terminals,
+                                      tuple(net(n) for n in child.nodes), child.where))
             elif child.target.startswith(KIT_PREFIXES):
-                known = cell_ports.get(child.target)
-                if known is not None and len(known) != len(child.nodes):
+                terminals = device_type(child.target, child.where)[0]
+                if terminals is None:
+                    terminals = cell_ports.get(child.target)
+                    if terminals is None:
+                        raise StressError(f"{child.where}: ports of {child.target} not found in the kit")
+                if len(terminals) != len(child.nodes):
                     raise StressError(f"{child.where}: {child.name} has {len(child.nodes)} nodes, "
-                                      f"{child.target} has {len(known)} ports")
-                terminals = tuple(known) if known else kit_terminals(child.target, len(child.nodes))
-                devices.append(Device(child_path, terminals, tuple(net(n) for n in child.nodes)))
+                                      f"{child.target} has {len(terminals)} terminals")
+                devices.append(Device(child_path, child.target, tuple(terminals),
+                                      tuple(net(n) for n in child.nodes), child.where))
             else:
                 walk(child, net, child_path, stack | {sub.name})
 
@@ -265,16 +288,29 @@ def flatten(netlist, top_instance, cell_ports):
     return devices, skipped
 
 
+@dataclass
+class Pair:
+    label: str  # first device terminal pair on these nets
+    rating: float  # lowest rating among the devices on these nets
+    rated_by: str
+
+
 def terminal_pairs(devices):
-    """Each distinct pair of nets, with the first device terminal pair that sees it."""
+    """Each distinct pair of nets, with the first device and the lowest-rated device on it."""
     pairs = {}
     for device in devices:
+        _, gate, other = device_type(device.kind, device.where or device.path)
         for (ta, na), (tb, nb) in itertools.combinations(zip(device.terminals, device.nets), 2):
             if na == nb:
                 continue
             key = tuple(sorted((na, nb)))
+            label = f"{device.path} {ta}-{tb}"
+            rating = gate if "g" in (ta, tb) else other
             if key not in pairs:
-                pairs[key] = f"{device.path} {ta}-{tb}"
+                pairs[key] = Pair(label, rating, label)
+            elif rating < pairs[key].rating:
+                pairs[key].rating = rating
+                pairs[key].rated_by = label
     return dict(sorted(pairs.items()))
 
 
@@ -292,43 +328,63 @@ def difference(a, b):
     return f"abs({voltage(a)} - {voltage(b)})"
 
 
-def save_script(pairs, generator_line):
+def header(command):
+    return ["*ng_script",
+            "* Generated by scripts/stress_pairs.py. Do not edit; regenerate from the project root with",
+            f"* {command}"]
+
+
+def save_script(pairs, command):
     nets = sorted({n for key in pairs for n in key if n != "0"})
-    lines = ["*ng_script", f"* {generator_line}"]
+    lines = header(command)
     for start in range(0, len(nets), 8):
         lines.append("save " + " ".join(voltage(n) for n in nets[start:start + 8]))
     return "\n".join(lines) + "\n"
 
 
-def pairs_script(pairs, generator_line):
-    lines = ["*ng_script", f"* {generator_line}",
-             "let stress_max = -1", 'set stress_pair = "none"']
-    for (a, b), label in pairs.items():
+def pairs_script(pairs, command):
+    lines = header(command) + ["let stress_max = -1", 'set stress_pair = "none"',
+                               "let rating_max = -1", 'set rating_pair = "none"']
+    for (a, b), pair in pairs.items():
         lines += [f"let stress_value = vecmax({difference(a, b)})",
                   "if stress_value > stress_max",
                   "  let stress_max = stress_value",
-                  f'  set stress_pair = "{label} ({a}, {b})"',
+                  f'  set stress_pair = "{pair.label} ({a}, {b})"',
+                  "end",
+                  f"let rating_value = stress_value / {pair.rating:g}",
+                  "if rating_value > rating_max",
+                  "  let rating_max = rating_value",
+                  f'  set rating_pair = "{pair.rated_by} ({a}, {b}) rated {pair.rating:g} volts"',
                   "end"]
-    lines += ['echo "vstress_v = $&stress_max"', 'echo "stress set by $stress_pair"']
+    lines += ["let rating_pct = 100 * rating_max",
+              'echo "vstress_v = $&stress_max"', 'echo "stress set by $stress_pair"',
+              'echo "vrating_pct = $&rating_pct"', 'echo "rating set by $rating_pair"']
     return "\n".join(lines) + "\n"
 
 
-def generate(deck, top_instance, output, library_pattern="spice/{cell}.sp", pdk_root=None):
+def command_line(deck, output, top_instance, library_pattern):
+    words = ["python3", "scripts/stress_pairs.py", str(deck), str(output), "--top", top_instance]
+    if library_pattern != LIBRARY_PATTERN:
+        words += ["--library", library_pattern]
+    return shlex.join(words)
+
+
+def generate(deck, top_instance, output, library_pattern=None, pdk_root=None):
+    library_pattern = library_pattern or LIBRARY_PATTERN
     netlist = Netlist(library_pattern)
-    netlist.read(deck)
+    netlist.read_deck(deck)
     cell_ports = kit_cell_ports(pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT"))
     devices, skipped = flatten(netlist, top_instance.lower(), cell_ports)
     if not devices:
         raise StressError(f"{top_instance} holds no device")
     pairs = terminal_pairs(devices)
-    generator_line = (f"Generated by scripts/stress_pairs.py from {deck}, instance {top_instance}. "
-                      "Do not edit.")
+    command = command_line(deck, output, top_instance, library_pattern)
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     save_path = output.with_name(output.name + "_save.ngs")
     pairs_path = output.with_name(output.name + "_pairs.ngs")
-    save_path.write_text(save_script(pairs, generator_line))
-    pairs_path.write_text(pairs_script(pairs, generator_line))
+    save_path.write_text(save_script(pairs, command))
+    pairs_path.write_text(pairs_script(pairs, command))
     return devices, pairs, skipped, save_path, pairs_path
 
 
@@ -337,7 +393,7 @@ def main(argv=None):
     parser.add_argument("deck", help="bench deck holding the top instance")
     parser.add_argument("output", help="output stem; writes STEM_save.ngs and STEM_pairs.ngs")
     parser.add_argument("--top", default="xdut", help="top instance of the IP in the deck")
-    parser.add_argument("--library", default="spice/{cell}.sp",
+    parser.add_argument("--library", default=LIBRARY_PATTERN,
                         help="where a cell not included by the deck is found, from the project root")
     args = parser.parse_args(argv)
     try:

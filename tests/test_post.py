@@ -1,0 +1,208 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import post_loadstep  # noqa: E402
+import post_regulation  # noqa: E402
+
+PERIOD = 50e-9
+ENABLE = 200.5e-9
+
+
+def grid(stop, step=1e-9):
+    return np.linspace(0.0, stop, int(round(stop / step)) + 1)
+
+
+def clock_ripple(time, amplitude):
+    return np.where(np.mod(time, PERIOD) / PERIOD < 0.5, amplitude, -amplitude)
+
+
+def lag(tau):
+    return tau / PERIOD * (math.exp(PERIOD / tau) - 1)
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = [" " + "  ".join(names)]
+    lines += [" " + "  ".join(f"{x:.10e}" for x in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_post(script, folder):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=60)
+    figures = {name: float(value)
+               for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    return result, figures
+
+
+# REGULATION
+
+def regulation_run(stop=7.5e-6, slope=4e3, tau=0.4e-6, rise=0.2e-6, fall=7.0e-6):
+    """Start-up from enable with a ramp from 5 us on and clock ripple."""
+    time = grid(stop)
+    enable = np.interp(time, [0, rise, rise + 1e-9, fall, fall + 1e-9, 1], [0, 0, 1.8, 1.8, 0, 0])
+    since = np.clip(time - (rise + 0.5e-9), 0, None)
+    vneg = (-2.5 * (1 - np.exp(-since / tau)) + slope * np.clip(time - 5e-6, 0, None)
+            + clock_ripple(time, 0.05))
+    return {"time": time, "v(vneg)": vneg, "v(en)": enable}
+
+
+def expected_startup(slope=4e3, tau=0.4e-6):
+    # final is -2.5 V plus the ramp's average over the window, 1.5 us after it starts
+    final = -2.5 + slope * 1.5e-6
+    offset = final + 2.5
+    return tau * math.log(2.5 * lag(tau) / (0.02 * abs(final) + offset))
+
+
+@pytest.mark.parametrize("slope", [4e3, -4e3])
+def test_regulation_figures(tmp_path, slope):
+    write_wrdata(tmp_path / "regulation.dat", regulation_run(slope=slope))
+    result, figures = run_post("post_regulation.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["startup_us"] == pytest.approx(expected_startup(slope) * 1e6, abs=1e-3)
+    assert figures["vout_drift_mv"] == pytest.approx(2.0, abs=0.01)
+    assert set(figures) == {"startup_us", "vout_drift_mv"}
+
+
+def test_regulation_startup_value():
+    assert expected_startup() == pytest.approx(1.546e-6, rel=1e-3)
+
+
+def test_regulation_figures_called_directly(tmp_path):
+    path = tmp_path / "regulation.dat"
+    write_wrdata(path, regulation_run(slope=-8e3))
+    values = post_regulation.figures(path)
+    assert values["vout_drift_mv"] == pytest.approx(4.0, abs=0.01)
+    assert values["startup_us"] == pytest.approx(expected_startup(-8e3) * 1e6, abs=1e-3)
+
+
+def drop_column(columns, name):
+    return {key: value for key, value in columns.items() if key != name}
+
+
+def with_nan(columns):
+    columns = dict(columns)
+    vneg = columns["v(vneg)"].copy()
+    vneg[4000] = math.nan
+    columns["v(vneg)"] = vneg
+    return columns
+
+
+@pytest.mark.parametrize("columns, message", [
+    (drop_column(regulation_run(), "v(en)"), "lacks column v\\(en\\)"),
+    (regulation_run(rise=6.5e-6), "not before the window"),
+    (regulation_run(fall=6.5e-6), "enable falls"),
+    (regulation_run(stop=6.8e-6), "outside the run"),
+    (with_nan(regulation_run()), "NaN"),
+    (regulation_run(tau=3e-6), "outside the band at the end"),
+])
+def test_regulation_bad_run_fails(tmp_path, columns, message):
+    write_wrdata(tmp_path / "regulation.dat", columns)
+    result, figures = run_post("post_regulation.py", tmp_path)
+    assert result.returncode != 0
+    assert re.search(message, result.stderr), result.stderr
+    assert figures == {}
+
+
+def test_regulation_without_its_file_fails(tmp_path):
+    result, figures = run_post("post_regulation.py", tmp_path)
+    assert result.returncode != 0 and "cannot read" in result.stderr
+    result, figures = run_post("post_regulation.py", None)
+    assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
+
+
+# LOAD STEP
+
+STEP = 3.01e-6  # 10 % point of the 100 ns ramp that starts at 3 us
+
+
+def loadstep_run(stop=6e-6, high=100e-6, deviation=None, tau=0.2e-6, droop=0.15):
+    time = grid(stop)
+    load = -np.interp(time, [0, 3e-6, 3.1e-6, 1], [10e-6, 10e-6, high, high])
+    since = np.clip(time - STEP, 0, None)
+    if deviation is None:
+        deviation = droop * np.exp(-since / tau) * (time >= STEP)
+    else:
+        deviation = deviation(time)
+    vneg = -2.5 + deviation + clock_ripple(time, 0.05)
+    return {"time": time, "v(vneg)": vneg, "i(vload)": load}
+
+
+def droop_then_overshoot(time):
+    since = np.clip(time - STEP, 0, None)
+    deviation = 0.15 * np.exp(-since / 0.2e-6) * (time >= STEP)
+    deviation[time >= 3.6e-6] = 0.0
+    deviation[(time >= 3.6e-6) & (time < 3.9e-6)] = -0.05
+    return deviation
+
+
+def test_loadstep_droop_settles_without_overshoot(tmp_path):
+    write_wrdata(tmp_path / "loadstep.dat", loadstep_run())
+    result, figures = run_post("post_loadstep.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    expected = 0.2e-6 * math.log(0.15 * lag(0.2e-6) / 0.025)
+    assert expected == pytest.approx(0.3839e-6, rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(expected * 1e6, abs=1e-3)
+    assert figures["overshoots"] == 0
+
+
+def test_loadstep_single_overshoot(tmp_path):
+    # the cycle average leaves the -50 mV step halfway through the period after 3.9 us
+    write_wrdata(tmp_path / "loadstep.dat", loadstep_run(deviation=droop_then_overshoot))
+    result, figures = run_post("post_loadstep.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_us"] == pytest.approx(3.925 - 3.01, abs=1e-3)
+    assert figures["overshoots"] == 1
+
+
+def test_loadstep_figures_called_directly(tmp_path):
+    path = tmp_path / "loadstep.dat"
+    write_wrdata(path, loadstep_run(deviation=droop_then_overshoot))
+    values = post_loadstep.figures(path)
+    assert values["overshoots"] == 1
+    assert values["settle_us"] == pytest.approx(0.915, abs=1e-3)
+
+
+@pytest.mark.parametrize("columns, message", [
+    (drop_column(loadstep_run(), "i(vload)"), "lacks column i\\(vload\\)"),
+    (loadstep_run(high=70e-6), "load after the step"),
+    (loadstep_run(stop=4.3e-6), "less than 1.5 us after the step"),
+    (loadstep_run(stop=3.5e-6), "too close to an end"),
+    (with_nan(loadstep_run()), "NaN"),
+])
+def test_loadstep_bad_run_fails(tmp_path, columns, message):
+    write_wrdata(tmp_path / "loadstep.dat", columns)
+    result, figures = run_post("post_loadstep.py", tmp_path)
+    assert result.returncode != 0
+    assert re.search(message, result.stderr), result.stderr
+    assert figures == {}
+
+
+def test_loadstep_with_time_running_backwards_fails(tmp_path):
+    columns = loadstep_run()
+    time = columns["time"].copy()
+    time[[100, 101]] = time[[101, 100]]
+    columns["time"] = time
+    write_wrdata(tmp_path / "loadstep.dat", columns)
+    result, _ = run_post("post_loadstep.py", tmp_path)
+    assert result.returncode != 0 and "backwards" in result.stderr
+
+
+def test_loadstep_without_its_file_fails(tmp_path):
+    result, _ = run_post("post_loadstep.py", tmp_path)
+    assert result.returncode != 0 and "cannot read" in result.stderr
