@@ -344,9 +344,15 @@ def save_script(pairs, command):
 
 def pairs_script(pairs, command):
     lines = header(command) + ["let stress_max = -1", 'set stress_pair = "none"',
-                               "let rating_max = -1", 'set rating_pair = "none"']
+                               "let rating_max = -1", 'set rating_pair = "none"',
+                               "let stress_missing = 0"]
     for (a, b), pair in pairs.items():
-        lines += [f"let stress_value = vecmax({difference(a, b)})",
+        # A failed let keeps the old value, so each pair starts from -1 and counts as missing there.
+        lines += ["let stress_value = -1",
+                  f"let stress_value = vecmax({difference(a, b)})",
+                  "if stress_value < 0",
+                  "  let stress_missing = stress_missing + 1",
+                  "end",
                   "if stress_value > stress_max",
                   "  let stress_max = stress_value",
                   f'  set stress_pair = "{pair.label} ({a}, {b})"',
@@ -356,9 +362,15 @@ def pairs_script(pairs, command):
                   "  let rating_max = rating_value",
                   f'  set rating_pair = "{pair.rated_by} ({a}, {b}) rated {pair.rating:g} volts"',
                   "end"]
-    lines += ["let rating_pct = 100 * rating_max",
-              'echo "vstress_v = $&stress_max"', 'echo "stress set by $stress_pair"',
-              'echo "vrating_pct = $&rating_pct"', 'echo "rating set by $rating_pair"']
+    lines += ["if stress_missing > 0",
+              '  echo "stress pairs: $&stress_missing pairs lack a saved vector, no figures"',
+              "else",
+              "  let rating_pct = 100 * rating_max",
+              '  echo "vstress_v = $&stress_max"',
+              '  echo "stress set by $stress_pair"',
+              '  echo "vrating_pct = $&rating_pct"',
+              '  echo "rating set by $rating_pair"',
+              "end"]
     return "\n".join(lines) + "\n"
 
 

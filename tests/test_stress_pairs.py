@@ -124,7 +124,7 @@ def test_missing_deck_fails(tmp_path):
 
 # GENERATED SCRIPTS IN NGSPICE
 
-def run_scripts(tmp_path, drives):
+def run_ngspice(tmp_path, drives, save=True):
     """Drive each net of the tiny block from a source and run the generated scripts."""
     stem = tmp_path / "tiny"
     stress_pairs.generate(CASES / "stress_tiny.sp", "xdut", stem, pdk_root="")
@@ -135,7 +135,7 @@ def run_scripts(tmp_path, drives):
         *sources,
         ".control",
         "set num_threads=1",
-        f"source {stem}_save.ngs",
+        f"source {stem}_save.ngs" if save else "",
         "tran 1n 30n",
         f"source {stem}_pairs.ngs",
         ".endc",
@@ -144,10 +144,15 @@ def run_scripts(tmp_path, drives):
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
                             cwd=tmp_path, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    stress = re.search(r"^stress set by (.*)$", result.stdout, re.M)
-    rating = re.search(r"^rating set by (.*)$", result.stdout, re.M)
-    assert stress and rating, result.stdout
+    return result.stdout
+
+
+def run_scripts(tmp_path, drives):
+    stdout = run_ngspice(tmp_path, drives)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", stdout, re.M))
+    stress = re.search(r"^stress set by (.*)$", stdout, re.M)
+    rating = re.search(r"^rating set by (.*)$", stdout, re.M)
+    assert stress and rating, stdout
     return (float(figures["vstress_v"]), stress.group(1),
             float(figures["vrating_pct"]), rating.group(1))
 
@@ -181,6 +186,14 @@ def test_script_picks_an_early_stress_pair_and_a_late_rating_pair(tmp_path):
     assert stress_pair == "xdut.xhv d-s (0, out)"
     assert rating == pytest.approx(100 * 1.2 / 1.98, rel=1e-6)
     assert rating_pair == "xdut.xlv d-g (vdd, xdut.mid) rated 1.98 volts"
+
+
+def test_script_with_a_missing_net_prints_no_figure(tmp_path):
+    # the inner net of the leg has no vector, and the pairs after it must not reuse a stale value
+    drives = {"vdd": held(1.8), "out": peak(-3.0), "xdut.mid": held(0.5)}
+    stdout = run_ngspice(tmp_path, drives, save=False)
+    assert "vstress_v" not in stdout and "vrating_pct" not in stdout
+    assert "stress pairs: 3 pairs lack a saved vector, no figures" in stdout
 
 
 # STALENESS OF THE COMMITTED SCRIPTS
