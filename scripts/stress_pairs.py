@@ -18,6 +18,8 @@ GROUND = {"0", "gnd"}
 # VOLTAGE RATINGS
 # Terminals, then the rating in volts of pairs that include the gate and of all other pairs.
 # A standard cell's terminals are its ports in the kit's library.
+# Gate pairs of the 5 V devices take 5.5 V, although the kit's xschem symbol list describes them
+# as 10.5 V drain and 5 V gate devices.
 # The kit states no operating voltage for the MIM capacitor, the xhigh poly resistor or the
 # parasitic well diodes. Its CVC device list names them without one, and the diode model cards
 # give only the breakdown voltage (bv of 16.38 V and 16.95 V), which is no rating. They take the

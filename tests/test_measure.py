@@ -166,6 +166,13 @@ def test_overshoot_count(segments, count):
     assert measure.overshoot_count(time, value, step, final) == count
 
 
+def test_overshoot_reached_within_one_time_step():
+    # ngspice's steps can be long, so the cycle average may land beyond the band on the far side
+    time = np.arange(9) * 0.5e-6
+    deviation = np.array([0, 0, 0, 0.2, -0.05, 0, 0, 0, 0])
+    assert measure.overshoot_count(time, -2.5 + deviation, 1e-6, -2.5) == 1
+
+
 # EDGES
 
 def test_first_and_last_crossings_pick_opposite_ends():
