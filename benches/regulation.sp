@@ -25,15 +25,18 @@ xdut vdd 0 vref clk en rst_n vneg ready ragnegrail
 * LOAD
 * The sink carries iload only once VNEG is below about -0.2 V, as a real load would.
 cload vneg 0 200p
-bload 0 vneg i = {iload} * 0.5 * (1 + tanh((-v(vneg) - 0.2) / 0.03))
+bload 0 sink i = {iload} * 0.5 * (1 + tanh((-v(vneg) - 0.2) / 0.03))
+vsink sink vneg 0
 cready ready 0 10f
+
+* STRESS NETS
+.include benches/stress/regulation_save.sp
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-source benches/stress/regulation_save.ngs
-save v(vneg) v(en) v(vdd) i(vvdd) i(vvref) xdut.skip
+save v(vneg) v(en) v(vdd) v(vref_source) i(vvdd) i(vvref) i(vsink) xdut.skip
 tran 0.1n 7.5u
 
 * OUTPUT
@@ -47,8 +50,8 @@ meas tran vneg_max_v max v(vneg) from=0 to=200n
 meas tran idd_avg avg i(vvdd) from=6u to=7u
 meas tran iref_avg avg i(vvref) from=6u to=7u
 let idd_ua = -1e6 * idd_avg
-let pin = -v(vdd)[0] * idd_avg - {vref} * iref_avg
-let pout_vector = -v(vneg) * {iload} * 0.5 * (1 + tanh((-v(vneg) - 0.2) / 0.03))
+let pin = -v(vdd)[0] * idd_avg - v(vref_source)[0] * iref_avg
+let pout_vector = -v(vneg) * i(vsink)
 meas tran pout avg pout_vector from=6u to=7u
 let efficiency_pct = 100 * pout / pin
 
@@ -62,7 +65,7 @@ echo "efficiency_pct = $&efficiency_pct"
 echo "skip_fraction = $&skip_fraction"
 
 source benches/stress/regulation_pairs.ngs
-wrdata $SIGNOFF_DIR/regulation.dat v(vneg) v(en)
+wrdata regulation.dat v(vneg) v(en)
 .endc
 
 .end

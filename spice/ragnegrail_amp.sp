@@ -20,7 +20,16 @@ xpbiasdiode PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.5
 * BIAS OFF WHILE DISABLED
 xnboff NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpboff PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xxoff X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xkoff K ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* MILLER CAPACITOR PRESET
+* While disabled X sits at VDD and the gate at VDD, so at enable the second
+* stage pulls the gate down at once and the pump starts at full rail, held by
+* the skip comparator. The 0.5 uA pair alone would need several microseconds
+* to slew 5 pF over the gate swing. The pass current limit then brings the
+* gate back near its working point. The switches in the pair and the second
+* stage keep the preset from drawing current while disabled.
+xpreset X EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * FIRST STAGE
 xtail S PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 0.5 uA, 1:1 with the PMOS diode
@@ -28,28 +37,30 @@ xtail S PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 * the common source to keep the sources low enough for 1.62 V and cold.
 * 20 x 4 um each for an offset sigma near 1 mV.
 xintap D1 TAP S S sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xinref X VSS S S sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xinref XR VSS S S sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpairsw X EN XR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; series with a current source output, so its drop costs nothing
 xloaddiode D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xloadmirror X D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SECOND STAGE
 * 12 times the current density of the load mirror, so X rests where D1 does
 * and the systematic offset stays small. Short and narrow to keep X light.
-xsecond OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsecondload OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 3 uA
+xsecond OUT X SS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsecondsw SS EN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  ; wide enough to add no degeneration
+xsecondload OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 3 uA, small so PB comes up fast at enable
 
 * MILLER RC
 xrzero OUT NZ VSS sky130_fd_pr__res_xhigh_po_0p35 l=30  ; proportional gain with the pair's gm
 xcmiller NZ X sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; integral corner near a quarter of crossover
 
 * PASS CURRENT LIMIT
-* A 1/400 replica of the pass device compares the pass current against a
-* mirrored reference and pulls X down once the pass current passes about
-* three times its 100 uA operating value. The gate and the Miller capacitor
-* then stay near their operating point during start-up, so the loop leaves
-* the limit within a microsecond instead of slewing the whole gate swing.
-xsense K OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlimitref K NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 2 uA
+* A replica of the pass device at its own channel length, 1/95 of its width,
+* compares against a 9 uA mirror and pulls X down once the pass current
+* passes about three times its 100 uA working value. The replica sits in
+* saturation while the pass device is near triode, so the real trip point lies
+* lower, nearer twice the working current.
+xsense K OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlimitref K NB VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58  ; 9 uA, 18 times the bias diode
 xlimit X K VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xwires VSS TAP S D1 X NZ OUT NB PB K ragnegrail_amp_wires

@@ -133,9 +133,9 @@ def run_ngspice(tmp_path, drives, save=True):
     deck.write_text("\n".join([
         "drive the nets of the tiny block",
         *sources,
+        f".include {stem}_save.sp" if save else "",
         ".control",
         "set num_threads=1",
-        f"source {stem}_save.ngs" if save else "",
         "tran 1n 30n",
         f"source {stem}_pairs.ngs",
         ".endc",
@@ -207,7 +207,7 @@ def committed_command(path):
 
 @pytest.mark.parametrize("stem", ["regulation"])
 def test_committed_scripts_match_the_circuit(tmp_path, stem):
-    save = ROOT / "benches" / "stress" / f"{stem}_save.ngs"
+    save = ROOT / "benches" / "stress" / f"{stem}_save.sp"
     pairs = ROOT / "benches" / "stress" / f"{stem}_pairs.ngs"
     words = committed_command(save)
     assert words == committed_command(pairs)

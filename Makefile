@@ -1,0 +1,63 @@
+CONFIG := signoff/ragnegrail.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+# Simulation point: CORNER is tt, ss or ff; VDD and T default to the corner's own.
+CORNER ?= tt
+ILOAD ?= 100u
+CORNER_NAME_tt := tt
+CORNER_NAME_ss := ss_1v62_m40
+CORNER_NAME_ff := ff_1v98_125
+CORNER_NAME := $(CORNER_NAME_$(CORNER))
+AT := --at iload=$(ILOAD)$(if $(VDD), --at vdd=$(VDD))$(if $(T), --at temp=$(T))
+
+include mk/ctrl.mk
+
+.PHONY: all sim corners mismatch test pytest signoff pending clean \
+        layout drc lvs pex model datasheet sweep-load
+
+all: test
+
+# SIMULATION
+sim: $(CTRL_VVP)
+	@test -n "$(CORNER_NAME)" || { echo "CORNER must be tt, ss or ff" >&2; exit 2; }
+	signoff sim $(CONFIG) regulation --corner $(CORNER_NAME) $(AT) --samples 0 -j 1
+
+corners: $(CTRL_VVP)
+	for corner in tt ss_1v62_m40 ff_1v98_125; do \
+	  signoff sim $(CONFIG) regulation --corner $$corner --at iload=10u,100u --samples 0 -j 2 || exit 1; \
+	done
+
+mismatch: $(CTRL_VVP)
+	signoff sim $(CONFIG) regulation --corner tt --at iload=10u,100u --samples 8 -j 8
+
+# TESTS AND SIGN-OFF
+test: pytest signoff pending
+
+pytest: $(CTRL_VVP)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(CTRL_VVP)
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "OPEN ITEMS (signoff/pending)"
+	@cat signoff/pending
+
+# STEPS STILL TO COME
+layout drc lvs pex:
+	@echo "make $@: the pump core is not drawn yet" >&2; exit 1
+
+model:
+	@echo "make model: the behavioural model is not written yet" >&2; exit 1
+
+datasheet:
+	@echo "make datasheet: the datasheet is not written yet" >&2; exit 1
+
+sweep-load:
+	@echo "make sweep-load: the load sweep is not written yet" >&2; exit 1
+
+clean:
+	rm -rf build
