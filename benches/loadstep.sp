@@ -1,0 +1,56 @@
+ragnegrail load step, 10 to 100 uA in 100 ns
+
+.include spice/ragnegrail.sp
+
+* SUPPLIES AND REFERENCE
+vvdd vdd 0 {vdd}
+vvref vref_source 0 {vref}
+rvref vref_source vref 500
+
+* CLOCK AND CONTROLS
+* Reset is released before the first rising clock edge at 10 ns and EN is high
+* from the start, so bias_en rises at 110 ns and run at 310 ns. The pump then
+* reaches the skip threshold and the 10 uA state well before the step at 3 us.
+vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+vrst rst_n_source 0 pwl(0 0 2n 0 3n {vdd})
+ven en_source 0 {vdd}
+rclk clk_source clk 500
+rrst rst_n_source rst_n 500
+ren en_source en 500
+
+* DEVICE UNDER TEST
+xdut vdd 0 vref clk en rst_n vneg ready ragnegrail
+cready ready 0 10f
+
+* LOAD
+* vload in series with the sink reads the load current. The sink carries its
+* current only once VNEG is below about -0.2 V, as a real load would.
+vprofile profile 0 pwl(0 10u 3u 10u 3.1u 100u)
+cload vneg 0 200p
+vload sink vneg 0
+bload 0 sink i = v(profile) * 0.5 * (1 + tanh((-v(vneg) - 0.2) / 0.03))
+
+* No .ic on VNEG: a precharged output with the pump nodes at rest costs ten
+* times the CPU in the first microsecond.
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vneg) i(vload) v(xdut.gate) v(xdut.vrail) xdut.skip
+tran 0.1n 6u
+
+* PASS GATE AND RAIL AROUND THE STEP
+meas tran gate_10u_v avg v(xdut.gate) from=2.5u to=3u
+meas tran gate_100u_v avg v(xdut.gate) from=5u to=6u
+meas tran vrail_10u_v avg v(xdut.vrail) from=2.5u to=3u
+meas tran vrail_100u_v avg v(xdut.vrail) from=5u to=6u
+meas tran skip_10u_ns integ xdut.skip from=2.5u to=3u
+let skip_10u_fraction = skip_10u_ns / (v(vdd)[0] * 0.5u)
+echo "skip_10u_fraction = $&skip_10u_fraction"
+
+rusage cputime
+wrdata $SIGNOFF_DIR/loadstep.dat v(vneg) i(vload)
+.endc
+
+.end
