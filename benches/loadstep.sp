@@ -8,12 +8,13 @@ vvref vref_source 0 {vref}
 rvref vref_source vref 500
 
 * CLOCK AND CONTROLS
-* Reset is released before the first rising clock edge at 10 ns and EN is high
-* from the start, so bias_en rises at 110 ns and run at 310 ns. The pump then
-* reaches the skip threshold and the 10 uA state well before the step at 3 us.
+* Reset is held across the first rising clock edge at 10 ns and EN rises just
+* after it, so bias_en rises at 160 ns and run at 360 ns. The logic sees only
+* input events, so a reset released before the first edge never clears its
+* registers. The pump then reaches the 10 uA state well before the step at 3 us.
 vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
-vrst rst_n_source 0 pwl(0 0 2n 0 3n {vdd})
-ven en_source 0 {vdd}
+vrst rst_n_source 0 pwl(0 0 30n 0 31n {vdd})
+ven en_source 0 pwl(0 0 35n 0 36n {vdd})
 rclk clk_source clk 500
 rrst rst_n_source rst_n 500
 ren en_source en 500
@@ -37,7 +38,7 @@ bload 0 sink i = v(profile) * 0.5 * (1 + tanh((-v(vneg) - 0.2) / 0.03))
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vneg) i(vload) v(xdut.gate) v(xdut.vrail) xdut.skip
+save v(vneg) i(vload) v(vdd) v(xdut.gate) v(xdut.vrail) xdut.skip
 tran 0.1n 6u
 
 * PASS GATE AND RAIL AROUND THE STEP
@@ -50,7 +51,9 @@ let skip_10u_fraction = skip_10u_ns / (v(vdd)[0] * 0.5u)
 echo "skip_10u_fraction = $&skip_10u_fraction"
 
 rusage cputime
-wrdata $SIGNOFF_DIR/loadstep.dat v(vneg) i(vload)
+* The deck runs in its own folder, where the post script looks. SIGNOFF_DIR is
+* not in the deck's environment.
+wrdata loadstep.dat v(vneg) i(vload)
 .endc
 
 .end

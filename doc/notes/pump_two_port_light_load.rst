@@ -50,14 +50,18 @@ Three runs of the same staircase at tt gave 22 uA, 0 uA and -12 uA at a rail
 of 1.2 V and an output of -2.5 V.
 
 More important, the rail current turns negative below a rail of about
-1.23 V. At the rail where the pump delivers the 13 uA that 10 uA of load and
-the divider need, it returns about 70 uA into VRAIL. The PMOS pass device
-cannot sink that, so at 10 uA it is cut off and the linear loop is open. The
+1.23 V. The pump delivers the 13 uA that 10 uA of load and the divider need
+at a rail of about 1.22 V, where it returns current into VRAIL. Interpolating
+between the 1.2 V and 1.3 V levels gives about 10 uA returned, and the plane
+fit over the four levels from 1.0 to 1.3 V gives about 70 uA. The PMOS pass
+device cannot sink either, so at 10 uA it is cut off and the linear loop is
+open. The
 rail then floats where the pump's own rail current is zero, the pump delivers
-more than the load takes, and only the skip comparator holds VNEG. The .ac
-loop at 10 uA has no operating point (it lands at VNEG = -6.4 V), so the
-bench prints no pm_10u_deg and exits non-zero. The phase_margin_10u row is
-therefore unmet at tt.
+more than the load takes, and only the skip comparator holds VNEG. The bench
+checks the fitted rail current at the operating point before it builds the
+.ac loop (without that check the loop lands at VNEG = -6.4 V), prints no
+pm_10u_deg and exits non-zero. The phase_margin_10u row is therefore not
+measured at tt.
 
 The source of the returned rail current has not been traced. Candidates are
 charge that the VDD-side gate drive (MP, CB) couples through C1 and C2 into
