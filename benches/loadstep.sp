@@ -11,7 +11,7 @@ rvref vref_source vref 500
 * Reset is held across the first rising clock edge at 10 ns and EN rises just
 * after it, so bias_en rises at 160 ns and run at 360 ns. The logic sees only
 * input events, so a reset released before the first edge never clears its
-* registers. The pump then reaches the 10 uA state well before the step at 3 us.
+* registers. The step at 3 us leaves about 2.6 us of run to reach the 10 uA state.
 vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 vrst rst_n_source 0 pwl(0 0 30n 0 31n {vdd})
 ven en_source 0 pwl(0 0 35n 0 36n {vdd})
@@ -31,8 +31,8 @@ cload vneg 0 200p
 vload sink vneg 0
 bload 0 sink i = v(profile) * 0.5 * (1 + tanh((-v(vneg) - 0.2) / 0.03))
 
-* No .ic on VNEG: a precharged output with the pump nodes at rest costs ten
-* times the CPU in the first microsecond.
+* The output starts from rest. A precharge of VNEG by .ic, with the pump
+* nodes at rest, took ten times the CPU over the first 40 ns.
 
 .control
 set num_threads=1
@@ -50,7 +50,6 @@ meas tran skip_10u_ns integ xdut.skip from=2.5u to=3u
 let skip_10u_fraction = skip_10u_ns / (v(vdd)[0] * 0.5u)
 echo "skip_10u_fraction = $&skip_10u_fraction"
 
-rusage cputime
 * The deck runs in its own folder, where the post script looks. SIGNOFF_DIR is
 * not in the deck's environment.
 wrdata loadstep.dat v(vneg) i(vload)
