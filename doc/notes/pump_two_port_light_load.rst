@@ -13,9 +13,14 @@ Normal operation at 100 uA
 
 We ran ``signoff sim signoff/ragnegrail.toml stability --corner tt`` on the
 schematic. Above a rail of about 1.4 V the pump behaves as the review
-expects. Eight-period averages repeat within a few microamperes from one
-period to the next, the output conductance gives Rout of 1.9 to 2.0 kohm, and
-the slope against the rail gives a of about 0.85.
+expects. One-period averages repeat within a few microamperes, the output
+conductance gives Rout of about 1.85 kohm, and the slope against the rail
+gives a of about 0.87.
+
+The 100 uA point itself falls between the 1.3 V and 1.4 V levels, across a
+knee where the slope against the rail rises by half. The fit there gives
+a = 1.02, Rout = 1.43 kohm and g0 = -978 uS, and the loop crosses over at
+251 kHz with 91.7 degrees of margin.
 
 The figures below are the eight-period averages of that run (schematic,
 tt, 1.8 V, 27 C). Each rail level has two windows, with the output source at
@@ -46,8 +51,8 @@ Failure at 10 uA
 Below about 150 uA of output current the charge that the pump moves in one
 period wanders by 40 to 50 uA (as a one-period average) from period to
 period, and the eight-period averages no longer rise steadily with the rail.
-Three runs of the same staircase at tt gave 22 uA, 0 uA and -12 uA at a rail
-of 1.2 V and an output of -2.5 V.
+Three staircases with different level lengths and orders gave 22 uA, 0 uA
+and about -12 uA at a rail of 1.2 V and an output of -2.5 V.
 
 More important, the rail current turns negative below a rail of about
 1.23 V. The pump delivers the 13 uA that 10 uA of load and the divider need
