@@ -50,3 +50,11 @@ Proposal
 The margin at 10 uA, the corners and the transistor load step remain to be
 run with the change, and the slow and fast corners will move the divider and
 the pair's gm.
+
+While the pump returns current into the rail at 10 uA (see the note on the
+pump two-port at light load), the pass device is cut off and the amplifier
+winds its output up toward VDD. A step from that state starts with the
+Miller capacitor far from its working charge, so the recovery is set by the
+first stage's 0.5 uA tail current and not by the loop. That case needs the
+pump fix or a clamp on the amplifier output before any compensation can meet
+the settling row.
