@@ -110,6 +110,9 @@ def unity_crossings(frequency, loop):
     phase = np.unwrap(np.angle(loop))
     if magnitude[0] <= 0:
         raise StabilityError(f"loop gain is {np.exp(magnitude[0]):.3g} at {frequency[0]:g} Hz, below 1")
+    if phase[0] > 0:
+        raise StabilityError(f"loop phase is {math.degrees(phase[0]):.1f} deg at {frequency[0]:g} Hz, "
+                             "so the loop is not negative feedback there or the sign is swapped")
     if magnitude[-1] >= 0:
         raise StabilityError(f"loop gain is still {np.exp(magnitude[-1]):.3g} at {frequency[-1]:g} Hz")
     crossings = []

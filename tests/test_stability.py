@@ -56,6 +56,12 @@ def test_lowest_margin_of_two_crossings(first, second):
     assert 3e3 < crossover < 4e3 if second < first else 1e3 < crossover < 2e3
 
 
+def test_swapped_loop_sign_fails():
+    f = frequencies()
+    with pytest.raises(stability.StabilityError):
+        stability.phase_margin(f, -100 / (1 + 1j * f / 1e3))
+
+
 def test_loop_below_one_at_start_fails():
     f = frequencies()
     with pytest.raises(stability.StabilityError):
