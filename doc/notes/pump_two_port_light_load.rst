@@ -20,7 +20,10 @@ gives a of about 0.87.
 The 100 uA point itself falls between the 1.3 V and 1.4 V levels, across a
 knee where the slope against the rail rises by half. The fit there gives
 a = 1.02, Rout = 1.43 kohm and g0 = -978 uS, and the loop crosses over at
-251 kHz with 91.7 degrees of margin.
+251 kHz with 91.7 degrees of margin. The loop phase stays within 4 degrees
+of -90 from 1 kHz to 1 MHz. The low rail pole that the review expected does
+not appear, because the steep pump characteristic loads the rail with about
+1.9 mS (4 a / Rout + g0) instead of a small g0.
 
 The figures below are the eight-period averages of that run (schematic,
 tt, 1.8 V, 27 C). Each rail level has two windows, with the output source at
