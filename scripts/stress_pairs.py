@@ -24,6 +24,7 @@ GROUND = {"0", "gnd"}
 # parasitic well diodes. Its CVC device list names them without one, and the diode model cards
 # give only the breakdown voltage (bv of 16.38 V and 16.95 V), which is no rating. They take the
 # 5 V device's 5.5 V on every pair.
+# The project's own copies of the well diodes, without series resistance, rate the same.
 RATINGS = {
     "sky130_fd_pr__nfet_01v8": (("d", "g", "s", "b"), 1.98, 1.98),
     "sky130_fd_pr__pfet_01v8": (("d", "g", "s", "b"), 1.98, 1.98),
@@ -33,6 +34,8 @@ RATINGS = {
     "sky130_fd_pr__res_xhigh_po*": (("r0", "r1", "sub"), 5.5, 5.5),
     "sky130_fd_pr__model__parasitic__diode_pw2dn": (("anode", "cathode"), 5.5, 5.5),
     "sky130_fd_pr__model__parasitic__diode_ps2dn": (("anode", "cathode"), 5.5, 5.5),
+    "ragnegrail_pw2dn": (("anode", "cathode"), 5.5, 5.5),
+    "ragnegrail_ps2dn": (("anode", "cathode"), 5.5, 5.5),
     "sky130_fd_sc_hd__*": (None, 1.98, 1.98),
 }
 
@@ -269,7 +272,7 @@ def flatten(netlist, top_instance, cell_ports):
                                                     tuple(f"n{k + 1}" for k in range(len(child.nodes))))
                 devices.append(Device(child_path, f"primitive {child.name[0]}", terminals,
                                       tuple(net(n) for n in child.nodes), child.where))
-            elif child.target.startswith(KIT_PREFIXES):
+            elif child.target.startswith(KIT_PREFIXES) or child.target in RATINGS:
                 terminals = device_type(child.target, child.where)[0]
                 if terminals is None:
                     terminals = cell_ports.get(child.target)

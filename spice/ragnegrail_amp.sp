@@ -23,12 +23,12 @@ xpboff PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 xkoff K ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * MILLER CAPACITOR PRESET
-* While disabled X sits at VDD and the gate at VDD, so at enable the second
-* stage pulls the gate down at once and the pump starts at full rail, held by
-* the skip comparator. The 0.5 uA pair alone would need several microseconds
-* to slew 5 pF over the gate swing. The pass current limit then brings the
-* gate back near its working point. The switches in the pair and the second
-* stage keep the preset from drawing current while disabled.
+* While disabled X and the gate both sit at VDD, so at enable the second stage
+* pulls the gate down at once and the pump starts at full rail, held by the
+* skip comparator. The 0.5 uA pair alone would take microseconds to slew the
+* Miller capacitor over the gate swing. The pass current limit then brings the
+* gate back near its working point. The switches in the pair and under the
+* second stage keep the preset from drawing current while disabled.
 xpreset X EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * FIRST STAGE
@@ -50,17 +50,17 @@ xsecondsw SS EN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 
 xsecondload OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 3 uA, small so PB comes up fast at enable
 
 * MILLER RC
-xrzero OUT NZ VSS sky130_fd_pr__res_xhigh_po_0p35 l=30  ; proportional gain with the pair's gm
-xcmiller NZ X sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; integral corner near a quarter of crossover
+xrzero OUT NZ VSS sky130_fd_pr__res_xhigh_po_0p35 l=60  ; about 340 kohm, crossover near 700 kHz at 100 uA
+xcmiller NZ X sky130_fd_pr__cap_mim_m3_1 w=25 l=25  ; 1.3 pF, integral corner near half of crossover so a load step recovers within 2 us
 
 * PASS CURRENT LIMIT
 * A replica of the pass device at its own channel length, 1/95 of its width,
-* compares against a 9 uA mirror and pulls X down once the pass current
+* compares against a 25 uA mirror and pulls X down once the pass current
 * passes about three times its 100 uA working value. The replica sits in
 * saturation while the pass device is near triode, so the real trip point lies
-* lower, nearer twice the working current.
+* lower. The mirror draws only what the replica passes.
 xsense K OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlimitref K NB VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58  ; 9 uA, 18 times the bias diode
+xlimitref K NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58  ; 50 times the bias diode
 xlimit X K VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xwires VSS TAP S D1 X NZ OUT NB PB K ragnegrail_amp_wires

@@ -1,3 +1,4 @@
+.include ragnegrail_junctions.sp
 .include ragnegrail_clkgen.sp
 .include ragnegrail_driver.sp
 .include ragnegrail_stage.sp
@@ -49,7 +50,7 @@ xcrb VRAIL VSS ragnegrail_caprow
 xcrc VRAIL VSS ragnegrail_caprow
 
 * deep n-well to substrate, 60 x 110 um
-xdnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=6600 perim=340
+xdnw VSS VDD ragnegrail_ps2dn area=6600 perim=340
 
 xwires VDD VSS VRAIL n1 n2 plate1 plate2 s1 s2 ragnegrail_core_wires
 .ends ragnegrail_core

@@ -8,7 +8,7 @@ xmt IN gate OUT OUT sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=6 as=7.5 pd=
 xmp gate S VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6
 xmn gate S OUT OUT sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6
 * p-well to deep n-well, 18 x 50 um well
-xwell OUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=900 perim=136
+xwell OUT VDD ragnegrail_pw2dn area=900 perim=136
 .ends ragnegrail_stage_first
 
 * BOOSTED TRANSFER STAGE
@@ -22,5 +22,5 @@ xmn gate boost OUT OUT sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4
 xmk boost gate OUT OUT sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.44 ps=1.44
 * CB 0.29 pF, about 30 times the boost node
 xcb boost S sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xwell OUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area={welldiode} perim={wellperim}
+xwell OUT VDD ragnegrail_pw2dn area={welldiode} perim={wellperim}
 .ends ragnegrail_stage
