@@ -33,14 +33,18 @@ The clock generator alone takes more than the 12 uA that the supply budget (ragn
 
 ## Size trials
 
-We tried two size changes on patched copies, each judged by the core bench at ss_1v62_m40 for headroom and by the instrumented run above for supply.
+We tried two size changes on patched copies. Each was judged by the core bench at ss_1v62_m40 for headroom, by the instrumented run above for supply, and by a timing run of the core bench at ss_1v62_m40 with the rs = 0 diode copies. The timing run measures, after 2.5 us, how long before its plate edge each MT gate falls to 0.5 V above its source. The plate edge is taken where the falling plate crosses 1.4 V or the rising plate crosses 0.1 V.
 
-| Change | Output at ff (V) | VDD and rail current at ff (uA) | Efficiency at ff (%) | vout_full_v at ss, kit diodes (V) | vout_full_v at ss, rs = 0 (V) |
+| Change | Efficiency at ff (%) | VDD and rail current at ff (uA) | vout_full_v at ss, kit diodes (V) | vout_full_v at ss, rs = 0 (V) | MT1, MT2, MT3 off before the plate edge at ss (ns) |
 |---|---|---|---|---|---|
-| none | -2.4559 | 300.2 | 41.32 | -2.8402 | -2.8377 |
-| S_1 and S_2 output inverters halved (wn 2.5 to 1.25, wp 6 to 3) | -2.4561 | 299.0 | 41.49 | -2.8364 | -2.8366 |
-| MT1 40 to 32 um, stage 1 well 900 to 756 um2 | -2.4509 | 299.0 | 41.40 | -2.9046 | -2.8278 |
+| none | 41.32 | 300.2 | -2.8402 | -2.8377 | 0.85, 0.41, 0.08 |
+| S_1 and S_2 output inverters halved (wn 2.5 to 1.25, wp 6 to 3) | 41.49 | 299.0 | -2.8364 | -2.8366 | 0.58, 0.24, -0.76 |
+| MT1 40 to 32 um, stage 1 well 900 to 756 um2 | 41.40 | 299.0 | -2.9046 | -2.8278 | 0.96, 0.42, 0.09 |
 
-Halving the S output inverters saves 1.3 uA of clock generator current and leaves the headroom where it was. It is the better of the two, but it is worth 0.17 points of efficiency and slows the S edges that order the switches, so it should go in only with a check of the dead time at ss_1v62_m40. Narrowing MT1 saves 1.2 uA of parasitic charge and costs 10 mV of headroom. The 65 mV that it seems to gain at ss with the kit's diodes is the diodes' error moving with the well's area, not the circuit.
+Halving the S output inverters saves 1.3 uA of clock generator current and leaves the headroom where it was, but MT3 then turns off 0.76 ns after plate 2 has started to rise. That breaks the rule that every MT is off before its plates move, so the change is rejected. Its headroom looks unharmed only because at 100 uA the charge lost in the race is small against the margin.
+
+Narrowing MT1 saves 1.2 uA of parasitic charge, is worth 0.08 points of efficiency and costs 10 mV of headroom. It is safe but not worth a change. The 65 mV that it seems to gain at ss with the kit's diodes is the diodes' error moving with the well's area, not the circuit.
+
+MT3 turns off only 0.08 ns before plate 2 moves even at the present sizes. Any change that slows S_1, loads it, or weakens MN3's boost must be checked against this margin at ss_1v62_m40.
 
 Neither trial touches the large items. The bottom plates are set by the capacitor arrays' parasitic, and the top plates mostly by the 0.25 pF wiring estimate and the p-well junctions. In simulation the largest item by far is the diodes' error, which the fix proposed in that note removes.
