@@ -41,7 +41,7 @@ We tried two size changes on patched copies. Each was judged by the core bench a
 | S_1 and S_2 output inverters halved (wn 2.5 to 1.25, wp 6 to 3) | 41.49 | 299.0 | -2.8364 | -2.8366 | 0.58, 0.24, -0.76 |
 | MT1 40 to 32 um, stage 1 well 900 to 756 um2 | 41.40 | 299.0 | -2.9046 | -2.8278 | 0.96, 0.42, 0.09 |
 
-Halving the S output inverters saves 1.3 uA of clock generator current and leaves the headroom where it was, but MT3 then turns off 0.76 ns after plate 2 has started to rise. That breaks the rule that every MT is off before its plates move, so the change is rejected. Its headroom looks unharmed only because at 100 uA the charge lost in the race is small against the margin.
+Halving the S output inverters saves 1.3 uA of clock generator current and leaves the headroom where it was, but MT3 then turns off 0.76 ns after plate 2 has started to rise. That breaks the rule that every MT is off before its plates move, so the change is rejected. Its headroom barely moved, so the headroom row alone would not have caught it.
 
 Narrowing MT1 saves 1.2 uA of parasitic charge, is worth 0.08 points of efficiency and costs 10 mV of headroom. It is safe but not worth a change. The 65 mV that it seems to gain at ss with the kit's diodes is the diodes' error moving with the well's area, not the circuit.
 
