@@ -42,5 +42,5 @@ The ff_1v98_125 column comes from the bench before the regulation guard was adde
 
 ## Still open
 
-- The split at 100 uA waits for the regulator to start.
+- The split at 100 uA waits for the regulator to start. A trial on a copy outside the repository, with a kit nfet pulling the pass gate low while TAP was above 50 mV, ran into the 30-minute limit of a run at ff_1v98_125 without finishing. A running pump makes the whole run slower still, so the bench entry will need a longer limit (minutes) or a faster deck.
 - The bench's measurement has no test of its own yet. A test needs the measuring section in a file that a known-answer deck can also source.
