@@ -40,10 +40,6 @@ The error also slows the solver. The core bench at ss_1v62_m40 took 2.7 CPU-minu
 
 ## Fix
 
-The fix lies in the core's netlist, which the supply work does not own, so it is proposed here and not applied. The junction is never forward biased in this design and its leakage is negligible. We propose carrying it as its capacitance, a capacitor from each output-side node to VDD in the core's wire-load file, valued from the kit's cj and cjsw at the working reverse bias.
+The core now carries its well junctions as ragnegrail_pw2dn and ragnegrail_ps2dn, two small subcircuits beside the core. Each keeps the kit's junction capacitance, leakage and breakdown parameters, with the kit's corner switches, and leaves out only the series resistance, which at these currents drops nanovolts. So the junction still follows the corner and the temperature, and the stress figure still takes the p-well to deep n-well pair from the instance.
 
-We tried this at ff_1v98_125 on the instrumented copy, with 178, 111 and 95 fF from N1, N2 and VNEG to VDD. These are the rs = 0 diode's small-signal capacitances at that corner, taken at our estimate of each node's mean reverse bias (2.6, 3.7 and 4.5 V). The output (-2.4559 V), the core's VDD current (28.5 uA) and the rail current (271.7 uA) matched the rs = 0 copies to the digits shown. The same check at ss_1v62_m40 gives about 1.5 times the capacitance, so the capacitors need a value per corner, for example from a parameter that the corner sets.
-
-- The stress figure must then take the p-well to deep n-well pair from node voltages instead of from the diode instance.
-- Copying the kit's model card with rs = 0 into the project would also work, but it is a copy of the kit's own model and stays out.
-- The deep n-well diode to the substrate has its anode on the ideal ground, so it cannot disturb the pump. Its cathode current, the one that a supply reading sees, stayed at 0.03 uA.
+Carrying the junction as a fixed capacitor in the wire-load file also matched at ff_1v98_125 (178, 111 and 95 fF from N1, N2 and VNEG to VDD), but needed a value per corner and lost the junction from the stress pairs, so we did not take it.
