@@ -23,6 +23,17 @@ ren en_source en 500
 xdut vdd 0 vref clk en rst_n vneg ready ragnegrail
 cready ready 0 10f
 
+* OPERATING POINT
+* The poly divider has a false operating point with its taps at hundreds of volts,
+* which some mismatch draws found. Everything starts at ground while EN is low.
+.nodeset v(vneg)=0 v(xdut.tap)=0 v(xdut.trip)=0 v(xdut.xcore.n1)=0 v(xdut.xcore.n2)=0
++ v(xdut.xdivider.top)=0 v(xdut.xdivider.t1)=0 v(xdut.xdivider.t2)=0 v(xdut.xdivider.t3)=0 v(xdut.xdivider.t4)=0 v(xdut.xdivider.t5)=0
++ v(xdut.xdivider.t6)=0 v(xdut.xdivider.t7)=0 v(xdut.xdivider.t8)=0 v(xdut.xdivider.t9)=0 v(xdut.xdivider.t10)=0 v(xdut.xdivider.t11)=0
++ v(xdut.xdivider.b1)=0 v(xdut.xdivider.b2)=0 v(xdut.xdivider.b3)=0 v(xdut.xdivider.b4)=0 v(xdut.xdivider.b5)=0 v(xdut.xdivider.b6)=0
++ v(xdut.xdivider.b7)=0 v(xdut.xdivider.b8)=0 v(xdut.xdivider.b9)=0 v(xdut.xdivider.b10)=0 v(xdut.xdivider.b11)=0 v(xdut.xdivider.b12)=0
++ v(xdut.xdivider.b13)=0 v(xdut.xdivider.b14)=0 v(xdut.xdivider.b15)=0 v(xdut.xdivider.b16)=0 v(xdut.xdivider.b17)=0 v(xdut.xdivider.b18)=0
++ v(xdut.xdivider.b19)=0 v(xdut.xdivider.b20)=0 v(xdut.xdivider.b21)=0 v(xdut.xdivider.b22)=0 v(xdut.xdivider.b23)=0 v(xdut.xdivider.b24)=0
+
 * LOAD
 * vload in series with the sink reads the load current. The sink carries its
 * current only once VNEG is below about -0.2 V, as a real load would.
