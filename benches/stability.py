@@ -148,6 +148,8 @@ def worst_margin(results):
 
 ERROR_PATTERN = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|doAnalyses|singular matrix"
                            r"|timestep too small|no such vector|failed", re.IGNORECASE | re.MULTILINE)
+OPERATING_POINT_SEARCH = re.compile(r"^Warning: (dynamic gmin stepping failed|singular matrix)",
+                                    re.IGNORECASE)
 
 
 def run_ngspice(deck, folder, name):
@@ -159,10 +161,25 @@ def run_ngspice(deck, folder, name):
     log = log_path.read_text() if log_path.exists() else ""
     if result.returncode != 0:
         raise StabilityError(f"ngspice failed on {deck_path.name} (exit {result.returncode}), see {log_path}")
-    found = ERROR_PATTERN.search(log)
+    found = log_error(log)
     if found:
-        raise StabilityError(f"ngspice reported '{found.group(0).strip()}' in {log_path}")
+        raise StabilityError(f"ngspice reported '{found}' in {log_path}")
     return log
+
+
+def log_error(log):
+    """The first error in an ngspice log, or None.
+
+    A failed gmin step and its singular-matrix warning are part of the
+    operating point search, and count only when no later stepping completed."""
+    searched = "stepping completed" in log
+    for line in log.splitlines():
+        if searched and OPERATING_POINT_SEARCH.search(line):
+            continue
+        found = ERROR_PATTERN.search(line)
+        if found:
+            return found.group(0).strip()
+    return None
 
 
 def read_echoed(log, names):

@@ -282,3 +282,24 @@ def test_missing_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert stability.main() == 1
     assert "not set" in capsys.readouterr().err
+
+
+# NGSPICE LOG
+
+def test_a_completed_gmin_search_is_no_error():
+    log = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x.t1\n"
+           "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+           "Note: True gmin stepping completed\n")
+    assert stability.log_error(log) is None
+
+
+def test_a_failed_gmin_search_is_an_error():
+    log = "Warning: Dynamic gmin stepping failed\nError: no convergence in operating point\n"
+    assert stability.log_error(log) is not None
+    assert stability.log_error("Warning: Dynamic gmin stepping failed\n") is not None
+
+
+def test_an_error_after_a_completed_search_still_counts():
+    log = ("Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n"
+           "Error: measure  pm  failed\n")
+    assert stability.log_error(log) == "Error"

@@ -69,3 +69,12 @@ Deck notes
 - SIGNOFF_DIR is not in the deck's environment under ``signoff sim``, so the
   deck writes loadstep.dat into its own run folder, where the post script
   reads it.
+
+Fix
+---
+
+The amplifier now presets its Miller capacitor while disabled and ramps its
+reference at enable (see the note on the pump idle after enable). With the
+preset and the new Miller RC the load step ran at tt and ss_1v62_m40 and
+settled in 1.73 us and 1.43 us with one overshoot each, in the first whole
+signoff run before the soft start.

@@ -35,8 +35,11 @@ l = 90 (514 k)     20 x 20 (0.8 p) 78.5 deg    1148 kHz      1.36 us       0.08 
 
 No run overshot the 1 % band.
 
-Proposal
---------
+Change
+------
+
+The amplifier now carries the first of these.
+
 
 - Double the Miller resistor to l = 60 um (about 343 kohm) and shrink the
   Miller capacitor to 25 by 25 um (about 1.3 pF). Crossover at 100 uA moves
