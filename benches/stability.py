@@ -69,20 +69,25 @@ def fit_two_port(rail, output, output_current, rail_current):
 
 
 def bracket(levels, currents, target):
-    """Index k of the adjacent levels whose currents enclose target."""
+    """Index k of the adjacent levels whose currents enclose target.
+
+    The lowest levels come first in the run, while the pump nodes still charge
+    from rest, so only the staircase from the bracket up must rise."""
     currents = np.asarray(currents, dtype=float)
     if currents.size != len(levels) or currents.size < 2:
         raise StabilityError("one current per rail level is needed")
     if not np.all(np.isfinite(currents)):
         raise StabilityError("a level current is not finite")
-    if np.any(np.diff(currents) <= 0):
-        raise StabilityError("output current does not rise with the rail")
-    for k in range(currents.size - 1):
+    for k in range(currents.size - 2, -1, -1):
+        if np.any(np.diff(currents[k:]) <= 0):
+            break
         if currents[k] <= target <= currents[k + 1]:
             return k
-    raise StabilityError(
-        f"{target * 1e6:.4g} uA lies outside the staircase, "
-        f"{currents[0] * 1e6:.4g} to {currents[-1] * 1e6:.4g} uA")
+    if np.all(np.diff(currents) > 0):
+        raise StabilityError(
+            f"{target * 1e6:.4g} uA lies outside the staircase, "
+            f"{currents[0] * 1e6:.4g} to {currents[-1] * 1e6:.4g} uA")
+    raise StabilityError("output current does not rise with the rail around the operating point")
 
 
 def check_bounds(name, value):

@@ -3,7 +3,7 @@
 CTRL_RTL := rtl/ragnegrail_ctrl.sv
 CTRL_VVP := build/ctrl/ragnegrail_ctrl.vvp
 
-.PHONY: ctrl-vvp ctrl-test
+.PHONY: ctrl-vvp
 
 ctrl-vvp: $(CTRL_VVP)
 
@@ -11,6 +11,3 @@ ctrl-vvp: $(CTRL_VVP)
 $(CTRL_VVP): $(CTRL_RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s ragnegrail_ctrl -o $@ $(CTRL_RTL)
-
-ctrl-test: $(CTRL_VVP)
-	python3 -m pytest -q tests/test_ctrl.py

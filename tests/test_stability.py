@@ -303,3 +303,17 @@ def test_an_error_after_a_completed_search_still_counts():
     log = ("Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n"
            "Error: measure  pm  failed\n")
     assert stability.log_error(log) == "Error"
+
+
+def test_bracket_ignores_disorder_below_the_operating_point():
+    # the first levels run while the pump charges from rest
+    currents = (-56e-6, -97e-6, -45e-6, 21e-6, 99e-6, 183e-6, 271e-6)
+    levels = tuple(1.0 + 0.1 * k for k in range(7))
+    assert stability.bracket(levels, currents, 100e-6) == 4
+    assert stability.bracket(levels, currents, 10e-6) == 2
+
+
+def test_bracket_with_a_dip_above_the_operating_point_fails():
+    currents = (10e-6, 30e-6, 60e-6, 50e-6, 90e-6)
+    with pytest.raises(stability.StabilityError, match="does not rise"):
+        stability.bracket(tuple(range(5)), currents, 20e-6)

@@ -19,3 +19,7 @@ The sense device is a 1.8 V pfet_01v8 whose gate is the pass gate and whose drai
 
 - K was not written out in this run, so we do not yet know when the dip occurs. GATE peaked at 1.88 V at 7.16 us, after EN fell, which makes the disable edge one candidate.
 - The pump was idle in this run. A regulating pump drives GATE lower, and VNEG and N2 further negative, so these figures are not the worst case and must be taken again once the pump regulates.
+
+## Since then
+
+The amplifier now presets its Miller capacitor and its current limit has a new replica and reference (see the note on the pump idle after enable). In the later regulation runs at tt the rating figure is set by the clock generator instead (see the note on clock generator nodes beyond the rails), so this device is no longer the worst pair. Its own value was not read out.

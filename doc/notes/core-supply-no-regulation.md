@@ -27,3 +27,7 @@ The amplifier is not part of the supply work, so the fix is proposed and not app
 - Preset the Miller node at enable to the level it holds in regulation, so the integrator starts near its operating point.
 
 Either must be checked against the startup row at every corner and against the stress row at 1.98 V, since a full-rail start leans on the skip comparator to bound the overshoot.
+
+## Since then
+
+The amplifier's Miller preset and the resized pass current limit made the regulator start (see the note on the pump idle after enable). The supply bench runs under a row of its own at ff_1v98_125 in every signoff run.

@@ -44,3 +44,21 @@ The ff_1v98_125 column comes from the bench before the regulation guard was adde
 
 - The split at 100 uA waits for the regulator to start. A trial on a copy outside the repository, with a kit nfet pulling the pass gate low while TAP was above 50 mV, ran into the 30-minute limit of a run at ff_1v98_125 without finishing. A running pump makes the whole run slower still, so the bench entry will need a longer limit (minutes) or a faster deck.
 - The bench's measurement has no test of its own yet. A test needs the measuring section in a file that a known-answer deck can also source.
+
+## Split at 100 uA
+
+Once the regulator started, the supply bench ran in the whole signoff run at ff_1v98_125 and 100 uA (schematic with estimated wire loads, 4.9 CPU-minutes). The budget's total was 332 uA against 358 uA for 35 %.
+
+| Item | uA |
+| --- | --- |
+| pump core from VDD (clock generator, gate pairs) | 28.5 |
+| drivers through the pass device (VRAIL) | 283.8 |
+| amplifier from VDD | 10.3 |
+| comparator | 4.5 |
+| divider from VDD (switch drivers) | 0.2 |
+| control logic buffers | 0.0003 |
+| total from VDD | 327.4 |
+| divider from VREF | 3.5 |
+| amplifier bias from VREF | 0.55 |
+
+VNEG averaged -2.492 V and the efficiency was 38.2 %. The amplifier's 10.3 uA includes the pass current limit's replica, which carries about one ninety-fifth of the pass current.
