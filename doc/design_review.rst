@@ -121,7 +121,8 @@ Cases of the second reading
      - serious
      - Trip point moved to about -2.62 V, and ripple judged on every
        mismatch sample.
-     - Row ripple_mismatch of our own with 8 samples.
+     - Rows ripple_mismatch (8 samples), skip_trip at every corner and
+       skip_trip_mismatch (8 samples) of our own.
    * - A4
      - EN falling from -2.5 V drives TAP to -0.81 V, which overstresses
        1.8 V inputs, while the stress row holds every device to 5.5 V.

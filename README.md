@@ -36,7 +36,7 @@ Each block has its estimated wire loads in a `_wires.sp` file beside it. The wel
 
 ## Results
 
-All figures come from one `signoff run signoff/ragnegrail.toml` on the schematic with estimated wire loads (no layout is drawn yet). The phase margins at ss_1v62_m40 (67.9 and 75.9 deg) come from a later `signoff sim` of the stability bench, after its fit learned to skip the first rail levels. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
+All figures come from one `signoff run signoff/ragnegrail.toml` on the schematic with estimated wire loads (no layout is drawn yet). The phase margins at ss_1v62_m40 (67.9 and 75.9 deg) come from a later `signoff sim` of the stability bench, after its fit learned to skip the first rail levels, and the skip trip rows from `signoff sim` of the trip bench at each corner and over 8 samples. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
 
 | Row | Limit | Worst figure | Where | Status |
 | --- | --- | --- | --- | --- |
@@ -60,6 +60,8 @@ All figures come from one `signoff run signoff/ragnegrail.toml` on the schematic
 | vneg_before_enable (own) | 0.3 V | 0.001 V | ff_1v98_125 | met |
 | skipping_ended (own) | 0.02 | 0.24 | tt, 10 uA, sample 3 | open |
 | supply_split (own) | 358 uA | 327 uA | ff_1v98_125, 100 uA | met |
+| skip_trip (own) | -2.70 to -2.585 V | -2.604 V | ff_1v98_125 | met |
+| skip_trip_mismatch (own) | -2.70 to -2.585 V | -2.592 V | tt, 8 samples | met |
 | model_agreement, ctrl and flow rows | | not built yet | | open |
 
 The planted fault (tests/faults/mt1_bulk_on_input.patch, MT1's p-well on its input-side node) fails pump_headroom as it should.
@@ -90,9 +92,10 @@ CPU time of one run on this machine, read from the whole signoff run (8 runs at 
 | loadstep | 3 | 3.9 to 4.4 min |
 | supply | 1 | 4.9 min |
 | stability | 3 | about 1.3 min |
+| trip | 3, and 8 samples | 4.5 to 5 min |
 | core | 3, and 3 more for the planted fault | 0.7 to 1.0 min |
 
-The whole `signoff run` took 171 CPU-minutes, 26 minutes on 8 cores. A regulation run is above the 2 minutes that the plan allows, and this stays on the pending list.
+The whole `signoff run` took 171 CPU-minutes, 26 minutes on 8 cores, and the whole .ci/run on a clean clone took 31 minutes (186 CPU-minutes), both before the trip rows were added. A regulation run is above the 2 minutes that the plan allows, and this stays on the pending list.
 
 ## Documents
 
