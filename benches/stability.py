@@ -206,28 +206,12 @@ def read_echoed(log, names):
 def read_columns(path, names):
     """Columns of a wrdata file whose first column is the scale."""
     try:
-        lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise StabilityError(f"cannot read {path}: {error}") from error
-    if len(lines) < 3:
-        raise StabilityError(f"{path} holds no data")
-    header = [name.lower() for name in lines[0].split()]
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise StabilityError(f"{path} line {number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise StabilityError(f"{path} line {number}: {error}") from error
-    data = np.array(rows)
-    columns = {}
-    for name in names:
-        if header.count(name.lower()) != 1:
-            raise StabilityError(f"{path} lacks a single column {name}")
-        columns[name] = data[:, header.index(name.lower())]
-    if not np.all(np.isfinite(data)):
+        table = measure.read_table(path)
+        measure.require_columns(path, table, names)
+    except measure.MeasurementError as error:
+        raise StabilityError(str(error)) from error
+    columns = {name: table[name.lower()] for name in names}
+    if not all(np.all(np.isfinite(column)) for column in table.values()):
         raise StabilityError(f"{path} holds NaN or infinite values")
     return columns
 

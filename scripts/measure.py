@@ -241,8 +241,8 @@ def load_step(time, load, low, high, tolerance=0.2, settle=0.5e-6, fraction=0.1)
 
 # FILES
 
-def read_wrdata(path, required):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
     try:
         with open(path) as handle:
             lines = [line for line in handle.read().splitlines() if line.strip()]
@@ -251,8 +251,6 @@ def read_wrdata(path, required):
     if len(lines) < 3:
         raise MeasurementError(f"{path} holds no data")
     names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != "time":
-        raise MeasurementError(f"{path} does not start with a header naming time")
     if len(set(names)) != len(names):
         raise MeasurementError(f"{path} repeats a column name")
     rows = []
@@ -265,10 +263,21 @@ def read_wrdata(path, required):
         except ValueError as error:
             raise MeasurementError(f"{path} line {number}: {error}") from error
     data = np.array(rows)
-    columns = {name: data[:, k] for k, name in enumerate(names)}
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def require_columns(path, columns, required):
     missing = [name for name in required if name.lower() not in columns]
     if missing:
         raise MeasurementError(f"{path} lacks column {', '.join(missing)}")
+
+
+def read_wrdata(path, required):
+    """Columns of a transient wrdata file, time first, each checked as a waveform."""
+    columns = read_table(path)
+    if next(iter(columns)) != "time":
+        raise MeasurementError(f"{path} does not start with a header naming time")
+    require_columns(path, columns, required)
     check_waveform(columns["time"], columns["time"])
     for name in required:
         check_waveform(columns["time"], columns[name.lower()])
