@@ -27,7 +27,7 @@ bload 0 vneg i = {iload} * (1 - u(time - 3u)) * 0.5 * (1 + tanh((-v(vneg) - 0.2)
 .control
 set num_threads=1
 save v(vneg) v(vrail) i(vvdd)
-tran 0.1n 5u
+tran 0.4n 5u
 meas tran vout_full_v avg v(vneg) from=2.5u to=3u
 meas tran voc_v avg v(vneg) from=4.5u to=5u
 meas tran vrail_v avg v(vrail) from=2.5u to=3u

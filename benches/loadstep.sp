@@ -11,7 +11,8 @@ rvref vref_source vref 500
 * Reset is held across the first rising clock edge at 10 ns and EN rises just
 * after it, so bias_en rises at 160 ns and run at 360 ns. The logic sees only
 * input events, so a reset released before the first edge never clears its
-* registers. The step at 3 us leaves about 2.6 us of run to reach the 10 uA state.
+* registers. The step at 4 us leaves about 3.6 us of run to settle at 10 uA,
+* and the microsecond before it is checked for drift and skipping.
 vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 vrst rst_n_source 0 pwl(0 0 30n 0 31n {vdd})
 ven en_source 0 pwl(0 0 35n 0 36n {vdd})
@@ -27,17 +28,12 @@ cready ready 0 10f
 * The poly divider has a false operating point with its taps at hundreds of volts,
 * which some mismatch draws found. Everything starts at ground while EN is low.
 .nodeset v(vneg)=0 v(xdut.tap)=0 v(xdut.trip)=0 v(xdut.xcore.n1)=0 v(xdut.xcore.n2)=0
-+ v(xdut.xdivider.top)=0 v(xdut.xdivider.t1)=0 v(xdut.xdivider.t2)=0 v(xdut.xdivider.t3)=0 v(xdut.xdivider.t4)=0 v(xdut.xdivider.t5)=0
-+ v(xdut.xdivider.t6)=0 v(xdut.xdivider.t7)=0 v(xdut.xdivider.t8)=0 v(xdut.xdivider.t9)=0 v(xdut.xdivider.t10)=0 v(xdut.xdivider.t11)=0
-+ v(xdut.xdivider.b1)=0 v(xdut.xdivider.b2)=0 v(xdut.xdivider.b3)=0 v(xdut.xdivider.b4)=0 v(xdut.xdivider.b5)=0 v(xdut.xdivider.b6)=0
-+ v(xdut.xdivider.b7)=0 v(xdut.xdivider.b8)=0 v(xdut.xdivider.b9)=0 v(xdut.xdivider.b10)=0 v(xdut.xdivider.b11)=0 v(xdut.xdivider.b12)=0
-+ v(xdut.xdivider.b13)=0 v(xdut.xdivider.b14)=0 v(xdut.xdivider.b15)=0 v(xdut.xdivider.b16)=0 v(xdut.xdivider.b17)=0 v(xdut.xdivider.b18)=0
-+ v(xdut.xdivider.b19)=0 v(xdut.xdivider.b20)=0 v(xdut.xdivider.b21)=0 v(xdut.xdivider.b22)=0 v(xdut.xdivider.b23)=0 v(xdut.xdivider.b24)=0
++ v(xdut.xdivider.top)=0 v(xdut.xdivider.t1)=0 v(xdut.xdivider.t2)=0 v(xdut.xdivider.b1)=0 v(xdut.xdivider.b2)=0 v(xdut.xdivider.b3)=0 v(xdut.xdivider.b4)=0
 
 * LOAD
 * vload in series with the sink reads the load current. The sink carries its
 * current only once VNEG is below about -0.2 V, as a real load would.
-vprofile profile 0 pwl(0 10u 3u 10u 3.1u 100u)
+vprofile profile 0 pwl(0 10u 4u 10u 4.1u 100u)
 cload vneg 0 200p
 vload sink vneg 0
 bload 0 sink i = v(profile) * 0.5 * (1 + tanh((-v(vneg) - 0.2) / 0.03))
@@ -50,15 +46,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vneg) i(vload) v(vdd) v(xdut.gate) v(xdut.vrail) xdut.skip
-tran 0.1n 6u
+tran 0.4n 6.5u
 
-* PASS GATE AND RAIL AROUND THE STEP
-meas tran gate_10u_v avg v(xdut.gate) from=2.5u to=3u
-meas tran gate_100u_v avg v(xdut.gate) from=5u to=6u
-meas tran vrail_10u_v avg v(xdut.vrail) from=2.5u to=3u
-meas tran vrail_100u_v avg v(xdut.vrail) from=5u to=6u
-meas tran skip_10u_ns integ xdut.skip from=2.5u to=3u
-let skip_10u_fraction = skip_10u_ns / (v(vdd)[0] * 0.5u)
+* STATE BEFORE AND AFTER THE STEP
+meas tran gate_10u_v avg v(xdut.gate) from=3u to=4u
+meas tran gate_100u_v avg v(xdut.gate) from=5.5u to=6.5u
+meas tran vrail_10u_v avg v(xdut.vrail) from=3u to=4u
+meas tran vrail_100u_v avg v(xdut.vrail) from=5.5u to=6.5u
+meas tran skip_10u_ns integ xdut.skip from=3u to=4u
+let skip_10u_fraction = skip_10u_ns / (v(vdd)[0] * 1u)
 echo "skip_10u_fraction = $&skip_10u_fraction"
 
 * The deck runs in its own folder, where the post script looks. SIGNOFF_DIR is

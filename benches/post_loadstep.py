@@ -8,6 +8,7 @@ import measure  # noqa: E402
 
 LOAD_BEFORE = 10e-6
 LOAD_AFTER = 100e-6
+PRESTEP_WINDOW = 1e-6
 
 
 def figures(path):
@@ -19,7 +20,8 @@ def figures(path):
         raise measure.MeasurementError("the run ends less than 1.5 us after the step")
     settle = measure.settling_time(time, vneg, step, final)
     overshoots = measure.overshoot_count(time, vneg, step, final)
-    return {"settle_us": settle * 1e6, "overshoots": overshoots}
+    before = measure.drift(time, vneg, step - PRESTEP_WINDOW, step)
+    return {"settle_us": settle * 1e6, "overshoots": overshoots, "prestep_drift_mv": abs(before) * 1e3}
 
 
 def main():
@@ -34,6 +36,7 @@ def main():
         return 1
     print(f"settle_us = {values['settle_us']:.6g}")
     print(f"overshoots = {values['overshoots']:d}")
+    print(f"prestep_drift_mv = {values['prestep_drift_mv']:.6g}")
     return 0
 
 

@@ -26,12 +26,7 @@ xdut vdd 0 vref clk en rst_n vneg ready ragnegrail
 * The poly divider has a false operating point with its taps at hundreds of volts,
 * which some mismatch draws found. Everything starts at ground while EN is low.
 .nodeset v(vneg)=0 v(xdut.tap)=0 v(xdut.trip)=0 v(xdut.xcore.n1)=0 v(xdut.xcore.n2)=0
-+ v(xdut.xdivider.top)=0 v(xdut.xdivider.t1)=0 v(xdut.xdivider.t2)=0 v(xdut.xdivider.t3)=0 v(xdut.xdivider.t4)=0 v(xdut.xdivider.t5)=0
-+ v(xdut.xdivider.t6)=0 v(xdut.xdivider.t7)=0 v(xdut.xdivider.t8)=0 v(xdut.xdivider.t9)=0 v(xdut.xdivider.t10)=0 v(xdut.xdivider.t11)=0
-+ v(xdut.xdivider.b1)=0 v(xdut.xdivider.b2)=0 v(xdut.xdivider.b3)=0 v(xdut.xdivider.b4)=0 v(xdut.xdivider.b5)=0 v(xdut.xdivider.b6)=0
-+ v(xdut.xdivider.b7)=0 v(xdut.xdivider.b8)=0 v(xdut.xdivider.b9)=0 v(xdut.xdivider.b10)=0 v(xdut.xdivider.b11)=0 v(xdut.xdivider.b12)=0
-+ v(xdut.xdivider.b13)=0 v(xdut.xdivider.b14)=0 v(xdut.xdivider.b15)=0 v(xdut.xdivider.b16)=0 v(xdut.xdivider.b17)=0 v(xdut.xdivider.b18)=0
-+ v(xdut.xdivider.b19)=0 v(xdut.xdivider.b20)=0 v(xdut.xdivider.b21)=0 v(xdut.xdivider.b22)=0 v(xdut.xdivider.b23)=0 v(xdut.xdivider.b24)=0
++ v(xdut.xdivider.top)=0 v(xdut.xdivider.t1)=0 v(xdut.xdivider.t2)=0 v(xdut.xdivider.b1)=0 v(xdut.xdivider.b2)=0 v(xdut.xdivider.b3)=0 v(xdut.xdivider.b4)=0
 
 * LOAD
 * The sink carries iload only once VNEG is below about -0.2 V, as a real load would.
@@ -48,7 +43,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vneg) v(en) v(vdd) v(vref_source) i(vvdd) i(vvref) i(vsink) xdut.skip
-tran 0.1n 7.5u
+tran 0.4n 7.5u
 
 * OUTPUT
 meas tran vout_v avg v(vneg) from=6u to=7u
@@ -76,7 +71,7 @@ echo "efficiency_pct = $&efficiency_pct"
 echo "skip_fraction = $&skip_fraction"
 
 source benches/stress/regulation_pairs.ngs
-wrdata regulation.dat v(vneg) v(en)
+wrdata regulation.dat v(vneg) v(en) v(xdut.vrail) v(xdut.gate) xdut.skip
 .endc
 
 .end

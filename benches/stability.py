@@ -369,7 +369,7 @@ rvref vref_source vref 500
 ven en 0 {vdd}
 
 * AMPLIFIER, PASS DEVICE AND DIVIDER
-xamp vdd 0 vref en tap_amp gate ragnegrail_amp
+xamp vdd 0 vref en tap_amp gate vrail 0 ragnegrail_amp
 xpass vdd 0 en gate pass_drain ragnegrail_pass
 vpass pass_drain vrail 0
 xdivider vdd 0 vref en tap trip vneg ragnegrail_divider

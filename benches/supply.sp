@@ -35,7 +35,7 @@ ren en_source en 500
 xctrl vdd_ctrl 0 clk rst_n en skip bias_en run ready ragnegrail_ctrl_cosim
 xcore vdd_core 0 clk run vrail vneg ragnegrail_core
 xpass vdd_rail 0 bias_en gate vrail ragnegrail_pass
-xamp vdd_amp 0 vref_amp bias_en tap gate ragnegrail_amp
+xamp vdd_amp 0 vref_amp bias_en tap gate vrail skip ragnegrail_amp
 xdivider vdd_divider 0 vref_divider bias_en tap trip vneg ragnegrail_divider
 xcomp vdd_comp 0 bias_en clk trip skip ragnegrail_comp
 
@@ -43,12 +43,7 @@ xcomp vdd_comp 0 bias_en clk trip skip ragnegrail_comp
 * The poly divider has a false operating point with its taps at hundreds of volts,
 * which some mismatch draws found. Everything starts at ground while EN is low.
 .nodeset v(vneg)=0 v(tap)=0 v(trip)=0 v(xcore.n1)=0 v(xcore.n2)=0
-+ v(xdivider.top)=0 v(xdivider.t1)=0 v(xdivider.t2)=0 v(xdivider.t3)=0 v(xdivider.t4)=0 v(xdivider.t5)=0
-+ v(xdivider.t6)=0 v(xdivider.t7)=0 v(xdivider.t8)=0 v(xdivider.t9)=0 v(xdivider.t10)=0 v(xdivider.t11)=0
-+ v(xdivider.b1)=0 v(xdivider.b2)=0 v(xdivider.b3)=0 v(xdivider.b4)=0 v(xdivider.b5)=0 v(xdivider.b6)=0
-+ v(xdivider.b7)=0 v(xdivider.b8)=0 v(xdivider.b9)=0 v(xdivider.b10)=0 v(xdivider.b11)=0 v(xdivider.b12)=0
-+ v(xdivider.b13)=0 v(xdivider.b14)=0 v(xdivider.b15)=0 v(xdivider.b16)=0 v(xdivider.b17)=0 v(xdivider.b18)=0
-+ v(xdivider.b19)=0 v(xdivider.b20)=0 v(xdivider.b21)=0 v(xdivider.b22)=0 v(xdivider.b23)=0 v(xdivider.b24)=0
++ v(xdivider.top)=0 v(xdivider.t1)=0 v(xdivider.t2)=0 v(xdivider.b1)=0 v(xdivider.b2)=0 v(xdivider.b3)=0 v(xdivider.b4)=0
 
 * LOAD
 cload vneg 0 200p
@@ -62,7 +57,7 @@ save v(vneg) v(vdd) v(vref_source) v(vrail) v(gate) v(skip)
 save i(vvdd) i(vvref) i(vload)
 save i(vvdd_core) i(vvdd_rail) i(vvdd_amp) i(vvdd_divider) i(vvdd_comp) i(vvdd_ctrl)
 save i(vvref_amp) i(vvref_divider)
-tran 0.1n 7u
+tran 0.4n 7u
 
 * WINDOW
 * Twenty whole clock periods, the regulation bench's window

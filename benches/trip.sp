@@ -29,7 +29,7 @@ xloadn skipb skip 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.11 pd=1
 .control
 set num_threads=1
 save v(vneg) v(tap) v(trip) v(skip) v(clk) i(vrefsrc) i(vddcomp)
-tran 0.1n 17u
+tran 0.4n 17u
 
 * TRIP POINT
 meas tran skip_settled_v find v(skip) at=2.5u

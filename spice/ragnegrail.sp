@@ -15,7 +15,7 @@ xcore VDD VSS CLK RUN VRAIL VNEG ragnegrail_core
 
 * RAIL REGULATION
 xpass VDD VSS BIAS_EN GATE VRAIL ragnegrail_pass
-xamp VDD VSS VREF BIAS_EN TAP GATE ragnegrail_amp
+xamp VDD VSS VREF BIAS_EN TAP GATE VRAIL SKIP ragnegrail_amp
 xdivider VDD VSS VREF BIAS_EN TAP TRIP VNEG ragnegrail_divider
 
 * CYCLE SKIPPING

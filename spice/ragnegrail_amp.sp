@@ -2,7 +2,7 @@
 
 .include ragnegrail_amp_wires.sp
 
-.subckt ragnegrail_amp VDD VSS VREF EN TAP OUT
+.subckt ragnegrail_amp VDD VSS VREF EN TAP OUT RAIL SKIP
 
 * ENABLE INVERTER
 xeninvp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -63,6 +63,38 @@ xsense K OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xlimitref K NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58  ; 50 times the bias diode
 xlimit X K VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xwires VSS TAP S D1 X NZ OUT NB PB K ragnegrail_amp_wires
+* SKIP BOOST
+* While the comparator skips, VNEG is beyond its trip point and the error at TAP
+* is far larger than the integrator was sized for, which would then crawl the
+* gate up at about 0.1 V/us for microseconds. A 1 uA pull on X for each skipped
+* cycle lifts the gate by about 40 mV a cycle instead.
+xboostsw XB SKIP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xboost X NB XB VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1 uA, twice the bias diode
+
+* RAIL SINK
+* The pump is an actively switched converter that runs backwards once VNEG is
+* beyond what the rail supports, so a PMOS pass device alone cannot bring the
+* rail down after an overshoot. This sink takes up to about 40 uA from the rail
+* once the pass current falls below about 40 uA, and none at either working
+* point (about 100 uA at 10 uA of load, 330 uA at 100 uA), so it costs no
+* efficiency. A replica of the pass device is subtracted from a 0.5 uA
+* reference, and the difference is mirrored 80 times onto the rail.
+xsinkref SA PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 0.5 uA, 1:1 with the PMOS diode
+xsinkreplica SR OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 1/95 of the pass device
+xsinkrdiode SR SR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkrmirror SA SR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkdiode SA SA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink RAIL SA VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=45.8 ps=57.25  ; 80 times the diode
+
+* GATE CLAMP
+* The same difference current, four times over, is fed into X, so the gate
+* stops just above the pass device's cut-off with about 10 uA still flowing.
+* Without it, the skip boost and the integrator wind the gate up to VDD, and
+* the way back down to the working point takes microseconds.
+xclampn CN SA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclampd CN CN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclampp X CN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xwires VSS TAP S D1 X NZ OUT NB PB K SA SR CN ragnegrail_amp_wires
 
 .ends ragnegrail_amp

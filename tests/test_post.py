@@ -170,6 +170,30 @@ def test_loadstep_single_overshoot(tmp_path):
     assert figures["overshoots"] == 1
 
 
+def ramp_before_step(slope):
+    def deviation(time):
+        start = STEP - 1e-6
+        return slope * np.clip(time - start, 0, None) * (time < STEP)
+    return deviation
+
+
+@pytest.mark.parametrize("slope", [10e3, -4e3])
+def test_loadstep_prestep_drift(tmp_path, slope):
+    # the cycle averages of the two halves of the microsecond before the step differ by slope x 0.5 us
+    write_wrdata(tmp_path / "loadstep.dat", loadstep_run(deviation=ramp_before_step(slope)))
+    result, figures = run_post("post_loadstep.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["prestep_drift_mv"] == pytest.approx(abs(slope) * 0.5e-6 * 1e3, rel=0.02)
+
+
+def test_loadstep_flat_before_step_has_no_drift(tmp_path):
+    write_wrdata(tmp_path / "loadstep.dat", loadstep_run())
+    result, figures = run_post("post_loadstep.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    # the 50 mV clock ripple leaves 0.15 mV, since the step is not on a clock edge
+    assert figures["prestep_drift_mv"] == pytest.approx(0, abs=0.2)
+
+
 def test_loadstep_figures_called_directly(tmp_path):
     path = tmp_path / "loadstep.dat"
     write_wrdata(path, loadstep_run(deviation=droop_then_overshoot))
