@@ -50,17 +50,19 @@ xsecondsw SS EN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 
 xsecondload OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 3 uA, small so PB comes up fast at enable
 
 * MILLER RC
-xrzero OUT NZ VSS sky130_fd_pr__res_xhigh_po_0p35 l=60  ; about 340 kohm, crossover near 700 kHz at 100 uA
-xcmiller NZ X sky130_fd_pr__cap_mim_m3_1 w=25 l=25  ; 1.3 pF, integral corner near half of crossover so a load step recovers within 2 us
+xrzero OUT NZ VSS sky130_fd_pr__res_xhigh_po_0p35 l=120  ; about 690 kohm, crossover near 1.3 MHz at 100 uA and 600 kHz at 10 uA
+xcmiller NZ X sky130_fd_pr__cap_mim_m3_1 w=25 l=25  ; 1.3 pF, integral corner near 180 kHz
 
 * PASS CURRENT LIMIT
 * A replica of the pass device at its own channel length, 1/95 of its width,
-* compares against a 25 uA mirror and pulls X down once the pass current
+* compares against a 32 uA mirror and pulls X down once the pass current
 * passes about three times its 100 uA working value. The replica sits in
 * saturation while the pass device is near triode, so the real trip point lies
-* lower. The mirror draws only what the replica passes.
+* lower. At 25 uA the start-up at ss_1v62_m40 and 100 uA took 5.2 to 6.2 us
+* with the present Miller resistor. The mirror draws only what the replica
+* passes.
 xsense K OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlimitref K NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58  ; 50 times the bias diode
+xlimitref K NB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; 64 times the bias diode
 xlimit X K VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SKIP BOOST
