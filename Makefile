@@ -13,7 +13,7 @@ AT := --at iload=$(ILOAD)$(if $(VDD), --at vdd=$(VDD))$(if $(T), --at temp=$(T))
 
 include mk/ctrl.mk
 
-.PHONY: all sim corners mismatch test pytest signoff pending clean \
+.PHONY: all sim corners mismatch crossings test pytest signoff pending clean \
         layout drc lvs pex model datasheet sweep-load
 
 all: test
@@ -30,6 +30,10 @@ corners: $(CTRL_VVP)
 
 mismatch: $(CTRL_VVP)
 	signoff sim $(CONFIG) regulation --corner tt --at iload=10u,100u --samples 8 -j 8
+
+# Block benches at the crossings of the ranges, run once outside CI and kept in doc/crossings.rst.
+crossings: $(CTRL_VVP)
+	$(PYTHON) scripts/crossings.py
 
 # TESTS AND SIGN-OFF
 test: pytest signoff pending
