@@ -242,6 +242,303 @@ def rail_decap(unit):
     return cell, dict(left=x1, right=x2, bottom=y1, top=y2)
 
 
+# MOS DEVICE
+# Fingers stand vertically. Sources join on a met1 bus above the diffusion,
+# drains on a met2 bus across its middle and gates through a poly bar below.
+
+def mos(cell, polarity, w, l, fingers, x0, y0, thick=True):
+    finger = w / fingers
+    gap = 0.1 if thick else 0.06
+    sd = 0.17 + 2 * gap
+    length = (fingers + 1) * sd + fingers * l
+    x1, y1, x2, y2 = x0, y0, x0 + length, y0 + finger
+    rect(cell, "diff", x1, y1, x2, y2)
+    implant = "nsdm" if polarity == "n" else "psdm"
+    rect(cell, implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+
+    # gates and poly bar
+    endcap = 0.25 if thick else 0.15
+    bar_top = y1 - 0.3
+    bar_bottom = bar_top - 0.5
+    gates = []
+    for index in range(fingers):
+        gx = x1 + sd * (index + 1) + l * index
+        rect(cell, "poly", gx, bar_bottom, gx + l, y2 + endcap)
+        gates.append(gx)
+    bar_left, bar_right = gates[0], gates[-1] + l
+    if bar_right - bar_left < 0.6:
+        middle = (bar_left + bar_right) / 2
+        bar_left, bar_right = middle - 0.3, middle + 0.3
+    rect(cell, "poly", bar_left, bar_bottom, bar_right, bar_top)
+    rect(cell, "npc", bar_left - 0.1, bar_bottom - 0.1, bar_right + 0.1, bar_top + 0.1)
+    cuts(cell, "licon", bar_left + 0.08, bar_bottom + 0.1, bar_right - 0.08, bar_top - 0.1)
+    rect(cell, "li", bar_left, bar_bottom, bar_right, bar_top)
+    cuts(cell, "mcon", bar_left + 0.06, bar_bottom + 0.09, bar_right - 0.06, bar_top - 0.09)
+    gate_bus = (bar_left - 0.03, bar_bottom, bar_right + 0.03, bar_top)
+    rect(cell, "met1", *gate_bus)
+
+    # source and drain columns
+    source_top = y2 + 0.3 + 0.5
+    source_bus = (x1, y2 + 0.3, x2, source_top)
+    rect(cell, "met1", *source_bus)
+    drain_low = (y1 + y2) / 2 - min(0.5, finger / 2 - 0.02)
+    drain_high = (y1 + y2) / 2 + min(0.5, finger / 2 - 0.02)
+    drain_x = []
+    for index in range(fingers + 1):
+        cx = x1 + index * (sd + l) + sd / 2
+        cuts(cell, "licon", cx - 0.085, y1 + 0.1, cx + 0.085, y2 - 0.1)
+        rect(cell, "li", cx - 0.085, y1 + 0.02, cx + 0.085, y2 - 0.02)
+        cuts(cell, "mcon", cx - 0.085, y1 + 0.08, cx + 0.085, y2 - 0.08)
+        if index % 2 == 0:
+            rect(cell, "met1", cx - 0.145, y1 + 0.02, cx + 0.145, source_top)
+        else:
+            rect(cell, "met1", cx - 0.145, y1 + 0.02, cx + 0.145, y2 - 0.02)
+            cuts(cell, "via1", cx - 0.075, drain_low + 0.06, cx + 0.075, drain_high - 0.06)
+            drain_x.append(cx)
+    drain_bus = (drain_x[0] - 0.145, drain_low, drain_x[-1] + 0.145, drain_high)
+    rect(cell, "met2", *drain_bus)
+    return dict(box=(x1, y1, x2, y2), gate=gate_bus, source=source_bus, drain=drain_bus,
+                top=source_top, bottom=bar_bottom)
+
+
+def tap_ring(cell, polarity, x1, y1, x2, y2, width=0.6):
+    outer = db.DBox(x1, y1, x2, y2)
+    inner = db.DBox(x1 + width, y1 + width, x2 - width, y2 - width)
+    implant = "psdm" if polarity == "p" else "nsdm"
+    for name, grow in (("tap", 0.0), (implant, 0.125), ("li", 0.0), ("met1", 0.0)):
+        ring = db.DPolygon(outer.enlarged(grow, grow))
+        hole = inner.enlarged(-grow, -grow)
+        ring.insert_hole([db.DPoint(hole.left, hole.bottom), db.DPoint(hole.right, hole.bottom),
+                          db.DPoint(hole.right, hole.top), db.DPoint(hole.left, hole.top)])
+        cell.shapes(layer(name)).insert(ring)
+    sides = ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+             (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width))
+    for index, (a, b, c, d) in enumerate(sides):
+        trim = 0.0 if index < 2 else 0.25
+        horizontal = index < 2
+        if horizontal:
+            cuts(cell, "licon", a + 0.25, b + 0.2, c - 0.25, d - 0.2)
+            cuts(cell, "mcon", a + 0.25, b + 0.18, c - 0.25, d - 0.18)
+        else:
+            cuts(cell, "licon", a + 0.2, b + trim, c - 0.2, d - trim)
+            cuts(cell, "mcon", a + 0.18, b + trim, c - 0.18, d - trim)
+    return inner
+
+
+def wire(cell, name, x1, y1, x2, y2, width):
+    """A straight horizontal or vertical wire of a given width between two points."""
+    half = width / 2
+    if abs(y1 - y2) < 1e-6:
+        rect(cell, name, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+    else:
+        rect(cell, name, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+
+
+def centre(box):
+    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+
+# TRANSFER STAGE
+# MT, MN and for the boosted stages MK sit in a p-well hole of the deep n-well,
+# ringed by a p-tap on OUT. MP and CB sit beside the hole in the n-well at VDD.
+# The MT gate runs on a met2 line under the devices, the boost node on met3.
+
+STAGE_DEVICE_Y = 3.6
+STAGE_RING = 0.6
+
+
+def via_pad(cell, bottom, top, x, y, size=0.6):
+    via_stack(cell, bottom, top, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def stage(name, width, fingers, boosted):
+    cell = layout.create_cell(name)
+    y0 = STAGE_DEVICE_Y
+    finger = width / fingers
+    mt = mos(cell, "n", width, 0.5, fingers, 2.6, y0)
+    mn = mos(cell, "n", 2.0, 0.5, 1, mt["box"][2] + 1.0, y0)
+    devices = [mt, mn]
+    if boosted:
+        mk = mos(cell, "n", 0.42, 2.0, 1, mn["box"][2] + 1.0, y0)
+        devices.append(mk)
+    inner_right = devices[-1]["box"][2] + 1.4
+    inner_top = mt["top"] + 0.6
+    hole = (0.0, 0.0, inner_right + 2 * STAGE_RING, inner_top + 2 * STAGE_RING)
+    tap_ring(cell, "p", STAGE_RING, STAGE_RING, hole[2] - STAGE_RING, hole[3] - STAGE_RING)
+
+    # sources to the ring
+    for device in devices:
+        left, _, right, top = device["source"]
+        rect(cell, "met1", left, top - 0.5, right, inner_top + 0.01)
+
+    # MT gate line
+    gate_y = y0 - 1.35
+    mp_x = hole[2] + 1.0
+    mp = mos(cell, "p", 2.0, 0.5, 1, mp_x, y0)
+    mp_drain_x = centre(mp["drain"])[0]
+    wire(cell, "met2", centre(mt["gate"])[0], gate_y, mp_drain_x, gate_y, 0.5)
+    gate_taps = [mt] + ([mk] if boosted else [])
+    for device in gate_taps:
+        gx = centre(device["gate"])[0]
+        rect(cell, "met1", gx - 0.3, gate_y - 0.25, gx + 0.3, device["gate"][3])
+        cuts(cell, "via1", gx - 0.215, gate_y - 0.165, gx + 0.215, gate_y + 0.165)
+    for device in (mn, mp):
+        dx = centre(device["drain"])[0]
+        wire(cell, "met2", dx, gate_y, dx, centre(device["drain"])[1], 0.29)
+
+    # MN and MP gate pads on met3
+    pad_y = centre(mn["gate"])[1]
+    mn_pad_x = mn["box"][0] + 0.185
+    mp_pad_x = mp["box"][0] + 0.185
+    for device, px in ((mn, mn_pad_x), (mp, mp_pad_x)):
+        rect(cell, "met1", px - 0.3, device["gate"][1], device["gate"][2], device["gate"][3])
+        via_pad(cell, "met1", "met3", px, pad_y)
+
+    # IN leaves on met2 to the left
+    in_y = centre(mt["drain"])[1]
+    wire(cell, "met2", -1.5, in_y, mt["drain"][2], in_y, 1.0)
+
+    ports = dict(hole=hole, mt=mt, mp=mp, in_y=in_y, vdd=(mp["source"][0], mp["source"][3]))
+    if not boosted:
+        wire(cell, "met3", mn_pad_x, pad_y, mp_pad_x, pad_y, 0.6)
+        s_end = mp_pad_x
+        s_layer = "met3"
+    else:
+        # boost node, MN gate to MK drain to CB top plate
+        boost_y = mt["box"][1] + 4.0
+        mk_drain = centre(mk["drain"])
+        wire(cell, "met3", mn_pad_x, pad_y, mk_drain[0], pad_y, 0.6)
+        wire(cell, "met3", mk_drain[0], pad_y, mk_drain[0], boost_y, 0.6)
+        cuts(cell, "via2", mk_drain[0] - 0.1, mk_drain[1] - 0.1, mk_drain[0] + 0.1, mk_drain[1] + 0.1)
+        cb_x = mp["box"][2] + 4.0
+        cb_y = pad_y - 1.0
+        rect(cell, "capm", cb_x, cb_y, cb_x + 12.0, cb_y + 12.0)
+        rect(cell, "met3", cb_x - 1.5, cb_y - 0.5, cb_x + 13.5, cb_y + 12.5)
+        rect(cell, "met4", cb_x - 3.0, cb_y, cb_x + 12.0, cb_y + 12.0)
+        cuts(cell, "via3", cb_x + 1.0, cb_y + 1.0, cb_x + 11.0, cb_y + 11.0)
+        landing = cb_x - 2.5
+        wire(cell, "met3", mk_drain[0], boost_y, landing, boost_y, 0.6)
+        cuts(cell, "via3", landing - 0.2, boost_y - 0.2, landing + 0.2, boost_y + 0.2)
+
+        # S reaches the bottom plate from below, through met2
+        join = mp["box"][2] + 1.3
+        wire(cell, "met3", mp_pad_x, pad_y, join, pad_y, 0.6)
+        via_pad(cell, "met2", "met3", join, pad_y)
+        wire(cell, "met2", join, pad_y, cb_x - 0.7, pad_y, 0.6)
+        cuts(cell, "via2", cb_x - 1.35, pad_y - 0.1, cb_x - 0.55, pad_y + 0.1)
+        cuts(cell, "via2", cb_x + 12.55, pad_y - 0.1, cb_x + 13.35, pad_y + 0.1)
+        rect(cell, "met2", cb_x + 12.4, pad_y - 0.3, cb_x + 13.6, pad_y + 0.3)
+        s_end = cb_x + 13.3
+        s_layer = "met2"
+    ports["s"] = (s_end, pad_y, s_layer)
+    right = (cb_x + 13.5) if boosted else mp["box"][2]
+    rect(cell, "hvi", -1.0, -1.0, right + 1.0, hole[3] + 1.0)
+    return cell, ports
+
+
+# SWITCH BLOCK
+# The three stages are stacked in one deep n-well. Its n-well frame carries an
+# n-tap ring and a bar between stages on VDD, and a p-tap guard ring on VSS
+# surrounds it. N1 and N2 land on met3 risers at the left edge, S1 and S2 leave
+# on met4 trunks at the right edge.
+
+STAGE_SIZES = (("ragnegrail_stage1", 40.0, 4, False), ("ragnegrail_stage2", 20.0, 2, True),
+               ("ragnegrail_stage3", 16.0, 2, True))
+HOLE_X = 2.5
+HOLE_Y = 2.5
+STAGE_GAP = 2.6
+RISER_X = -5.0
+TRUNK_X = {"s2": 6.0, "s1": 9.0}
+
+
+def switches():
+    cell = layout.create_cell("ragnegrail_switches")
+    placed = []
+    y = HOLE_Y
+    for name, width, fingers, boosted in STAGE_SIZES:
+        child, ports = stage(name, width, fingers, boosted)
+        place(cell, child, HOLE_X, y)
+        placed.append((y, ports))
+        y += ports["hole"][3] + STAGE_GAP
+    width = max(HOLE_X + p["s"][0] for _, p in placed) + 2.5
+    height = y - STAGE_GAP + 2.5
+
+    # wells
+    rect(cell, "dnwell", 0, 0, width, height)
+    rect(cell, "hvi", -0.8, -0.8, width + 0.8, height + 0.8)
+    frame = db.Region(db.DBox(-0.4, -0.4, width + 0.4, height + 0.4).to_itype(layout.dbu))
+    for y0, ports in placed:
+        hole = ports["hole"]
+        frame -= db.Region(db.DBox(HOLE_X, y0, HOLE_X + hole[2], y0 + hole[3]).to_itype(layout.dbu))
+    cell.shapes(layer("nwell")).insert(frame)
+
+    # VDD taps
+    tap_ring(cell, "n", 1.0, 1.0, width - 1.0, height - 1.0)
+    for y0, ports in placed[:-1]:
+        bar = y0 + ports["hole"][3] + 1.0
+        rect(cell, "tap", 1.6, bar, width - 1.6, bar + 0.6)
+        rect(cell, "nsdm", 1.475, bar - 0.125, width - 1.475, bar + 0.725)
+        rect(cell, "li", 1.6, bar, width - 1.6, bar + 0.6)
+        rect(cell, "met1", 1.6, bar, width - 1.6, bar + 0.6)
+        cuts(cell, "licon", 1.9, bar + 0.2, width - 1.9, bar + 0.4)
+        cuts(cell, "mcon", 1.9, bar + 0.18, width - 1.9, bar + 0.42)
+    for index, (y0, ports) in enumerate(placed):
+        bar = (placed[index + 1][0] - 1.6) if index + 1 < len(placed) else height - 1.6
+        x1, y1 = HOLE_X + ports["mp"]["source"][0], y0 + ports["mp"]["source"][1]
+        rect(cell, "met1", x1, y1, HOLE_X + ports["mp"]["source"][2], bar + 0.3)
+
+    # VSS guard ring
+    tap_ring(cell, "p", -2.6, -2.6, width + 2.6, height + 2.6)
+
+    # stage inputs and outputs
+    nets = {}
+    first_y, first = placed[0]
+    in_y = first_y + first["in_y"]
+    cuts(cell, "via1", -2.5, in_y - 0.4, -2.1, in_y + 0.4)
+    rect(cell, "met2", -2.6, in_y - 0.5, HOLE_X, in_y + 0.5)
+    outputs = []
+    for y0, ports in placed:
+        hole = ports["hole"]
+        out_y = y0 + hole[3] - 2.0
+        ring_x = HOLE_X + 0.9
+        cuts(cell, "via1", ring_x - 0.2, out_y - 0.4, ring_x + 0.2, out_y + 0.4)
+        outputs.append(out_y)
+    for index, node in enumerate(("n1", "n2")):
+        out_y = outputs[index]
+        next_y = placed[index + 1][0] + placed[index + 1][1]["in_y"]
+        rect(cell, "met2", RISER_X - 0.5, out_y - 0.5, HOLE_X + 1.2, out_y + 0.5)
+        rect(cell, "met2", RISER_X - 0.5, next_y - 0.5, HOLE_X, next_y + 0.5)
+        rect(cell, "met3", RISER_X - 0.5, out_y - 0.5, RISER_X + 0.5, next_y + 0.5)
+        for y_via in (out_y, next_y):
+            cuts(cell, "via2", RISER_X - 0.4, y_via - 0.4, RISER_X + 0.4, y_via + 0.4)
+        nets[node] = (RISER_X, (out_y + next_y) / 2)
+    vneg_y = outputs[2]
+    rect(cell, "met2", -3.5, vneg_y - 0.5, HOLE_X + 1.2, vneg_y + 0.5)
+    nets["vneg"] = (-3.0, vneg_y)
+
+    # S1 and S2 trunks
+    trunk_top = height + 6.0
+    lows = {}
+    for (y0, ports), node in zip(placed, ("s1", "s2", "s1")):
+        sx, sy, metal = ports["s"]
+        sx, sy = HOLE_X + sx, y0 + sy
+        tx = width + TRUNK_X[node]
+        wire(cell, metal, sx, sy, tx, sy, 0.6)
+        via_pad(cell, metal, "met4", tx, sy, 1.0)
+        lows[node] = min(lows.get(node, sy), sy)
+    for node, low in lows.items():
+        tx = width + TRUNK_X[node]
+        rect(cell, "met4", tx - 0.5, low - 0.5, tx + 0.5, trunk_top)
+        nets[node] = (tx, trunk_top - 0.5)
+    nets["vdd"] = (1.3, height / 2)
+
+    # Magic derives device types cell by cell, so the stages are flattened into
+    # the block to keep their diffusion, hvi and wells in one cell.
+    cell.flatten(1, True)
+    nets["vss"] = (-2.3, height / 2)
+    return cell, dict(width=width, height=height, nets=nets)
+
+
 # TOP CELL
 
 def build():
@@ -251,6 +548,8 @@ def build():
     decap, decap_box = rail_decap(unit)
     place(top, array, ARRAY_X, ARRAY_Y)
     place(top, decap, DECAP_X, DECAP_Y)
+    block, block_ports = switches()
+    place(top, block, SWITCH_X, SWITCH_Y)
     return top
 
 
@@ -258,6 +557,8 @@ ARRAY_X = 130.0
 ARRAY_Y = 0.0
 DECAP_X = 0.0
 DECAP_Y = 0.0
+SWITCH_X = 480.0
+SWITCH_Y = 90.0
 
 
 def main():
