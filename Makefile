@@ -1,6 +1,7 @@
 CONFIG := signoff/ragnegrail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 # Simulation point: CORNER is tt, ss or ff; VDD and T default to the corner's own.
 CORNER ?= tt
@@ -14,7 +15,7 @@ AT := --at iload=$(ILOAD)$(if $(VDD), --at vdd=$(VDD))$(if $(T), --at temp=$(T))
 include mk/ctrl.mk
 
 .PHONY: all sim corners mismatch test pytest signoff pending clean \
-        layout drc lvs pex model datasheet sweep-load
+        layout layout-picture drc lvs pex model datasheet sweep-load
 
 all: test
 
@@ -46,8 +47,15 @@ pending:
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
 
+# LAYOUT
+layout:
+	$(PYTHON_EXE) layout/ragnegrail_core.py
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/ragnegrail_core_png.py
+
 # STEPS STILL TO COME
-layout drc lvs pex:
+drc lvs pex:
 	@echo "make $@: the pump core is not drawn yet" >&2; exit 1
 
 model:

@@ -139,7 +139,8 @@ ARRAY_ROWS = 9
 COLUMN_NODES = ["C1", "C2", "C2", "C1", "C1", "C2", "C2", "C1"]
 DUMMY_MARGIN = 3.0
 BUS_WIDTH = 1.4
-TOP_BUS_WIDTH = 4.0
+TOP_BUS_WIDTH = 1.6
+TOP_PAD_HEIGHT = 4.0
 
 
 def pump_array(unit):
@@ -192,17 +193,22 @@ def pump_array(unit):
                 cuts(cell, "via2", x1 + 0.3, y1 + 0.2, x2 - 0.3, y2 - 0.2)
 
     # top-plate buses
+    # A bus is kept at the met5 minimum width where it crosses the other node's
+    # columns and widens only over its own, to hold the N1 to N2 coupling down.
     tops = {}
     for node, row in (("C1", TOP_BUS_ROWS[0]), ("C2", TOP_BUS_ROWS[1])):
-        centre = row * MIM_PITCH_Y + MIM_Y + MIM_SIZE / 2
-        y1, y2 = centre - TOP_BUS_WIDTH / 2, centre + TOP_BUS_WIDTH / 2
-        rect(cell, "met5", strip_x(1)[0], y1, right + TOP_BUS_EXIT, y2)
+        centre_y = row * MIM_PITCH_Y + MIM_Y + MIM_SIZE / 2
+        y1, y2 = centre_y - TOP_BUS_WIDTH / 2, centre_y + TOP_BUS_WIDTH / 2
+        rect(cell, "met5", strip_x(1)[0], y1, right, y2)
         tops[node] = (y1, y2)
+        # Magic refuses via4 over the via3 field, so the vias sit at the column edges.
         for column in range(1, ARRAY_COLUMNS + 1):
             if COLUMN_NODES[column - 1] == node:
                 x1, x2 = strip_x(column)
-                cuts(cell, "via4", x1 + 0.5, y1 + 0.4, x1 + 5.0, y2 - 0.4)
-                cuts(cell, "via4", x2 - 5.0, y1 + 0.4, x2 - 0.5, y2 - 0.4)
+                rect(cell, "met5", x1 - 0.75, centre_y - TOP_PAD_HEIGHT / 2, x2 + 0.75, centre_y + TOP_PAD_HEIGHT / 2)
+                for left_via, right_via in ((x1 + 0.5, x1 + 5.0), (x2 - 5.0, x2 - 0.5)):
+                    cuts(cell, "via4", left_via, centre_y - TOP_PAD_HEIGHT / 2 + 0.4,
+                         right_via, centre_y + TOP_PAD_HEIGHT / 2 - 0.4)
 
     # plate collectors
     collectors = {}
@@ -219,8 +225,7 @@ def pump_array(unit):
 BUS_LEFT = -16.0
 COLLECTOR_X = (-8.0, -15.0)
 COLLECTOR_WIDTH = 3.0
-TOP_BUS_ROWS = (3, 7)
-TOP_BUS_EXIT = 10.0
+TOP_BUS_ROWS = (3, 4)
 
 
 # RAIL DECAP
@@ -314,14 +319,12 @@ def tap_ring(cell, polarity, x1, y1, x2, y2, width=0.6):
     sides = ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
              (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width))
     for index, (a, b, c, d) in enumerate(sides):
-        trim = 0.0 if index < 2 else 0.25
-        horizontal = index < 2
-        if horizontal:
+        if index < 2:
             cuts(cell, "licon", a + 0.25, b + 0.2, c - 0.25, d - 0.2)
             cuts(cell, "mcon", a + 0.25, b + 0.18, c - 0.25, d - 0.18)
         else:
-            cuts(cell, "licon", a + 0.2, b + trim, c - 0.2, d - trim)
-            cuts(cell, "mcon", a + 0.18, b + trim, c - 0.18, d - trim)
+            cuts(cell, "licon", a + 0.2, b + 0.25, c - 0.2, d - 0.25)
+            cuts(cell, "mcon", a + 0.18, b + 0.25, c - 0.18, d - 0.25)
     return inner
 
 
@@ -354,7 +357,6 @@ def via_pad(cell, bottom, top, x, y, size=0.6):
 def stage(name, width, fingers, boosted):
     cell = layout.create_cell(name)
     y0 = STAGE_DEVICE_Y
-    finger = width / fingers
     mt = mos(cell, "n", width, 0.5, fingers, 2.6, y0)
     mn = mos(cell, "n", 2.0, 0.5, 1, mt["box"][2] + 1.0, y0)
     devices = [mt, mn]
@@ -511,7 +513,7 @@ def switches():
         rect(cell, "met3", RISER_X - 0.5, out_y - 0.5, RISER_X + 0.5, next_y + 0.5)
         for y_via in (out_y, next_y):
             cuts(cell, "via2", RISER_X - 0.4, y_via - 0.4, RISER_X + 0.4, y_via + 0.4)
-        nets[node] = (RISER_X, (out_y + next_y) / 2)
+        nets[node] = (RISER_X, out_y, next_y)
     vneg_y = outputs[2]
     rect(cell, "met2", -3.5, vneg_y - 0.5, HOLE_X + 1.2, vneg_y + 0.5)
     nets["vneg"] = (-3.0, vneg_y)
@@ -539,26 +541,177 @@ def switches():
     return cell, dict(width=width, height=height, nets=nets)
 
 
+# PLATE DRIVER
+# Four inverters on VRAIL, NMOS below and PMOS above a p-tap rail on VSS,
+# with an n-tap rail on VRAIL at the top. Each inverter's input link and
+# output link are met2 verticals, joined along the VSS rail.
+
+DRIVER_STAGES = ((0.5, 1, 1.2, 1), (1.5, 1, 3.6, 1), (4.5, 2, 11.0, 2), (14.0, 4, 34.0, 8))
+NMOS_Y = 2.0
+VSS_RAIL_Y = 6.6
+PMOS_Y = 8.6
+VRAIL_RAIL_Y = 15.2
+
+
+def rail(cell, polarity, x1, x2, y):
+    implant = "psdm" if polarity == "p" else "nsdm"
+    rect(cell, "tap", x1, y, x2, y + 0.6)
+    rect(cell, implant, x1 - 0.125, y - 0.125, x2 + 0.125, y + 0.725)
+    rect(cell, "li", x1, y, x2, y + 0.6)
+    rect(cell, "met1", x1, y, x2, y + 0.6)
+    cuts(cell, "licon", x1 + 0.3, y + 0.2, x2 - 0.3, y + 0.4)
+    cuts(cell, "mcon", x1 + 0.3, y + 0.18, x2 - 0.3, y + 0.42)
+
+
+def driver(name):
+    cell = layout.create_cell(name)
+    x = 1.2
+    link_y = VSS_RAIL_Y + 0.3
+    previous = None
+    for wn, fn, wp, fp in DRIVER_STAGES:
+        nmos = mos(cell, "n", wn, 0.15, fn, x, NMOS_Y, thick=False)
+        pmos = mos(cell, "p", wp, 0.15, fp, x, PMOS_Y, thick=False)
+        rect(cell, "met1", nmos["source"][0], nmos["source"][1], nmos["source"][2], VSS_RAIL_Y + 0.01)
+        rect(cell, "met1", pmos["source"][0], pmos["source"][1], pmos["source"][2], VRAIL_RAIL_Y + 0.01)
+
+        # input link
+        gate_x = x - 0.6
+        for device in (nmos, pmos):
+            gate_y = centre(device["gate"])[1]
+            rect(cell, "met1", gate_x - 0.2, device["gate"][1], device["gate"][0] + 0.01, device["gate"][3])
+            cuts(cell, "via1", gate_x - 0.075, gate_y - 0.075, gate_x + 0.075, gate_y + 0.075)
+        wire(cell, "met2", gate_x, centre(nmos["gate"])[1], gate_x, centre(pmos["gate"])[1], 0.32)
+        if previous is not None:
+            wire(cell, "met2", previous, link_y, gate_x, link_y, 0.3)
+        else:
+            input_point = (gate_x, centre(nmos["gate"])[1])
+
+        # output link
+        right = max(nmos["box"][2], pmos["box"][2])
+        out_x = right + 0.45
+        for device in (nmos, pmos):
+            rect(cell, "met2", device["drain"][0], device["drain"][1], out_x + 0.15, device["drain"][3])
+        wire(cell, "met2", out_x, centre(nmos["drain"])[1], out_x, centre(pmos["drain"])[1], 0.3)
+        previous = out_x
+        x = out_x + 1.6
+    width = x - 0.4
+    rail(cell, "p", 0.0, width, VSS_RAIL_Y)
+    rail(cell, "n", 0.0, width, VRAIL_RAIL_Y)
+    rect(cell, "nwell", -0.4, PMOS_Y - 1.1, width + 0.4, VRAIL_RAIL_Y + 1.0)
+    rect(cell, "met2", previous - 0.15, link_y - 0.15, width + 0.6, link_y + 0.15)
+    return cell, dict(width=width, input=input_point, output=(width + 0.6, link_y),
+                      vss=VSS_RAIL_Y + 0.3, vrail=VRAIL_RAIL_Y + 0.3)
+
+
 # TOP CELL
+
+ARRAY_X = 130.0
+SWITCH_X = 480.0
+SWITCH_Y = 90.0
+DRIVER_X = 60.0
+DRIVER_Y = {"plate2": 215.0, "plate1": 245.0}
+VSS_LINE_Y = -1.35
+VSS_RISER_X = -1.1
+VRAIL_RISER_X = -3.5
+VRAIL_PAD_Y = 199.0
+CLKGEN_ROW = (130.0, 368.0, 460.0, 370.72)
+
+
+def pin(cell, metal, text, x, y, size=0.6):
+    rect(cell, metal, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    label(cell, metal, text, x, y, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
 
 def build():
     top = layout.create_cell("ragnegrail_core")
     unit = mim_unit()
     array, array_box = pump_array(unit)
     decap, decap_box = rail_decap(unit)
-    place(top, array, ARRAY_X, ARRAY_Y)
-    place(top, decap, DECAP_X, DECAP_Y)
     block, block_ports = switches()
+    place(top, array, ARRAY_X, 0.0)
+    place(top, decap, 0.0, 0.0)
     place(top, block, SWITCH_X, SWITCH_Y)
+    nets = block_ports["nets"]
+
+    # drivers onto the plate collectors
+    for node, plate in (("plate1", "C1"), ("plate2", "C2")):
+        cell, ports = driver("ragnegrail_driver_" + node[-1])
+        y0 = DRIVER_Y[node]
+        place(top, cell, DRIVER_X, y0)
+        out_x, out_y = DRIVER_X + ports["output"][0], y0 + ports["output"][1]
+        x1, x2 = (ARRAY_X + value for value in array_box["collectors"][plate])
+        wire(top, "met2", out_x, out_y, x2 - 0.3, out_y, 0.6)
+        cuts(top, "via2", x1 + 0.3, out_y - 0.1, x2 - 0.3, out_y + 0.1)
+        label(top, "met3", node, (x1 + x2) / 2, out_y)
+        in_x, in_y = DRIVER_X + ports["input"][0], y0 + ports["input"][1]
+        label(top, "met2", "p" + node[-1], in_x, in_y)
+
+        # VSS and VRAIL rails
+        vss_y, vrail_y = y0 + ports["vss"], y0 + ports["vrail"]
+        wire(top, "met1", VSS_RISER_X, vss_y, DRIVER_X + 0.3, vss_y, 0.6)
+        cuts(top, "via1", VSS_RISER_X - 0.15, vss_y - 0.15, VSS_RISER_X + 0.15, vss_y + 0.15)
+        wire(top, "met1", VRAIL_RISER_X, vrail_y, DRIVER_X + 0.3, vrail_y, 0.6)
+        via_pad(top, "met1", "met3", VRAIL_RISER_X, vrail_y, 1.0)
+    high = max(DRIVER_Y.values())
+    wire(top, "met2", VSS_RISER_X, VSS_LINE_Y, VSS_RISER_X, high + ports["vss"], 1.0)
+    wire(top, "met3", VRAIL_RISER_X, VRAIL_PAD_Y, VRAIL_RISER_X, high + ports["vrail"], 1.0)
+
+    # decap top plate takes VRAIL from a met3 pad under a met4 extension
+    rect(top, "met4", decap_box["left"], decap_box["top"], decap_box["right"], VRAIL_PAD_Y + 1.5)
+    wire(top, "met3", VRAIL_RISER_X, VRAIL_PAD_Y, 20.0, VRAIL_PAD_Y, 1.0)
+    cuts(top, "via3", 5.0, VRAIL_PAD_Y - 0.3, 20.0, VRAIL_PAD_Y + 0.3)
+    label(top, "met3", "VRAIL", VRAIL_RISER_X, (VRAIL_PAD_Y + DRIVER_Y["plate2"]) / 2,
+          VRAIL_RISER_X - 0.5, VRAIL_PAD_Y + 2.0, VRAIL_RISER_X + 0.5, VRAIL_PAD_Y + 12.0)
+
+    # VSS line under the decap, the dummy ring and on to the guard ring
+    guard_x = SWITCH_X - 1.0
+    guard_y = SWITCH_Y - 2.3
+    rect(top, "met3", decap_box["left"], array_box["bottom"], decap_box["right"], decap_box["bottom"] + 0.01)
+    wire(top, "met2", VSS_RISER_X, VSS_LINE_Y, guard_x, VSS_LINE_Y, 1.0)
+    wire(top, "met2", guard_x, VSS_LINE_Y, guard_x, guard_y, 1.0)
+    cuts(top, "via1", guard_x - 0.3, guard_y - 0.2, guard_x + 0.3, guard_y + 0.2)
+    for x in [decap_box["left"] + 2.0 + 10.0 * k for k in range(9)]:
+        cuts(top, "via2", x, VSS_LINE_Y - 0.2, x + 4.0, VSS_LINE_Y + 0.2)
+    for column in range(ARRAY_COLUMNS + 2):
+        x = ARRAY_X + column * MIM_PITCH_X + 10.0
+        cuts(top, "via2", x, VSS_LINE_Y - 0.2, x + 12.0, VSS_LINE_Y + 0.2)
+    label(top, "met2", "VSS", 40.0, VSS_LINE_Y, 39.0, VSS_LINE_Y - 0.5, 41.0, VSS_LINE_Y + 0.5)
+
+    # N1 and N2 top-plate buses onto the stage risers
+    array_right = ARRAY_X + array_box["right"]
+    for node, plate in (("n1", "C1"), ("n2", "C2")):
+        y1, y2 = array_box["tops"][plate]
+        bus_y = (y1 + y2) / 2
+        riser_x, low, high_y = nets[node]
+        riser_x += SWITCH_X
+        low += SWITCH_Y
+        high_y += SWITCH_Y
+        rect(top, "met5", array_right, y1, riser_x + 1.3, y2)
+        via_stack(top, "met3", "met5", riser_x - 1.3, bus_y - 1.3, riser_x + 1.3, bus_y + 1.3)
+        if not low <= bus_y <= high_y:
+            rect(top, "met3", riser_x - 0.5, min(low, bus_y), riser_x + 0.5, max(high_y, bus_y))
+        label(top, "met3", node, riser_x, (low + high_y) / 2)
+
+    # S trunks up to the clock generator row
+    for node in ("s1", "s2"):
+        x, y = nets[node]
+        x += SWITCH_X
+        y += SWITCH_Y
+        rect(top, "met4", x - 0.5, y, x + 0.5, CLKGEN_ROW[1] - 1.0)
+        label(top, "met4", node, x, CLKGEN_ROW[1] - 1.5)
+
+    # ports
+    x, y = nets["vdd"]
+    label(top, "met1", "VDD", SWITCH_X + x, SWITCH_Y + y, SWITCH_X + x - 0.3, SWITCH_Y + y - 0.3,
+          SWITCH_X + x + 0.3, SWITCH_Y + y + 0.3)
+    x, y = nets["vneg"]
+    label(top, "met2", "VNEG", SWITCH_X + x, SWITCH_Y + y, SWITCH_X + x - 0.3, SWITCH_Y + y - 0.3,
+          SWITCH_X + x + 0.3, SWITCH_Y + y + 0.3)
+
+    # Until the clock generator is drawn, CLK and RUN are pads at the start of its row.
+    pin(top, "met2", "CLK", CLKGEN_ROW[0] - 4.0, CLKGEN_ROW[1] + 0.7, 1.0)
+    pin(top, "met2", "RUN", CLKGEN_ROW[0] - 4.0, CLKGEN_ROW[1] + 2.2, 1.0)
     return top
-
-
-ARRAY_X = 130.0
-ARRAY_Y = 0.0
-DECAP_X = 0.0
-DECAP_Y = 0.0
-SWITCH_X = 480.0
-SWITCH_Y = 90.0
 
 
 def main():

@@ -74,7 +74,7 @@ The planted fault (tests/faults/mt1_bulk_on_input.patch, MT1's p-well on its inp
     make mismatch                         # 8 mismatch samples at tt
     make test                             # pytest, then signoff on every configuration, then the open items
 
-`make layout`, `drc`, `lvs`, `pex`, `model`, `datasheet` and `sweep-load` stop with a message until those steps exist.
+`make layout` draws the pump core into build/layout/ragnegrail_core.gds, and `make layout-picture` redraws doc/ragnegrail_core_layout.png from it (see doc/notes/core-layout.md). `drc`, `lvs`, `pex`, `model`, `datasheet` and `sweep-load` stop with a message until those steps exist.
 
 ## Sign-off
 
