@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -53,11 +54,11 @@ def rect(cell, name, x1, y1, x2, y2):
 
 
 def cuts(cell, name, x1, y1, x2, y2):
-    """Fill a box with a centred array of cuts; returns the count."""
+    """Fill a box with a centred array of cuts and return their number."""
     size, space, _, _ = CUTS[name]
     pitch = size + space
-    nx = int((x2 - x1 - size) / pitch + 1e-6) + 1
-    ny = int((y2 - y1 - size) / pitch + 1e-6) + 1
+    nx = math.floor((x2 - x1 - size) / pitch + 1e-6) + 1
+    ny = math.floor((y2 - y1 - size) / pitch + 1e-6) + 1
     if nx < 1 or ny < 1:
         raise ValueError(f"{name} box {x2 - x1:.3f} x {y2 - y1:.3f} holds no cut")
     x0 = snap((x1 + x2 - (nx * pitch - space)) / 2)
