@@ -1,4 +1,5 @@
 CONFIG := signoff/ragnegrail.toml
+CORE_CONFIG := signoff/ragnegrail_core.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
@@ -38,7 +39,7 @@ test: pytest signoff pending
 pytest: $(CTRL_VVP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(CTRL_VVP)
+signoff: $(CTRL_VVP) layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -54,10 +55,18 @@ layout:
 layout-picture: layout
 	$(PYTHON_EXE) layout/ragnegrail_core_png.py
 
-# STEPS STILL TO COME
-drc lvs pex:
-	@echo "make $@: the pump core is not drawn yet" >&2; exit 1
+# KLayout's DRC shares the machine, so it runs on one thread.
+drc: layout
+	signoff run $(CORE_CONFIG) --only drc -j 1
 
+lvs: layout
+	signoff run $(CORE_CONFIG) --only lvs
+
+pex: layout
+	signoff run $(CORE_CONFIG) --only pex
+	signoff sim $(CORE_CONFIG) core --corner tt
+
+# STEPS STILL TO COME
 model:
 	@echo "make model: the behavioural model is not written yet" >&2; exit 1
 

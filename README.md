@@ -36,7 +36,7 @@ Each block has its estimated wire loads in a `_wires.sp` file beside it. The wel
 
 ## Results
 
-All figures come from one `signoff run signoff/ragnegrail.toml` on the schematic with estimated wire loads (no layout is drawn yet). The phase margins at ss_1v62_m40 (67.9 and 75.9 deg) come from a later `signoff sim` of the stability bench, after its fit learned to skip the first rail levels, and the skip trip rows from `signoff sim` of the trip bench at each corner and over 8 samples. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
+All figures come from one `signoff run signoff/ragnegrail.toml` on the schematic with estimated wire loads, before the core was drawn. The phase margins at ss_1v62_m40 (67.9 and 75.9 deg) come from a later `signoff sim` of the stability bench, after its fit learned to skip the first rail levels, and the skip trip rows from `signoff sim` of the trip bench at each corner and over 8 samples. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
 
 | Row | Limit | Worst figure | Where | Status |
 | --- | --- | --- | --- | --- |
@@ -64,7 +64,7 @@ All figures come from one `signoff run signoff/ragnegrail.toml` on the schematic
 | skip_trip_mismatch (own) | -2.70 to -2.585 V | -2.592 V | tt, 8 samples | met |
 | model_agreement, ctrl and flow rows | | not built yet | | open |
 
-The planted fault (tests/faults/mt1_bulk_on_input.patch, MT1's p-well on its input-side node) fails pump_headroom as it should.
+The planted fault (tests/faults/mt1_bulk_on_input.patch, MT1's p-well on its input-side node) fails pump_headroom as it should. The planted layout fault (tests/faults/missing_deep_nwell.patch, the switch block without its deep n-well) is listed in signoff/ragnegrail_core.toml against lvs, and can be caught only once the clean core passes lvs.
 
 ## Use
 
@@ -74,7 +74,7 @@ The planted fault (tests/faults/mt1_bulk_on_input.patch, MT1's p-well on its inp
     make mismatch                         # 8 mismatch samples at tt
     make test                             # pytest, then signoff on every configuration, then the open items
 
-`make layout` draws the pump core into build/layout/ragnegrail_core.gds, and `make layout-picture` redraws doc/ragnegrail_core_layout.png from it (see doc/notes/core-layout.md). `drc`, `lvs`, `pex`, `model`, `datasheet` and `sweep-load` stop with a message until those steps exist.
+`make layout` draws the pump core into build/layout/ragnegrail_core.gds, and `make layout-picture` redraws doc/ragnegrail_core_layout.png from it (see doc/notes/core-layout.md). `make drc`, `make lvs` and `make pex` run those checks of signoff/ragnegrail_core.toml on it, and `make pex` also runs the core bench at tt on the extracted core. lvs and the core bench cannot pass until the clock generator is drawn. `model`, `datasheet` and `sweep-load` stop with a message until those steps exist.
 
 ## Sign-off
 
