@@ -90,7 +90,7 @@ We ran the following on build/layout/ragnegrail_core.gds as now drawn.
 | kit KLayout deck with its FEOL rules switched on, one thread | 0 errors |
 | Magic `drc check`, style drc(full), kit magicrc | 0 errors |
 
-A flat Magic extraction of the whole core gives 36 cap_mim_m3_1 units from n1 to plate1, 36 from n2 to plate2, 18 from VRAIL to VSS, 38 shorted dummies, two CBs, 16 thick-oxide MOS of the three stages and 40 thin-oxide MOS of the two drivers. Read from that netlist, their terminals follow the schematic's connections, but no LVS has compared them. The same extraction, with capacitance kept, gives these wiring loads (extracted layout, Magic's default extraction style):
+A flat Magic extraction of the whole core gives 36 cap_mim_m3_1 units from n1 to plate1, 36 from n2 to plate2, 18 from VRAIL to VSS, 38 shorted dummies, two CBs, 16 thick-oxide MOS of the three stages and 40 thin-oxide MOS of the two drivers. The section LVS of the drawn part below compares them with the schematic. The same extraction, with capacitance kept, gives these wiring loads (extracted layout, Magic's default extraction style):
 
 | Net | To VSS | To VDD | Other |
 | --- | --- | --- | --- |
