@@ -1,6 +1,8 @@
 CONFIG := signoff/ragnegrail.toml
+CORE_CONFIG := signoff/ragnegrail_core.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 # Simulation point: CORNER is tt, ss or ff; VDD and T default to the corner's own.
 CORNER ?= tt
@@ -14,7 +16,7 @@ AT := --at iload=$(ILOAD)$(if $(VDD), --at vdd=$(VDD))$(if $(T), --at temp=$(T))
 include mk/ctrl.mk
 
 .PHONY: all sim corners mismatch crossings test pytest signoff pending clean \
-        layout drc lvs pex model datasheet sweep-load
+        layout layout-picture drc lvs pex model datasheet sweep-load
 
 all: test
 
@@ -41,7 +43,7 @@ test: pytest signoff pending
 pytest: $(CTRL_VVP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(CTRL_VVP)
+signoff: $(CTRL_VVP) layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -50,10 +52,25 @@ pending:
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
 
-# STEPS STILL TO COME
-layout drc lvs pex:
-	@echo "make $@: the pump core is not drawn yet" >&2; exit 1
+# LAYOUT
+layout:
+	$(PYTHON_EXE) layout/ragnegrail_core.py
 
+layout-picture: layout
+	$(PYTHON_EXE) layout/ragnegrail_core_png.py
+
+# KLayout's DRC shares the machine, so it runs on one thread.
+drc: layout
+	signoff run $(CORE_CONFIG) --only drc -j 1
+
+lvs: layout
+	signoff run $(CORE_CONFIG) --only lvs
+
+pex: layout
+	signoff run $(CORE_CONFIG) --only pex
+	signoff sim $(CORE_CONFIG) core --corner tt
+
+# STEPS STILL TO COME
 model:
 	@echo "make model: the behavioural model is not written yet" >&2; exit 1
 

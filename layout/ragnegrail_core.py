@@ -1,0 +1,728 @@
+import math
+import os
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "build", "layout", "ragnegrail_core.gds")
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
+    "hvi": (75, 20), "npc": (95, 20),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5),
+          "met4": (71, 5), "met5": (72, 5)}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16),
+        "met4": (71, 16), "met5": (72, 16)}
+
+# cut size, spacing, lower and upper enclosure
+CUTS = {
+    "licon": (0.17, 0.17, 0.08, 0.08),
+    "mcon": (0.17, 0.19, 0.08, 0.09),
+    "via1": (0.15, 0.17, 0.085, 0.085),
+    "via2": (0.20, 0.20, 0.085, 0.085),
+    "via3": (0.20, 0.20, 0.09, 0.09),
+    "via4": (0.80, 0.80, 0.19, 0.31),
+}
+STACK = ["li", "met1", "met2", "met3", "met4", "met5"]
+CUT_ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3", "met4": "via4"}
+
+layout = db.Layout()
+layout.dbu = 0.001
+layer_index = {}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def layer(name):
+    if name not in layer_index:
+        number, datatype = LAYERS[name]
+        layer_index[name] = layout.layer(number, datatype)
+    return layer_index[name]
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer(name)).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
+                                            snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def cuts(cell, name, x1, y1, x2, y2):
+    """Fill a box with a centred array of cuts and return their number."""
+    size, space, _, _ = CUTS[name]
+    pitch = size + space
+    nx = math.floor((x2 - x1 - size) / pitch + 1e-6) + 1
+    ny = math.floor((y2 - y1 - size) / pitch + 1e-6) + 1
+    if nx < 1 or ny < 1:
+        raise ValueError(f"{name} box {x2 - x1:.3f} x {y2 - y1:.3f} holds no cut")
+    x0 = snap((x1 + x2 - (nx * pitch - space)) / 2)
+    y0 = snap((y1 + y2 - (ny * pitch - space)) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            rect(cell, name, x0 + i * pitch, y0 + j * pitch,
+                 x0 + i * pitch + size, y0 + j * pitch + size)
+    return nx * ny
+
+
+def via_stack(cell, bottom, top, x1, y1, x2, y2):
+    """Connect two metals over a box, each metal covering the box."""
+    low = STACK.index(bottom)
+    high = STACK.index(top)
+    for level in range(low, high + 1):
+        rect(cell, STACK[level], x1, y1, x2, y2)
+    for level in range(low, high):
+        cut = CUT_ABOVE[STACK[level]]
+        margin = max(CUTS[cut][2], CUTS[cut][3])
+        cuts(cell, cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
+
+
+def label(cell, metal, text, x, y, x1=None, y1=None, x2=None, y2=None):
+    cell.shapes(layout.layer(*LABELS[metal])).insert(db.DText(text, snap(x), snap(y)))
+    if x1 is not None:
+        cell.shapes(layout.layer(*PINS[metal])).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+        cell.shapes(layout.layer(*PINS[metal])).insert(db.DText(text, snap(x), snap(y)))
+
+
+def place(parent, child, x, y, rotation=0, mirror=False):
+    transform = db.DCplxTrans(1.0, rotation, mirror, snap(x), snap(y))
+    parent.insert(db.DCellInstArray(child.cell_index(), transform))
+
+
+# MIM UNIT
+# Every unit is 30 x 30 um of capm on its own met3 pad with a via3 field to met4.
+# The row and column pitches leave 2 um between a capm edge and any met3 of
+# another net, above the 1.34 um that Magic asks for (capm.11).
+
+MIM_SIZE = 30.0
+MIM_PITCH_X = 32.5
+MIM_PITCH_Y = 33.0
+MIM_X = 1.25
+MIM_Y = 1.5
+PLATE_MARGIN = 0.5
+VIA3_FIELD = 20.0
+
+
+def mim_unit():
+    cell = layout.create_cell("ragnegrail_mim_unit")
+    x1, y1 = MIM_X, MIM_Y
+    x2, y2 = x1 + MIM_SIZE, y1 + MIM_SIZE
+    rect(cell, "capm", x1, y1, x2, y2)
+    rect(cell, "met3", x1 - PLATE_MARGIN, y1 - PLATE_MARGIN, x2 + PLATE_MARGIN, y2 + PLATE_MARGIN)
+    rect(cell, "met4", x1, y1, x2, y2)
+    centre_x, centre_y = (x1 + x2) / 2, (y1 + y2) / 2
+    cuts(cell, "via3", centre_x - VIA3_FIELD / 2, centre_y - VIA3_FIELD / 2,
+         centre_x + VIA3_FIELD / 2, centre_y + VIA3_FIELD / 2)
+    return cell
+
+
+def strip_x(column):
+    return column * MIM_PITCH_X + MIM_X - PLATE_MARGIN, column * MIM_PITCH_X + MIM_X + MIM_SIZE + PLATE_MARGIN
+
+
+def strip_y(row):
+    return row * MIM_PITCH_Y + MIM_Y - PLATE_MARGIN, row * MIM_PITCH_Y + MIM_Y + MIM_SIZE + PLATE_MARGIN
+
+
+# PUMP CAPACITOR ARRAY
+# Columns alternate A B B A A B B A between C1 and C2, so both have their centroid
+# at the array centre. A column is one met3 strip (its bottom plate) and one
+# met4 strip (its top plate). Bottom plates are joined by met2 buses in the row
+# gaps, top plates by met5 buses, so no bus has to cross the dummy ring.
+
+ARRAY_COLUMNS = 8
+ARRAY_ROWS = 9
+COLUMN_NODES = ["C1", "C2", "C2", "C1", "C1", "C2", "C2", "C1"]
+DUMMY_MARGIN = 3.0
+BUS_WIDTH = 1.4
+TOP_BUS_WIDTH = 1.6
+TOP_PAD_HEIGHT = 4.0
+
+
+def pump_array(unit):
+    cell = layout.create_cell("ragnegrail_pump_array")
+    total_columns = ARRAY_COLUMNS + 2
+    total_rows = ARRAY_ROWS + 2
+    for column in range(total_columns):
+        for row in range(total_rows):
+            place(cell, unit, column * MIM_PITCH_X, row * MIM_PITCH_Y)
+
+    # active columns
+    for column in range(1, ARRAY_COLUMNS + 1):
+        x1, x2 = strip_x(column)
+        y1 = strip_y(1)[0]
+        y2 = strip_y(ARRAY_ROWS)[1]
+        rect(cell, "met3", x1, y1, x2, y2)
+        rect(cell, "met4", x1, y1, x2, y2)
+
+    # dummy ring, plates shorted together
+    left = strip_x(0)[0] - DUMMY_MARGIN
+    right = strip_x(total_columns - 1)[1] + DUMMY_MARGIN
+    bottom = strip_y(0)[0] - DUMMY_MARGIN
+    top = strip_y(total_rows - 1)[1] + DUMMY_MARGIN
+    inner_left = strip_x(0)[1]
+    inner_right = strip_x(total_columns - 1)[0]
+    inner_bottom = strip_y(0)[1]
+    inner_top = strip_y(total_rows - 1)[0]
+    ring = db.DPolygon(db.DBox(left, bottom, right, top))
+    ring.insert_hole([db.DPoint(inner_left, inner_bottom), db.DPoint(inner_right, inner_bottom),
+                      db.DPoint(inner_right, inner_top), db.DPoint(inner_left, inner_top)])
+    for metal in ("met3", "met4"):
+        cell.shapes(layer(metal)).insert(ring)
+    edge = DUMMY_MARGIN - 0.6
+    for x1, y1, x2, y2 in ((left, bottom, right, bottom + edge), (left, top - edge, right, top),
+                           (left, bottom + edge, left + edge, top - edge),
+                           (right - edge, bottom + edge, right, top - edge)):
+        cuts(cell, "via3", x1 + 0.3, y1 + 0.3, x2 - 0.3, y2 - 0.3)
+
+    # bottom-plate buses in the row gaps
+    buses = {"C1": [], "C2": []}
+    for gap in range(1, ARRAY_ROWS):
+        node = "C1" if gap % 2 else "C2"
+        centre = (gap + 1) * MIM_PITCH_Y
+        y1, y2 = centre - BUS_WIDTH / 2, centre + BUS_WIDTH / 2
+        rect(cell, "met2", BUS_LEFT, y1, strip_x(ARRAY_COLUMNS)[1], y2)
+        buses[node].append((y1, y2))
+        for column in range(1, ARRAY_COLUMNS + 1):
+            if COLUMN_NODES[column - 1] == node:
+                x1, x2 = strip_x(column)
+                cuts(cell, "via2", x1 + 0.3, y1 + 0.2, x2 - 0.3, y2 - 0.2)
+
+    # top-plate buses
+    # A bus is kept at the met5 minimum width where it crosses the other node's
+    # columns and widens only over its own, to hold the N1 to N2 coupling down.
+    tops = {}
+    for node, row in (("C1", TOP_BUS_ROWS[0]), ("C2", TOP_BUS_ROWS[1])):
+        centre_y = row * MIM_PITCH_Y + MIM_Y + MIM_SIZE / 2
+        y1, y2 = centre_y - TOP_BUS_WIDTH / 2, centre_y + TOP_BUS_WIDTH / 2
+        rect(cell, "met5", strip_x(1)[0], y1, right, y2)
+        tops[node] = (y1, y2)
+        # Magic refuses via4 over the via3 field, so the vias sit at the column edges.
+        for column in range(1, ARRAY_COLUMNS + 1):
+            if COLUMN_NODES[column - 1] == node:
+                x1, x2 = strip_x(column)
+                rect(cell, "met5", x1 - 0.75, centre_y - TOP_PAD_HEIGHT / 2, x2 + 0.75, centre_y + TOP_PAD_HEIGHT / 2)
+                for left_via, right_via in ((x1 + 0.5, x1 + 5.0), (x2 - 5.0, x2 - 0.5)):
+                    cuts(cell, "via4", left_via, centre_y - TOP_PAD_HEIGHT / 2 + 0.4,
+                         right_via, centre_y + TOP_PAD_HEIGHT / 2 - 0.4)
+
+    # plate collectors
+    collectors = {}
+    for node, x in (("C1", COLLECTOR_X[0]), ("C2", COLLECTOR_X[1])):
+        x1, x2 = x, x + COLLECTOR_WIDTH
+        rect(cell, "met3", x1, bottom, x2, top)
+        collectors[node] = (x1, x2)
+        for y1, y2 in buses[node]:
+            cuts(cell, "via2", x1 + 0.2, y1 + 0.2, x2 - 0.2, y2 - 0.2)
+    return cell, dict(left=left, right=right, bottom=bottom, top=top, buses=buses,
+                      tops=tops, collectors=collectors)
+
+
+BUS_LEFT = -16.0
+COLLECTOR_X = (-8.0, -15.0)
+COLLECTOR_WIDTH = 3.0
+TOP_BUS_ROWS = (3, 4)
+
+
+# RAIL DECAP
+# One met3 sheet on VSS under 18 units and one met4 sheet on VRAIL over them.
+
+DECAP_COLUMNS = 3
+DECAP_ROWS = 6
+
+
+def rail_decap(unit):
+    cell = layout.create_cell("ragnegrail_rail_decap")
+    for column in range(DECAP_COLUMNS):
+        for row in range(DECAP_ROWS):
+            place(cell, unit, column * MIM_PITCH_X, row * MIM_PITCH_Y)
+    x1, x2 = strip_x(0)[0], strip_x(DECAP_COLUMNS - 1)[1]
+    y1, y2 = strip_y(0)[0], strip_y(DECAP_ROWS - 1)[1]
+    rect(cell, "met3", x1, y1, x2, y2)
+    rect(cell, "met4", x1, y1, x2, y2)
+    return cell, dict(left=x1, right=x2, bottom=y1, top=y2)
+
+
+# MOS DEVICE
+# Fingers stand vertically. Sources join on a met1 bus above the diffusion,
+# drains on a met2 bus across its middle and gates through a poly bar below.
+
+def mos(cell, polarity, w, l, fingers, x0, y0, thick=True):
+    finger = w / fingers
+    gap = 0.1 if thick else 0.06
+    sd = 0.17 + 2 * gap
+    length = (fingers + 1) * sd + fingers * l
+    x1, y1, x2, y2 = x0, y0, x0 + length, y0 + finger
+    rect(cell, "diff", x1, y1, x2, y2)
+    implant = "nsdm" if polarity == "n" else "psdm"
+    rect(cell, implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+
+    # gates and poly bar
+    endcap = 0.25 if thick else 0.15
+    bar_top = y1 - 0.3
+    bar_bottom = bar_top - 0.5
+    gates = []
+    for index in range(fingers):
+        gx = x1 + sd * (index + 1) + l * index
+        rect(cell, "poly", gx, bar_bottom, gx + l, y2 + endcap)
+        gates.append(gx)
+    bar_left, bar_right = gates[0], gates[-1] + l
+    if bar_right - bar_left < 0.6:
+        middle = (bar_left + bar_right) / 2
+        bar_left, bar_right = middle - 0.3, middle + 0.3
+    rect(cell, "poly", bar_left, bar_bottom, bar_right, bar_top)
+    rect(cell, "npc", bar_left - 0.1, bar_bottom - 0.1, bar_right + 0.1, bar_top + 0.1)
+    cuts(cell, "licon", bar_left + 0.08, bar_bottom + 0.1, bar_right - 0.08, bar_top - 0.1)
+    rect(cell, "li", bar_left, bar_bottom, bar_right, bar_top)
+    cuts(cell, "mcon", bar_left + 0.06, bar_bottom + 0.09, bar_right - 0.06, bar_top - 0.09)
+    gate_bus = (bar_left - 0.03, bar_bottom, bar_right + 0.03, bar_top)
+    rect(cell, "met1", *gate_bus)
+
+    # source and drain columns
+    source_top = y2 + 0.3 + 0.5
+    source_bus = (x1, y2 + 0.3, x2, source_top)
+    rect(cell, "met1", *source_bus)
+    drain_low = (y1 + y2) / 2 - min(0.5, finger / 2 - 0.02)
+    drain_high = (y1 + y2) / 2 + min(0.5, finger / 2 - 0.02)
+    drain_x = []
+    for index in range(fingers + 1):
+        cx = x1 + index * (sd + l) + sd / 2
+        cuts(cell, "licon", cx - 0.085, y1 + 0.1, cx + 0.085, y2 - 0.1)
+        rect(cell, "li", cx - 0.085, y1 + 0.02, cx + 0.085, y2 - 0.02)
+        cuts(cell, "mcon", cx - 0.085, y1 + 0.08, cx + 0.085, y2 - 0.08)
+        if index % 2 == 0:
+            rect(cell, "met1", cx - 0.145, y1 + 0.02, cx + 0.145, source_top)
+        else:
+            rect(cell, "met1", cx - 0.145, y1 + 0.02, cx + 0.145, y2 - 0.02)
+            cuts(cell, "via1", cx - 0.075, drain_low + 0.06, cx + 0.075, drain_high - 0.06)
+            drain_x.append(cx)
+    drain_bus = (drain_x[0] - 0.145, drain_low, drain_x[-1] + 0.145, drain_high)
+    rect(cell, "met2", *drain_bus)
+    return dict(box=(x1, y1, x2, y2), gate=gate_bus, source=source_bus, drain=drain_bus,
+                top=source_top, bottom=bar_bottom)
+
+
+def tap_ring(cell, polarity, x1, y1, x2, y2, width=0.6):
+    outer = db.DBox(x1, y1, x2, y2)
+    inner = db.DBox(x1 + width, y1 + width, x2 - width, y2 - width)
+    implant = "psdm" if polarity == "p" else "nsdm"
+    for name, grow in (("tap", 0.0), (implant, 0.125), ("li", 0.0), ("met1", 0.0)):
+        ring = db.DPolygon(outer.enlarged(grow, grow))
+        hole = inner.enlarged(-grow, -grow)
+        ring.insert_hole([db.DPoint(hole.left, hole.bottom), db.DPoint(hole.right, hole.bottom),
+                          db.DPoint(hole.right, hole.top), db.DPoint(hole.left, hole.top)])
+        cell.shapes(layer(name)).insert(ring)
+    sides = ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+             (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width))
+    for index, (a, b, c, d) in enumerate(sides):
+        if index < 2:
+            cuts(cell, "licon", a + 0.25, b + 0.2, c - 0.25, d - 0.2)
+            cuts(cell, "mcon", a + 0.25, b + 0.18, c - 0.25, d - 0.18)
+        else:
+            cuts(cell, "licon", a + 0.2, b + 0.25, c - 0.2, d - 0.25)
+            cuts(cell, "mcon", a + 0.18, b + 0.25, c - 0.18, d - 0.25)
+    return inner
+
+
+def wire(cell, name, x1, y1, x2, y2, width):
+    """A straight horizontal or vertical wire of a given width between two points."""
+    half = width / 2
+    if abs(y1 - y2) < 1e-6:
+        rect(cell, name, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+    else:
+        rect(cell, name, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+
+
+def centre(box):
+    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+
+# TRANSFER STAGE
+# MT, MN and for the boosted stages MK sit in a p-well hole of the deep n-well,
+# ringed by a p-tap on OUT. MP and CB sit beside the hole in the n-well at VDD.
+# The MT gate runs on a met2 line under the devices, the boost node on met3.
+
+STAGE_DEVICE_Y = 3.6
+STAGE_RING = 0.6
+
+
+def via_pad(cell, bottom, top, x, y, size=0.6):
+    via_stack(cell, bottom, top, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def stage(name, width, fingers, boosted):
+    cell = layout.create_cell(name)
+    y0 = STAGE_DEVICE_Y
+    mt = mos(cell, "n", width, 0.5, fingers, 2.6, y0)
+    mn = mos(cell, "n", 2.0, 0.5, 1, mt["box"][2] + 1.0, y0)
+    devices = [mt, mn]
+    if boosted:
+        mk = mos(cell, "n", 0.42, 2.0, 1, mn["box"][2] + 1.0, y0)
+        devices.append(mk)
+    inner_right = devices[-1]["box"][2] + 1.4
+    inner_top = mt["top"] + 0.6
+    hole = (0.0, 0.0, inner_right + 2 * STAGE_RING, inner_top + 2 * STAGE_RING)
+    tap_ring(cell, "p", STAGE_RING, STAGE_RING, hole[2] - STAGE_RING, hole[3] - STAGE_RING)
+
+    # sources to the ring
+    for device in devices:
+        left, _, right, top = device["source"]
+        rect(cell, "met1", left, top - 0.5, right, inner_top + 0.01)
+
+    # MT gate line
+    gate_y = y0 - 1.35
+    mp_x = hole[2] + 1.0
+    mp = mos(cell, "p", 2.0, 0.5, 1, mp_x, y0)
+    mp_drain_x = centre(mp["drain"])[0]
+    wire(cell, "met2", centre(mt["gate"])[0], gate_y, mp_drain_x, gate_y, 0.5)
+    gate_taps = [mt] + ([mk] if boosted else [])
+    for device in gate_taps:
+        gx = centre(device["gate"])[0]
+        rect(cell, "met1", gx - 0.3, gate_y - 0.25, gx + 0.3, device["gate"][3])
+        cuts(cell, "via1", gx - 0.215, gate_y - 0.165, gx + 0.215, gate_y + 0.165)
+    for device in (mn, mp):
+        dx = centre(device["drain"])[0]
+        wire(cell, "met2", dx, gate_y, dx, centre(device["drain"])[1], 0.29)
+
+    # MN and MP gate pads on met3
+    pad_y = centre(mn["gate"])[1]
+    mn_pad_x = mn["box"][0] + 0.185
+    mp_pad_x = mp["box"][0] + 0.185
+    for device, px in ((mn, mn_pad_x), (mp, mp_pad_x)):
+        rect(cell, "met1", px - 0.3, device["gate"][1], device["gate"][2], device["gate"][3])
+        via_pad(cell, "met1", "met3", px, pad_y)
+
+    # IN leaves on met2 to the left
+    in_y = centre(mt["drain"])[1]
+    wire(cell, "met2", -1.5, in_y, mt["drain"][2], in_y, 1.0)
+
+    ports = dict(hole=hole, mt=mt, mp=mp, in_y=in_y, vdd=(mp["source"][0], mp["source"][3]))
+    if not boosted:
+        wire(cell, "met3", mn_pad_x, pad_y, mp_pad_x, pad_y, 0.6)
+        s_end = mp_pad_x
+        s_layer = "met3"
+    else:
+        # boost node, MN gate to MK drain to CB top plate
+        boost_y = mt["box"][1] + 4.0
+        mk_drain = centre(mk["drain"])
+        wire(cell, "met3", mn_pad_x, pad_y, mk_drain[0], pad_y, 0.6)
+        wire(cell, "met3", mk_drain[0], pad_y, mk_drain[0], boost_y, 0.6)
+        cuts(cell, "via2", mk_drain[0] - 0.1, mk_drain[1] - 0.1, mk_drain[0] + 0.1, mk_drain[1] + 0.1)
+        cb_x = mp["box"][2] + 4.0
+        cb_y = pad_y - 1.0
+        rect(cell, "capm", cb_x, cb_y, cb_x + 12.0, cb_y + 12.0)
+        rect(cell, "met3", cb_x - 1.5, cb_y - 0.5, cb_x + 13.5, cb_y + 12.5)
+        rect(cell, "met4", cb_x - 3.0, cb_y, cb_x + 12.0, cb_y + 12.0)
+        cuts(cell, "via3", cb_x + 1.0, cb_y + 1.0, cb_x + 11.0, cb_y + 11.0)
+        landing = cb_x - 2.5
+        wire(cell, "met3", mk_drain[0], boost_y, landing, boost_y, 0.6)
+        cuts(cell, "via3", landing - 0.2, boost_y - 0.2, landing + 0.2, boost_y + 0.2)
+
+        # S reaches the bottom plate from below, through met2
+        join = mp["box"][2] + 1.3
+        wire(cell, "met3", mp_pad_x, pad_y, join, pad_y, 0.6)
+        via_pad(cell, "met2", "met3", join, pad_y)
+        wire(cell, "met2", join, pad_y, cb_x - 0.7, pad_y, 0.6)
+        cuts(cell, "via2", cb_x - 1.35, pad_y - 0.1, cb_x - 0.55, pad_y + 0.1)
+        cuts(cell, "via2", cb_x + 12.55, pad_y - 0.1, cb_x + 13.35, pad_y + 0.1)
+        rect(cell, "met2", cb_x + 12.4, pad_y - 0.3, cb_x + 13.6, pad_y + 0.3)
+        s_end = cb_x + 13.3
+        s_layer = "met2"
+    ports["s"] = (s_end, pad_y, s_layer)
+    right = (cb_x + 13.5) if boosted else mp["box"][2]
+    rect(cell, "hvi", -1.0, -1.0, right + 1.0, hole[3] + 1.0)
+    return cell, ports
+
+
+# SWITCH BLOCK
+# The three stages are stacked in one deep n-well. Its n-well frame carries an
+# n-tap ring and a bar between stages on VDD, and a p-tap guard ring on VSS
+# surrounds it. N1 and N2 land on met3 risers at the left edge, S1 and S2 leave
+# on met4 trunks at the right edge.
+
+STAGE_SIZES = (("ragnegrail_stage1", 40.0, 4, False), ("ragnegrail_stage2", 20.0, 2, True),
+               ("ragnegrail_stage3", 16.0, 2, True))
+HOLE_X = 2.5
+HOLE_Y = 2.5
+STAGE_GAP = 2.6
+RISER_X = -5.0
+TRUNK_X = {"s2": 6.0, "s1": 9.0}
+
+
+def switches():
+    cell = layout.create_cell("ragnegrail_switches")
+    placed = []
+    y = HOLE_Y
+    for name, width, fingers, boosted in STAGE_SIZES:
+        child, ports = stage(name, width, fingers, boosted)
+        place(cell, child, HOLE_X, y)
+        placed.append((y, ports))
+        y += ports["hole"][3] + STAGE_GAP
+    width = max(HOLE_X + p["s"][0] for _, p in placed) + 2.5
+    height = y - STAGE_GAP + 2.5
+
+    # wells
+    rect(cell, "dnwell", 0, 0, width, height)
+    rect(cell, "hvi", -0.8, -0.8, width + 0.8, height + 0.8)
+    frame = db.Region(db.DBox(-0.4, -0.4, width + 0.4, height + 0.4).to_itype(layout.dbu))
+    for y0, ports in placed:
+        hole = ports["hole"]
+        frame -= db.Region(db.DBox(HOLE_X, y0, HOLE_X + hole[2], y0 + hole[3]).to_itype(layout.dbu))
+    cell.shapes(layer("nwell")).insert(frame)
+
+    # VDD taps
+    tap_ring(cell, "n", 1.0, 1.0, width - 1.0, height - 1.0)
+    for y0, ports in placed[:-1]:
+        bar = y0 + ports["hole"][3] + 1.0
+        rect(cell, "tap", 1.6, bar, width - 1.6, bar + 0.6)
+        rect(cell, "nsdm", 1.475, bar - 0.125, width - 1.475, bar + 0.725)
+        rect(cell, "li", 1.6, bar, width - 1.6, bar + 0.6)
+        rect(cell, "met1", 1.6, bar, width - 1.6, bar + 0.6)
+        cuts(cell, "licon", 1.9, bar + 0.2, width - 1.9, bar + 0.4)
+        cuts(cell, "mcon", 1.9, bar + 0.18, width - 1.9, bar + 0.42)
+    for index, (y0, ports) in enumerate(placed):
+        bar = (placed[index + 1][0] - 1.6) if index + 1 < len(placed) else height - 1.6
+        x1, y1 = HOLE_X + ports["mp"]["source"][0], y0 + ports["mp"]["source"][1]
+        rect(cell, "met1", x1, y1, HOLE_X + ports["mp"]["source"][2], bar + 0.3)
+
+    # VSS guard ring
+    tap_ring(cell, "p", -2.6, -2.6, width + 2.6, height + 2.6)
+
+    # stage inputs and outputs
+    nets = {}
+    first_y, first = placed[0]
+    in_y = first_y + first["in_y"]
+    cuts(cell, "via1", -2.5, in_y - 0.4, -2.1, in_y + 0.4)
+    rect(cell, "met2", -2.6, in_y - 0.5, HOLE_X, in_y + 0.5)
+    outputs = []
+    for y0, ports in placed:
+        hole = ports["hole"]
+        out_y = y0 + hole[3] - 2.0
+        ring_x = HOLE_X + 0.9
+        cuts(cell, "via1", ring_x - 0.2, out_y - 0.4, ring_x + 0.2, out_y + 0.4)
+        outputs.append(out_y)
+    for index, node in enumerate(("n1", "n2")):
+        out_y = outputs[index]
+        next_y = placed[index + 1][0] + placed[index + 1][1]["in_y"]
+        rect(cell, "met2", RISER_X - 0.5, out_y - 0.5, HOLE_X + 1.2, out_y + 0.5)
+        rect(cell, "met2", RISER_X - 0.5, next_y - 0.5, HOLE_X, next_y + 0.5)
+        rect(cell, "met3", RISER_X - 0.5, out_y - 0.5, RISER_X + 0.5, next_y + 0.5)
+        for y_via in (out_y, next_y):
+            cuts(cell, "via2", RISER_X - 0.4, y_via - 0.4, RISER_X + 0.4, y_via + 0.4)
+        nets[node] = (RISER_X, out_y, next_y)
+    vneg_y = outputs[2]
+    rect(cell, "met2", -3.5, vneg_y - 0.5, HOLE_X + 1.2, vneg_y + 0.5)
+    nets["vneg"] = (-3.0, vneg_y)
+
+    # S1 and S2 trunks
+    trunk_top = height + 6.0
+    lows = {}
+    for (y0, ports), node in zip(placed, ("s1", "s2", "s1")):
+        sx, sy, metal = ports["s"]
+        sx, sy = HOLE_X + sx, y0 + sy
+        tx = width + TRUNK_X[node]
+        wire(cell, metal, sx, sy, tx, sy, 0.6)
+        via_pad(cell, metal, "met4", tx, sy, 1.0)
+        lows[node] = min(lows.get(node, sy), sy)
+    for node, low in lows.items():
+        tx = width + TRUNK_X[node]
+        rect(cell, "met4", tx - 0.5, low - 0.5, tx + 0.5, trunk_top)
+        nets[node] = (tx, trunk_top - 0.5)
+    nets["vdd"] = (1.3, height / 2)
+
+    # Magic derives device types cell by cell, so the stages are flattened into
+    # the block to keep their diffusion, hvi and wells in one cell.
+    cell.flatten(1, True)
+    nets["vss"] = (-2.3, height / 2)
+    return cell, dict(width=width, height=height, nets=nets)
+
+
+# PLATE DRIVER
+# Four inverters on VRAIL, NMOS below and PMOS above a p-tap rail on VSS,
+# with an n-tap rail on VRAIL at the top. Each inverter's input link and
+# output link are met2 verticals, joined along the VSS rail.
+
+DRIVER_STAGES = ((0.5, 1, 1.2, 1), (1.5, 1, 3.6, 1), (4.5, 2, 11.0, 2), (14.0, 4, 34.0, 8))
+NMOS_Y = 2.0
+VSS_RAIL_Y = 6.6
+PMOS_Y = 8.6
+VRAIL_RAIL_Y = 15.2
+
+
+def rail(cell, polarity, x1, x2, y):
+    implant = "psdm" if polarity == "p" else "nsdm"
+    rect(cell, "tap", x1, y, x2, y + 0.6)
+    rect(cell, implant, x1 - 0.125, y - 0.125, x2 + 0.125, y + 0.725)
+    rect(cell, "li", x1, y, x2, y + 0.6)
+    rect(cell, "met1", x1, y, x2, y + 0.6)
+    cuts(cell, "licon", x1 + 0.3, y + 0.2, x2 - 0.3, y + 0.4)
+    cuts(cell, "mcon", x1 + 0.3, y + 0.18, x2 - 0.3, y + 0.42)
+
+
+def driver(name):
+    cell = layout.create_cell(name)
+    x = 1.2
+    link_y = VSS_RAIL_Y + 0.3
+    previous = None
+    for wn, fn, wp, fp in DRIVER_STAGES:
+        nmos = mos(cell, "n", wn, 0.15, fn, x, NMOS_Y, thick=False)
+        pmos = mos(cell, "p", wp, 0.15, fp, x, PMOS_Y, thick=False)
+        rect(cell, "met1", nmos["source"][0], nmos["source"][1], nmos["source"][2], VSS_RAIL_Y + 0.01)
+        rect(cell, "met1", pmos["source"][0], pmos["source"][1], pmos["source"][2], VRAIL_RAIL_Y + 0.01)
+
+        # input link
+        gate_x = x - 0.6
+        for device in (nmos, pmos):
+            gate_y = centre(device["gate"])[1]
+            rect(cell, "met1", gate_x - 0.2, device["gate"][1], device["gate"][0] + 0.01, device["gate"][3])
+            cuts(cell, "via1", gate_x - 0.075, gate_y - 0.075, gate_x + 0.075, gate_y + 0.075)
+        wire(cell, "met2", gate_x, centre(nmos["gate"])[1], gate_x, centre(pmos["gate"])[1], 0.32)
+        if previous is not None:
+            wire(cell, "met2", previous, link_y, gate_x, link_y, 0.3)
+        else:
+            input_point = (gate_x, centre(nmos["gate"])[1])
+
+        # output link
+        right = max(nmos["box"][2], pmos["box"][2])
+        out_x = right + 0.45
+        for device in (nmos, pmos):
+            rect(cell, "met2", device["drain"][0], device["drain"][1], out_x + 0.15, device["drain"][3])
+        wire(cell, "met2", out_x, centre(nmos["drain"])[1], out_x, centre(pmos["drain"])[1], 0.3)
+        previous = out_x
+        x = out_x + 1.6
+    width = x - 0.4
+    rail(cell, "p", 0.0, width, VSS_RAIL_Y)
+    rail(cell, "n", 0.0, width, VRAIL_RAIL_Y)
+    rect(cell, "nwell", -0.4, PMOS_Y - 1.1, width + 0.4, VRAIL_RAIL_Y + 1.0)
+    rect(cell, "met2", previous - 0.15, link_y - 0.15, width + 0.6, link_y + 0.15)
+    return cell, dict(width=width, input=input_point, output=(width + 0.6, link_y),
+                      vss=VSS_RAIL_Y + 0.3, vrail=VRAIL_RAIL_Y + 0.3)
+
+
+# TOP CELL
+
+ARRAY_X = 130.0
+SWITCH_X = 480.0
+SWITCH_Y = 90.0
+DRIVER_X = 60.0
+DRIVER_Y = {"plate2": 215.0, "plate1": 245.0}
+VSS_LINE_Y = -1.35
+VSS_RISER_X = -1.1
+VRAIL_RISER_X = -3.5
+VRAIL_PAD_Y = 199.0
+CLKGEN_ROW = (130.0, 368.0, 460.0, 370.72)
+
+
+def pin(cell, metal, text, x, y, size=0.6):
+    rect(cell, metal, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    label(cell, metal, text, x, y, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def build():
+    top = layout.create_cell("ragnegrail_core")
+    unit = mim_unit()
+    array, array_box = pump_array(unit)
+    decap, decap_box = rail_decap(unit)
+    block, block_ports = switches()
+    place(top, array, ARRAY_X, 0.0)
+    place(top, decap, 0.0, 0.0)
+    place(top, block, SWITCH_X, SWITCH_Y)
+    nets = block_ports["nets"]
+
+    # drivers onto the plate collectors
+    for node, plate in (("plate1", "C1"), ("plate2", "C2")):
+        cell, ports = driver("ragnegrail_driver_" + node[-1])
+        y0 = DRIVER_Y[node]
+        place(top, cell, DRIVER_X, y0)
+        out_x, out_y = DRIVER_X + ports["output"][0], y0 + ports["output"][1]
+        x1, x2 = (ARRAY_X + value for value in array_box["collectors"][plate])
+        wire(top, "met2", out_x, out_y, x2 - 0.3, out_y, 0.6)
+        cuts(top, "via2", x1 + 0.3, out_y - 0.1, x2 - 0.3, out_y + 0.1)
+        label(top, "met3", node, (x1 + x2) / 2, out_y)
+        in_x, in_y = DRIVER_X + ports["input"][0], y0 + ports["input"][1]
+        label(top, "met2", "p" + node[-1], in_x, in_y)
+
+        # VSS and VRAIL rails
+        vss_y, vrail_y = y0 + ports["vss"], y0 + ports["vrail"]
+        wire(top, "met1", VSS_RISER_X, vss_y, DRIVER_X + 0.3, vss_y, 0.6)
+        cuts(top, "via1", VSS_RISER_X - 0.15, vss_y - 0.15, VSS_RISER_X + 0.15, vss_y + 0.15)
+        wire(top, "met1", VRAIL_RISER_X, vrail_y, DRIVER_X + 0.3, vrail_y, 0.6)
+        via_pad(top, "met1", "met3", VRAIL_RISER_X, vrail_y, 1.0)
+    high = max(DRIVER_Y.values())
+    wire(top, "met2", VSS_RISER_X, VSS_LINE_Y, VSS_RISER_X, high + ports["vss"], 1.0)
+    wire(top, "met3", VRAIL_RISER_X, VRAIL_PAD_Y, VRAIL_RISER_X, high + ports["vrail"], 1.0)
+
+    # decap top plate takes VRAIL from a met3 pad under a met4 extension
+    rect(top, "met4", decap_box["left"], decap_box["top"], decap_box["right"], VRAIL_PAD_Y + 1.5)
+    wire(top, "met3", VRAIL_RISER_X, VRAIL_PAD_Y, 20.0, VRAIL_PAD_Y, 1.0)
+    cuts(top, "via3", 5.0, VRAIL_PAD_Y - 0.3, 20.0, VRAIL_PAD_Y + 0.3)
+    label(top, "met3", "VRAIL", VRAIL_RISER_X, (VRAIL_PAD_Y + DRIVER_Y["plate2"]) / 2,
+          VRAIL_RISER_X - 0.5, VRAIL_PAD_Y + 2.0, VRAIL_RISER_X + 0.5, VRAIL_PAD_Y + 12.0)
+
+    # VSS line under the decap, the dummy ring and on to the guard ring
+    guard_x = SWITCH_X - 1.0
+    guard_y = SWITCH_Y - 2.3
+    rect(top, "met3", decap_box["left"], array_box["bottom"], decap_box["right"], decap_box["bottom"] + 0.01)
+    wire(top, "met2", VSS_RISER_X, VSS_LINE_Y, guard_x, VSS_LINE_Y, 1.0)
+    wire(top, "met2", guard_x, VSS_LINE_Y, guard_x, guard_y, 1.0)
+    cuts(top, "via1", guard_x - 0.3, guard_y - 0.2, guard_x + 0.3, guard_y + 0.2)
+    for x in [decap_box["left"] + 2.0 + 10.0 * k for k in range(9)]:
+        cuts(top, "via2", x, VSS_LINE_Y - 0.2, x + 4.0, VSS_LINE_Y + 0.2)
+    for column in range(ARRAY_COLUMNS + 2):
+        x = ARRAY_X + column * MIM_PITCH_X + 10.0
+        cuts(top, "via2", x, VSS_LINE_Y - 0.2, x + 12.0, VSS_LINE_Y + 0.2)
+    label(top, "met2", "VSS", 40.0, VSS_LINE_Y, 39.0, VSS_LINE_Y - 0.5, 41.0, VSS_LINE_Y + 0.5)
+
+    # N1 and N2 top-plate buses onto the stage risers
+    array_right = ARRAY_X + array_box["right"]
+    for node, plate in (("n1", "C1"), ("n2", "C2")):
+        y1, y2 = array_box["tops"][plate]
+        bus_y = (y1 + y2) / 2
+        riser_x, low, high_y = nets[node]
+        riser_x += SWITCH_X
+        low += SWITCH_Y
+        high_y += SWITCH_Y
+        rect(top, "met5", array_right, y1, riser_x + 1.3, y2)
+        via_stack(top, "met3", "met5", riser_x - 1.3, bus_y - 1.3, riser_x + 1.3, bus_y + 1.3)
+        if not low <= bus_y <= high_y:
+            rect(top, "met3", riser_x - 0.5, min(low, bus_y), riser_x + 0.5, max(high_y, bus_y))
+        label(top, "met3", node, riser_x, (low + high_y) / 2)
+
+    # S trunks up to the clock generator row
+    for node in ("s1", "s2"):
+        x, y = nets[node]
+        x += SWITCH_X
+        y += SWITCH_Y
+        rect(top, "met4", x - 0.5, y, x + 0.5, CLKGEN_ROW[1] - 1.0)
+        label(top, "met4", node, x, CLKGEN_ROW[1] - 1.5)
+
+    # ports
+    x, y = nets["vdd"]
+    label(top, "met1", "VDD", SWITCH_X + x, SWITCH_Y + y, SWITCH_X + x - 0.3, SWITCH_Y + y - 0.3,
+          SWITCH_X + x + 0.3, SWITCH_Y + y + 0.3)
+    x, y = nets["vneg"]
+    label(top, "met2", "VNEG", SWITCH_X + x, SWITCH_Y + y, SWITCH_X + x - 0.3, SWITCH_Y + y - 0.3,
+          SWITCH_X + x + 0.3, SWITCH_Y + y + 0.3)
+
+    # Until the clock generator is drawn, CLK and RUN are pads at the start of its row.
+    pin(top, "met2", "CLK", CLKGEN_ROW[0] - 4.0, CLKGEN_ROW[1] + 0.7, 1.0)
+    pin(top, "met2", "RUN", CLKGEN_ROW[0] - 4.0, CLKGEN_ROW[1] + 2.2, 1.0)
+    return top
+
+
+def main():
+    top = build()
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
+    box = top.dbbox()
+    print(f"ragnegrail_core: {box.width():.2f} x {box.height():.2f} um, "
+          f"{box.width() * box.height():.0f} um2, written to {os.path.relpath(OUTPUT, ROOT)}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
