@@ -27,15 +27,18 @@ xrefsw TOP ENB VREF VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 
 xgndsw TOP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  ; below 400 ohm at ss and 1.62 V
 
 * TOP STRING, 12 UNITS
-* The unit next to TAP is split at TRIP. Its 17.45 um piece is 0.377 of a unit
-* (heads included), so TRIP crosses 0 V with VNEG at -2.62 V and VREF at 1.2 V.
+* The unit next to TAP is split at TRIP. Its 21.25 um piece is 0.46 of a unit
+* (heads included), so TRIP crosses 0 V with VNEG at -2.65 V and VREF at 1.2 V.
+* That centres the comparator's trip, which sits about 15 mV above the tap's own
+* level and spreads about 40 mV either way over mismatch, in its -2.70 to
+* -2.585 V window.
 * A comparator that trips at the regulation point would, with its own spread,
 * the amplifier offset and the ripple trough, fire on some parts inside the
 * regulation band and lock the pump into full-rail skipping.
 xt1 TOP T1 VSS ragnegrail_divider_segment units=4
 xt2 T1 T2 VSS ragnegrail_divider_segment units=4
-xt3 T2 TRIP VSS sky130_fd_pr__res_xhigh_po_2p85 l=168.08  ; three units and the 28.88 um piece
-xt4 TRIP TAP VSS sky130_fd_pr__res_xhigh_po_2p85 l=17.45
+xt3 T2 TRIP VSS sky130_fd_pr__res_xhigh_po_2p85 l=164.28  ; three units and the 25.15 um piece
+xt4 TRIP TAP VSS sky130_fd_pr__res_xhigh_po_2p85 l=21.25
 
 * BOTTOM STRING, 25 UNITS
 xb1 TAP B1 VSS ragnegrail_divider_segment
