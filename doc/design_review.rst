@@ -137,3 +137,124 @@ Cases of the second reading
      - Rows of regulation.vout_v at 10 and 100 uA with the extracted core
        inside the whole regulator, at every corner and with mismatch.
      - Not built yet: the core is not drawn. Listed.
+
+Cases of the review of the first landing
+----------------------------------------
+
+Figures come from the schematic with estimated wire loads. "Earlier" means the
+design as it first landed, "now" the whole ``signoff run`` named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - tt, 10 uA. While the comparator skipped, nothing brought the rail
+       down and the integrator wound the gate up. VNEG parked near
+       -2.61 V, then sagged to -2.426 V, and two mismatch samples still
+       skipped in the window.
+     - serious
+     - The rail current was traced (the pump returns current only below
+       its balance rail). A rail sink, a skip boost, a gate clamp and a
+       690 kohm Miller resistor were added to the amplifier. The light-load
+       notes give the attempts.
+     - Rows vout, vout_mismatch, vout_drift and skipping_ended at 10 uA,
+       phase_margin_10u at the state that the transient reaches, and the
+       load-step rows loadstep_drift_before and loadstep_skipping_before.
+       All met now.
+   * - B2
+     - ss_1v62_m40 at 1.98 V, 100 uA. VNEG averaged -1.61 V in the window.
+     - serious
+     - The same amplifier changes, and the pass current limit's reference
+       raised from 25 to 32 uA. VNEG now averages -2.481 V there.
+     - Rows stress and vrating at that point. stress is met, vrating waits
+       for the clock generator.
+   * - B3
+     - tt, node c5 of the plate delay chain at 2.17 V and -0.35 V, vrating
+       109 % at tt and 123 % at ff_1v98_125.
+     - moderate
+     - The clock generator is being reworked and has its own bench.
+     - Row vrating, and the clock generator's rows. Listed.
+   * - B4
+     - A clean-clone CI run took 95 minutes and 702 CPU-minutes.
+     - serious
+     - The divider netlisted in merged segments (it carried half of a
+       regulation run's cost), a 0.4 ns step ceiling shown to agree with
+       0.2 ns, and a trip bench at the same ceiling.
+     - CPU time per bench in the README, from the clean-clone run.
+   * - B5
+     - The crossings of the ranges had not been run.
+     - moderate
+     - ``make crossings`` runs each block's shortest bench there.
+     - doc/crossings.rst.
+
+Review of the light-load scheme
+-------------------------------
+
+A reader who had no part in the change was given the specification, the
+changed plan and the figures, and worked 10 uA at every corner, start-up at
+10 and 100 uA, the load step from a settled 10 uA state, mismatch at tt, and a
+disable and re-enable. That reading was made on the scheme with the 340 kohm
+Miller resistor and the 25 uA limit, and 59.5 CPU-minutes of runs. The cases
+below were then rerun on the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - tt, 10 uA, EN low from 4.5 to 4.8 us. After the false skip of C6
+       the pump restarted at full rail, the boost drove the gate into the
+       clamp, and the sink kept draining the rail after VNEG crossed its
+       target. VNEG rose to -2.386 V, 1.37 us out of band.
+     - serious
+     - With the 690 kohm Miller resistor the same deck stays between
+       -2.600 and -2.441 V (0.45 us beyond -2.575 V during the restart)
+       and is within 1 % of its final value 4 us after re-enable. At
+       100 uA it settles 1.2 us after re-enable.
+     - The reviewer's re-enable deck, rerun once. No row.
+   * - C2
+     - ff_1v98_125, load step. The output was still moving 2.5 us after
+       the step.
+     - serious
+     - 690 kohm Miller resistor. The step now settles in 1.50 us with one
+       overshoot.
+     - Rows settling and overshoots.
+   * - C3
+     - The step came 4 us after enable, before the 10 uA state had
+       settled, and the final value was taken from a window that drifted.
+     - moderate
+     - The step moved to 6 us and the run to 8.5 us. The drift before the
+       step is 2.5 to 3.9 mV.
+     - Rows loadstep_drift_before and loadstep_skipping_before of our own.
+   * - C4
+     - tt, 10 uA nominal and samples 5 and 7. When the start-up overshoot
+       stopped short of the trip point none of the additions acted, and
+       the slow ring drifted 7.8 to 11.7 mV in the window.
+     - moderate
+     - 690 kohm Miller resistor, and the window moved to 7 to 8 us. The
+       worst drift at 10 uA over the corners and samples is now 1.4 mV.
+     - Row vout_drift of our own.
+   * - C5
+     - ss_1v62_m40, 1.62 V, 100 uA. Start-up 4.35 us and drift 8.6 mV.
+     - moderate
+     - 32 uA current limit. Start-up is 4.25 us and the drift 0.4 mV.
+     - Rows startup and vout_drift.
+   * - C6
+     - Every enable. SKIP is high from the first evaluation after bias_en
+       until about 0.95 us, while VNEG is still near 0 V, and that now
+       drives the boost. It cost about 0.4 us of start-up.
+     - moderate
+     - Not fixed. Masking SKIP until the comparator's bias is up needs the
+       control logic's bench, which is not built yet.
+     - Listed in signoff/pending.
