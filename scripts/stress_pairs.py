@@ -20,8 +20,8 @@ GROUND = {"0", "gnd"}
 # A standard cell's terminals are its ports in the kit's library.
 # Gate pairs of the 5 V devices take 5.5 V, although the kit's xschem symbol list describes them
 # as 10.5 V drain and 5 V gate devices.
-# The kit states no operating voltage for the MIM capacitor, the xhigh poly resistor or the
-# parasitic well diodes. Its CVC device list names them without one, and the diode model cards
+# The kit states no operating voltage for the MIM capacitor, the high and xhigh poly resistors
+# or the parasitic well diodes. Its CVC device list names them without one, and the diode model cards
 # give only the breakdown voltage (bv of 16.38 V and 16.95 V), which is no rating. They take the
 # 5 V device's 5.5 V on every pair.
 # The project's own copies of the well diodes, without series resistance, rate the same.
@@ -32,6 +32,7 @@ RATINGS = {
     "sky130_fd_pr__pfet_g5v0d10v5": (("d", "g", "s", "b"), 5.5, 10.5),
     "sky130_fd_pr__cap_mim_m3_1": (("c0", "c1"), 5.5, 5.5),
     "sky130_fd_pr__res_xhigh_po*": (("r0", "r1", "sub"), 5.5, 5.5),
+    "sky130_fd_pr__res_high_po*": (("r0", "r1", "sub"), 5.5, 5.5),
     "sky130_fd_pr__model__parasitic__diode_pw2dn": (("anode", "cathode"), 5.5, 5.5),
     "sky130_fd_pr__model__parasitic__diode_ps2dn": (("anode", "cathode"), 5.5, 5.5),
     "ragnegrail_pw2dn": (("anode", "cathode"), 5.5, 5.5),

@@ -81,6 +81,7 @@ def test_rating_table():
         "sky130_fd_pr__nfet_g5v0d10v5": (5.5, 10.5),
         "sky130_fd_pr__pfet_g5v0d10v5": (5.5, 10.5),
         "sky130_fd_pr__res_xhigh_po_2p85": (5.5, 5.5),
+        "sky130_fd_pr__res_high_po_0p35": (5.5, 5.5),
         "sky130_fd_pr__cap_mim_m3_1": (5.5, 5.5),
         "sky130_fd_pr__model__parasitic__diode_pw2dn": (5.5, 5.5),
         "sky130_fd_sc_hd__buf_2": (1.98, 1.98),

@@ -1,0 +1,86 @@
+ragnegrail clock generator with its drivers and switch stages, RUN walked across the cycle
+
+.include spice/ragnegrail_core.sp
+
+* SUPPLY, RAIL AND OUTPUT
+* The rail steps from 1.2 V to VDD halfway, so both driver speeds meet the same RUN walk.
+* The output is held near the level that the pump reaches at each rail. Beyond it the
+* pump runs backwards, and its well junctions load the plates as the regulator never does.
+vvdd vdd 0 {vdd}
+vrail rail_source 0 pwl(0 1.2 2.2u 1.2 2.21u {vdd})
+rrail rail_source vrail 20
+vneg neg_source 0 pwl(0 -2 2.2u -2 2.21u -2.5)
+rneg neg_source vneg 100
+
+* CLOCK AND RUN
+* RUN is high for the first 0.5 us, which brings the pump nodes to their running levels.
+* It then repeats every two clock periods plus 3.3 ns, so its edges walk the whole cycle
+* in 16 repeats at each rail.
+vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+rclk clk_source clk 500
+vrun run_source 0 pulse({vdd} 0 500n 50p 50p 53.3n 103.3n)
+xrun run_source 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
+
+* DEVICE UNDER TEST
+xcore vdd 0 clk run vrail vneg ragnegrail_core
+
+* STRESS NETS
+.include benches/stress/clkgen_save.sp
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 3.9u
+
+* OVERSHOOT OF THE GENERATOR'S NETS
+* A failed let keeps the old value, so each net starts from a sentinel and counts as missing there.
+let high_mv = -1e6
+let low_mv = -1e6
+let missing = 0
+set high_node = "none"
+set low_node = "none"
+foreach node clk run xcore.p1 xcore.p2 xcore.s1 xcore.s2 xcore.xclk.a1 xcore.xclk.a2
++ xcore.xclk.a3 xcore.xclk.b1 xcore.xclk.b2 xcore.xclk.b3 xcore.xclk.c1 xcore.xclk.c2
++ xcore.xclk.c3 xcore.xclk.c4 xcore.xclk.c5 xcore.xclk.clk1 xcore.xclk.clkb
++ xcore.xclk.held xcore.xclk.held_n xcore.xclk.late1 xcore.xclk.late2 xcore.xclk.open
++ xcore.xclk.ph1 xcore.xclk.ph2 xcore.xclk.plate_clk xcore.xclk.plate_clkb
++ xcore.xclk.plate_run xcore.xclk.plate_runb xcore.xclk.r1 xcore.xclk.reset_n
++ xcore.xclk.runb xcore.xclk.s1b xcore.xclk.s1n xcore.xclk.s2b xcore.xclk.s2n
++ xcore.xclk.set_n xcore.xclk.xf1.mid xcore.xclk.xf2.mid xcore.xclk.xl1.mid
++ xcore.xclk.xl2.mid xcore.xclk.xl3.mid xcore.xclk.xl4.mid xcore.xclk.xo1.m1
++ xcore.xclk.xo1.m2 xcore.xclk.xp1.mid xcore.xclk.xp2.mid xcore.xclk.xs1.mid
++ xcore.xclk.xs2.mid
+  let value = -1e6
+  let value = 1000 * vecmax(v($node) - v(vdd))
+  if value < -1e5
+    let missing = missing + 1
+  end
+  if value > high_mv
+    let high_mv = value
+    set high_node = "$node"
+  end
+  let value = -1e6
+  let value = -1000 * vecmin(v($node))
+  if value < -1e5
+    let missing = missing + 1
+  end
+  if value > low_mv
+    let low_mv = value
+    set low_node = "$node"
+  end
+end
+if missing > 0
+  echo "overshoot: $&missing nets lack a saved vector, no figures"
+else
+  echo "overshoot_high_mv = $&high_mv"
+  echo "overshoot above VDD set by $high_node"
+  echo "overshoot_low_mv = $&low_mv"
+  echo "overshoot below VSS set by $low_node"
+end
+
+source benches/stress/clkgen_pairs.ngs
+wrdata clkgen.dat v(vdd) v(vrail) v(run) v(xcore.s1) v(xcore.s2) v(xcore.p1) v(xcore.p2) v(xcore.plate1) v(xcore.plate2)
+.endc
+
+.end
