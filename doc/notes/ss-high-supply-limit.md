@@ -21,3 +21,7 @@ The start-up overshoots to -2.69 V and the amplifier winds the gate up to 1.26 V
 ## Still open
 
 The limit needs more margin at this corner, for example a longer replica, and the light-load start-up fix bears on the same wind-up. Both change every row, so they wait for the next round of corner runs. The stress and rating rows list this point.
+
+## Fix
+
+The amplifier changes for light load (rail sink, skip boost, gate clamp, a 690 kohm Miller resistor) took away most of the wind-up, but the point still failed until the limit's reference went from 25 to 32 uA. A single `signoff sim` of the regulation bench at ss_1v62_m40, 1.98 V and 100 uA (schematic) then gave -2.481 V in the 7 to 8 us window, a drift of 4.7 mV and 5.18 V of stress. The attempts are in the light-load start-up note.

@@ -18,3 +18,16 @@ With a 1 ns ceiling the time step still has to collapse at each clock edge, and 
 ## Fix
 
 Every transient deck of the project uses a 0.1 ns step ceiling. A deck that needs to be faster gets a shorter run, never a coarser step.
+
+## Ceiling of 0.4 ns
+
+Most of a regulation run's cost came from the divider and from the 0.1 ns ceiling, not from the pump. A 2.5 us start-up run at tt cost 79 CPU-seconds as it stood, 42 with the divider's poly resistors replaced by plain resistors for the comparison only, and 52 with a 0.5 ns ceiling. The divider is now netlisted as nine merged segments (see its netlist) and every transient deck uses a 0.4 ns ceiling.
+
+The 0.4 ns ceiling was checked against half of it on the whole regulator at tt and 100 uA, with `signoff sim` of the regulation bench on the schematic as it now stands, in two copies of the project that differed only in the deck's step:
+
+| Ceiling | vout_v | ripple_mv | efficiency_pct | vrating_pct | CPU |
+| --- | --- | --- | --- | --- | --- |
+| 0.4 ns | -2.4923 V | 14.707 mV | 43.508 % | 108.74 % | 132 s |
+| 0.2 ns | -2.4923 V | 14.708 mV | 43.505 % | 109.09 % | 155 s |
+
+Both ran beside other simulations, so the CPU figures are only a comparison. On the core bench at tt, 0.4 and 0.1 ns gave -3.3024 and -3.3023 V at full rail.
