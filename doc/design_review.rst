@@ -234,8 +234,9 @@ below were then rerun on the design as it stands.
      - The step came 4 us after enable, before the 10 uA state had
        settled, and the final value was taken from a window that drifted.
      - moderate
-     - The step moved to 6 us and the run to 8.5 us. The drift before the
-       step is 2.5 to 3.9 mV.
+     - The step moved to 8 us and the run to 10.5 us. The drift before the
+       step is 0.04 to 1.5 mV. At 6 us it was 3.5 to 8.3 mV once the skip
+       trip had moved to -2.63 V.
      - Rows loadstep_drift_before and loadstep_skipping_before of our own.
    * - C4
      - tt, 10 uA nominal and samples 5 and 7. When the start-up overshoot

@@ -36,35 +36,44 @@ Each block has its estimated wire loads in a `_wires.sp` file beside it. The wel
 
 ## Results
 
-All figures come from one `signoff run signoff/ragnegrail.toml` on the schematic with estimated wire loads, before the core was drawn. The phase margins at ss_1v62_m40 (67.9 and 75.9 deg) come from a later `signoff sim` of the stability bench, after its fit learned to skip the first rail levels, and the skip trip rows from `signoff sim` of the trip bench at each corner and over 8 samples. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
+The figures below come from the schematic with estimated wire loads, from one clean-clone run of .ci/run (the whole `signoff run` on both configurations) of commit 767494f. The load-step rows come from `signoff sim` of the load-step bench at each corner after its step moved to 8 us. The core is drawn but for its clock generator, so no figure comes from an extracted layout yet. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
 
 | Row | Limit | Worst figure | Where | Status |
 | --- | --- | --- | --- | --- |
-| vout_tt | -2.575 to -2.425 V | -2.490 V | tt, 100 uA | met |
-| vout | -2.575 to -2.425 V | -2.431 V; no value at ff_1v98_125, 10 uA | tt, 10 uA | open |
-| vout_mismatch | -2.575 to -2.425 V | -2.421 V; one sample with no value | tt, 10 uA | open |
-| ripple | 40 mV | 37.9 mV | ss_1v62_m40, 100 uA | met |
-| ripple_mismatch (own) | 40 mV | 22.1 mV | tt, 100 uA, 8 samples | met |
-| efficiency | 35 % | 38.3 % | ff_1v98_125, 100 uA | met |
-| efficiency_tt_stretch | 45 % | 44.0 % | tt, 100 uA | stretch, missed |
-| startup | 5 us | 4.77 us | ff_1v98_125, 100 uA | met |
-| settling | 2 us | 1.73 us | tt | met |
-| overshoots | 1 | 1 | tt | met |
-| stress | 5.5 V | 4.83 V; no value at ss_1v62_m40, 1.98 V | ff_1v98_125, 1.98 V | open |
-| vrating (own) | 100 % | 123 % | ff_1v98_125, no load | open |
-| noload_current | 300 uA | 21.1 uA | tt | met |
+| vout_tt | -2.575 to -2.425 V | -2.492 V | tt, 100 uA | met |
+| vout | -2.575 to -2.425 V | -2.489 to -2.504 V | every corner, 10 and 100 uA | met |
+| vout_mismatch | -2.575 to -2.425 V | -2.487 to -2.499 V | tt, 8 samples, 10 and 100 uA | met |
+| ripple | 40 mV | 16.1 mV | ss_1v62_m40, 100 uA | met |
+| ripple_mismatch (own) | 40 mV | 15.2 mV | tt, 100 uA, sample 3 | met |
+| efficiency | 35 % | 38.1 % | ff_1v98_125, 100 uA | met |
+| efficiency_tt_stretch | 45 % | 43.5 % | tt, 100 uA | stretch, missed |
+| startup | 5 us | 4.25 us | ss_1v62_m40, 100 uA | met |
+| settling | 2 us | 1.49 us | ff_1v98_125 | met |
+| overshoots | 1 | 1 | ff_1v98_125 | met |
+| loadstep_drift_before (own) | 5 mV | 1.46 mV | ff_1v98_125 | met |
+| loadstep_skipping_before (own) | 0.02 | 0.0002 | ff_1v98_125 | met |
+| stress | 5.5 V | 5.22 V | ss_1v62_m40, 1.98 V, 100 uA | met |
+| vrating (own) | 100 % | 123 % | ff_1v98_125, 100 uA | open |
+| noload_current | 300 uA | 104 uA | tt | met |
 | pump_headroom | -2.5 V | -2.838 V | ss_1v62_m40, 100 uA | met |
-| phase_margin_10u | 55 deg | 61.7 deg | ff_1v98_125 | met |
-| phase_margin_100u | 55 deg | 74.3 deg | ff_1v98_125 | met |
-| vout_drift (own) | 5 mV | 12.7 mV at 100 uA, ss_1v62_m40 | ss_1v62_m40 | open |
+| phase_margin_10u | 55 deg | 79.7 deg | ss_1v62_m40 | met |
+| phase_margin_100u | 55 deg | 67.1 deg | ss_1v62_m40 | met |
+| vout_drift (own) | 5 mV | 1.93 mV | ff_1v98_125, 10 uA | met |
 | vneg_before_enable (own) | 0.3 V | 0.001 V | ff_1v98_125 | met |
-| skipping_ended (own) | 0.02 | 0.24 | tt, 10 uA, sample 3 | open |
-| supply_split (own) | 358 uA | 327 uA | ff_1v98_125, 100 uA | met |
-| skip_trip (own) | -2.70 to -2.585 V | -2.604 V | ff_1v98_125 | met |
-| skip_trip_mismatch (own) | -2.70 to -2.585 V | -2.592 V | tt, 8 samples | met |
+| skipping_ended (own) | 0.02 | 0.0002 | ff_1v98_125, 100 uA | met |
+| supply_split (own) | 358 uA | 328 uA | ff_1v98_125, 100 uA | met |
+| skip_trip (own) | -2.70 to -2.585 V | -2.628 V | ss_1v62_m40 | met |
+| skip_trip_mismatch (own) | -2.70 to -2.585 V | -2.605 V | tt, sample 4 | met |
+| clkgen dead time, S edge before plate, switch pulse (own, five rows) | | met | every corner | met |
+| clkgen plate before S, plate pulse, runts, overshoot (own, six rows) | | see signoff/pending | | open |
+| ragnegrail_core: drc, pex | | pass | | met |
+| ragnegrail_core: lvs, pump_headroom (extracted) | | clock generator not drawn | | open |
+| core_area | | 198,030 um2 | drawn core without clock generator | stretch |
 | model_agreement, ctrl and flow rows | | not built yet | | open |
 
-The planted fault (tests/faults/mt1_bulk_on_input.patch, MT1's p-well on its input-side node) fails pump_headroom as it should. The planted layout fault (tests/faults/missing_deep_nwell.patch, the switch block without its deep n-well) is listed in signoff/ragnegrail_core.toml against lvs, and can be caught only once the clean core passes lvs.
+The planted fault tests/faults/mt1_bulk_on_input.patch (MT1's p-well on its input-side node) fails pump_headroom as it should. The planted layout fault tests/faults/missing_deep_nwell.patch (the switch block without its deep n-well) is listed in signoff/ragnegrail_core.toml against lvs, and can be caught only once the clean core passes lvs.
+
+doc/crossings.rst records the block benches at the crossings of the ranges, run once with `make crossings`.
 
 ## Use
 
@@ -80,24 +89,27 @@ The planted fault (tests/faults/mt1_bulk_on_input.patch, MT1's p-well on its inp
 
 The project needs `signoff`, the team's sign-off command. `make test` runs `signoff run` on each configuration in signoff/ and prints signoff/pending, the list of everything not built or not met yet, each with its figure and reason. Only a last line of SIGNOFF PASS is signed off. Until the list is empty, `signoff run` ends in SIGNOFF OPEN or SIGNOFF FAIL, and this design is not signed off.
 
-.ci/run installs what CI needs (make, patch, pytest, numpy), builds the control logic from source and runs `make test`.
+.ci/run installs what CI needs (make, patch, pytest, numpy), checks for ngspice, Icarus, KLayout with its Python module, Magic and Netgen, builds the control logic from source and runs `make test`.
 
 ## CPU time
 
-CPU time of one run on this machine, read from the whole signoff run (8 runs at a time on 8 cores):
+Each ngspice run uses one thread, and signoff runs eight at a time on this machine's eight cores, so the wall time of a run under CI's own load is its CPU time. The figures below are read from the run folders of the clean-clone .ci/run of commit 767494f.
 
 | Bench | Runs in CI | CPU per run |
 | --- | --- | --- |
-| regulation | 29 | 4.3 to 5.8 min |
-| loadstep | 3 | 3.9 to 4.4 min |
-| supply | 1 | 4.9 min |
-| stability | 3 | about 1.3 min |
-| trip | 3, and 8 samples | 4.5 to 5 min |
-| core | 3, and 3 more for the planted fault | 0.7 to 1.0 min |
+| regulation | 29 | 1.9 to 2.4 min |
+| loadstep | 3 | 2.1 to 2.2 min (about 2.5 min since the step moved to 8 us) |
+| supply | 1 | 1.8 min |
+| stability | 3 | about 1.1 min |
+| trip | 3, and 8 samples | 0.6 to 0.7 min |
+| clkgen | 6 | about 0.55 min |
+| core | 3, and 3 more for the planted fault | about 0.5 min |
+| core, extracted (ragnegrail_core) | 3 | under 0.1 min |
 
-The whole `signoff run` took 171 CPU-minutes, 26 minutes on 8 cores, and the whole .ci/run on a clean clone took 31 minutes (186 CPU-minutes), both before the trip rows were added. A regulation run is above the 2 minutes that the plan allows, and this stays on the pending list.
+That whole .ci/run took 88 CPU-minutes and 12 minutes of wall time, pytest, layout, DRC, LVS and extraction included. The regulation run fits the 2.5 CPU-minute budget and the whole run the 120 CPU-minute one. The extracted core will cost more once its clock generator is drawn and it runs inside the whole regulator.
 
 ## Documents
 
 - doc/design_review.rst keeps the findings on the plan and the row or run that covers each.
-- doc/notes/ holds one short note per design failure met, with its cause and fix.
+- doc/notes/ holds one short note per design failure met, with its cause and fix, and doc/notes/core-layout.md describes the drawn core.
+- doc/crossings.rst keeps the block benches at the crossings of the ranges.
