@@ -1,5 +1,4 @@
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -170,19 +169,7 @@ def figures(columns, settled=SETTLED):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("post_clkgen: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        columns = measure.read_wrdata(Path(folder) / "clkgen.dat", COLUMNS)
-        values = figures(columns)
-    except measure.MeasurementError as error:
-        print(f"post_clkgen: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.post_main("post_clkgen", "clkgen.dat", lambda path: figures(measure.read_wrdata(path, COLUMNS)))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -25,19 +24,7 @@ def figures(path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("post_loadstep: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        values = figures(Path(folder) / "loadstep.dat")
-    except measure.MeasurementError as error:
-        print(f"post_loadstep: {error}", file=sys.stderr)
-        return 1
-    print(f"settle_us = {values['settle_us']:.6g}")
-    print(f"overshoots = {values['overshoots']:d}")
-    print(f"prestep_drift_mv = {values['prestep_drift_mv']:.6g}")
-    return 0
+    return measure.post_main("post_loadstep", "loadstep.dat", figures)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -32,18 +31,7 @@ def figures(path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("post_regulation: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        values = figures(Path(folder) / "regulation.dat")
-    except measure.MeasurementError as error:
-        print(f"post_regulation: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.post_main("post_regulation", "regulation.dat", figures)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,7 @@
 import math
+import os
+import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -282,3 +285,21 @@ def read_wrdata(path, required):
     for name in required:
         check_waveform(columns["time"], columns[name.lower()])
     return columns
+
+
+# POST SCRIPTS
+
+def post_main(script, data_file, figures):
+    """Print the figures of the run folder's data file for signoff, or fail with the reason."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{script}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        values = figures(Path(folder) / data_file)
+    except MeasurementError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
