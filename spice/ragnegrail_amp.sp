@@ -69,7 +69,7 @@ xlimit X K VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 * While the comparator skips, VNEG is beyond its trip point and the error at TAP
 * is far larger than the integrator was sized for, which would then crawl the
 * gate up at about 0.1 V/us for microseconds. A 1 uA pull on X for each skipped
-* cycle lifts the gate by about 40 mV a cycle instead.
+* cycle lifts the gate by about 40 mV a cycle on its own instead.
 xboostsw XB SKIP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xboost X NB XB VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1 uA, twice the bias diode
 

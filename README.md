@@ -36,7 +36,7 @@ Each block has its estimated wire loads in a `_wires.sp` file beside it. The wel
 
 ## Results
 
-The figures below come from the schematic with estimated wire loads, from one clean-clone run of .ci/run (the whole `signoff run` on both configurations) of commit 767494f. The load-step rows come from `signoff sim` of the load-step bench at each corner after its step moved to 8 us. The core is drawn but for its clock generator, so no figure comes from an extracted layout yet. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
+The figures below come from the schematic with estimated wire loads, from one clean-clone run of .ci/run (the whole `signoff run` on both configurations) of commit 767494f. The load-step rows come from a second clean-clone run of .ci/run, of commit 4f57367, after the load step moved to 8 us. Both runs ended SIGNOFF OPEN on both configurations, with exit 0. The core is drawn but for its clock generator, so no figure comes from an extracted layout yet. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
 
 | Row | Limit | Worst figure | Where | Status |
 | --- | --- | --- | --- | --- |
@@ -98,7 +98,7 @@ Each ngspice run uses one thread, and signoff runs eight at a time on this machi
 | Bench | Runs in CI | CPU per run |
 | --- | --- | --- |
 | regulation | 29 | 1.9 to 2.4 min |
-| loadstep | 3 | 2.1 to 2.2 min (about 2.5 min since the step moved to 8 us) |
+| loadstep | 3 | 2.1 to 2.2 min, and 3.3 min in the second run with the step at 8 us |
 | supply | 1 | 1.8 min |
 | stability | 3 | about 1.1 min |
 | trip | 3, and 8 samples | 0.6 to 0.7 min |
@@ -106,7 +106,7 @@ Each ngspice run uses one thread, and signoff runs eight at a time on this machi
 | core | 3, and 3 more for the planted fault | about 0.5 min |
 | core, extracted (ragnegrail_core) | 3 | under 0.1 min |
 
-That whole .ci/run took 88 CPU-minutes and 12 minutes of wall time, pytest, layout, DRC, LVS and extraction included. The regulation run fits the 2.5 CPU-minute budget and the whole run the 120 CPU-minute one. The extracted core will cost more once its clock generator is drawn and it runs inside the whole regulator.
+That whole .ci/run took 88 CPU-minutes and 12 minutes of wall time, pytest, layout, DRC, LVS and extraction included. The second run took 93 CPU-minutes and 15 minutes, but it shared the machine with other simulations, which inflates every figure of it. The regulation run fits the 2.5 CPU-minute budget and the whole run the 120 CPU-minute one. The extracted core will cost more once its clock generator is drawn and it runs inside the whole regulator.
 
 ## Documents
 
