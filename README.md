@@ -9,7 +9,7 @@ ragnegrail is a regulated -2.50 V rail for the SKY130 microcontroller. It delive
              |                                         |   |    |
    +---------+---------+                          +----+---+----+----+
    | ragnegrail_divider|---- TRIP ---> comp ----->| ragnegrail_ctrl  |--> READY
-   |   12:25, Cff      |           (skip, -2.62 V)|  (RTL, d_cosim)  |
+   |   12:25, Cff      |           (skip, -2.63 V)|  (RTL, d_cosim)  |
    +----+---------+----+                          +---+---------+----+
         |         |                                   | BIAS_EN | RUN
        TAP      VNEG <--------------------------+     |         |
@@ -26,7 +26,7 @@ ragnegrail is a regulated -2.50 V rail for the SKY130 microcontroller. It delive
 | --- | --- | --- |
 | ragnegrail_core | spice/ragnegrail_core.sp | clock generator, drivers, switch stages, pump capacitors |
 | ragnegrail_pass | spice/ragnegrail_pass.sp | PMOS pass device for VRAIL, gate pull-up while disabled |
-| ragnegrail_amp | spice/ragnegrail_amp.sp | error amplifier, Miller preset, pass current limit |
+| ragnegrail_amp | spice/ragnegrail_amp.sp | error amplifier, Miller preset, pass current limit, rail sink, skip boost and gate clamp |
 | ragnegrail_divider | spice/ragnegrail_divider.sp | 12:25 divider with TAP and TRIP, top switched to VSS while disabled |
 | ragnegrail_comp | spice/ragnegrail_comp.sp | clocked skip comparator on TRIP |
 | ragnegrail_ctrl | rtl/ragnegrail_ctrl.sv | synchroniser, bias enable, run, skip and READY |
