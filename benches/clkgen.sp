@@ -40,17 +40,20 @@ let low_mv = -1e6
 let missing = 0
 set high_node = "none"
 set low_node = "none"
-foreach node clk run xcore.p1 xcore.p2 xcore.s1 xcore.s2 xcore.xclk.a1 xcore.xclk.a2
-+ xcore.xclk.a3 xcore.xclk.b1 xcore.xclk.b2 xcore.xclk.b3 xcore.xclk.c1 xcore.xclk.c2
-+ xcore.xclk.c3 xcore.xclk.c4 xcore.xclk.c5 xcore.xclk.clk1 xcore.xclk.clkb
-+ xcore.xclk.held xcore.xclk.held_n xcore.xclk.late1 xcore.xclk.late2 xcore.xclk.open
-+ xcore.xclk.ph1 xcore.xclk.ph2 xcore.xclk.plate_clk xcore.xclk.plate_clkb
-+ xcore.xclk.plate_run xcore.xclk.plate_runb xcore.xclk.r1 xcore.xclk.reset_n
-+ xcore.xclk.runb xcore.xclk.s1b xcore.xclk.s1n xcore.xclk.s2b xcore.xclk.s2n
-+ xcore.xclk.set_n xcore.xclk.xf1.mid xcore.xclk.xf2.mid xcore.xclk.xl1.mid
-+ xcore.xclk.xl2.mid xcore.xclk.xl3.mid xcore.xclk.xl4.mid xcore.xclk.xo1.m1
-+ xcore.xclk.xo1.m2 xcore.xclk.xp1.mid xcore.xclk.xp2.mid xcore.xclk.xs1.mid
-+ xcore.xclk.xs2.mid
+foreach node clk run xcore.p1 xcore.p2 xcore.s1 xcore.s2 xcore.xclk.ck xcore.xclk.ckn
++ xcore.xclk.enable1n xcore.xclk.enable2n xcore.xclk.go1 xcore.xclk.go1n xcore.xclk.go2
++ xcore.xclk.go2n xcore.xclk.late xcore.xclk.laten xcore.xclk.on1 xcore.xclk.on2
++ xcore.xclk.plate1n xcore.xclk.plate1s xcore.xclk.plate2n xcore.xclk.plate2s
++ xcore.xclk.reset1n xcore.xclk.reset2n xcore.xclk.runn xcore.xclk.runp xcore.xclk.set1n
++ xcore.xclk.set2n xcore.xclk.tap1 xcore.xclk.tap2 xcore.xclk.tap2l xcore.xclk.tap2ln
++ xcore.xclk.tap2n xcore.xclk.tap3 xcore.xclk.window1 xcore.xclk.window2
++ xcore.xclk.xd1.slow xcore.xclk.xd2.slow xcore.xclk.xd3.slow xcore.xclk.xd4.slow
++ xcore.xclk.xd5.slow xcore.xclk.xe1.mid xcore.xclk.xe2.mid xcore.xclk.xl1a.mid
++ xcore.xclk.xl1b.mid xcore.xclk.xl1c.mid xcore.xclk.xl1d.mid xcore.xclk.xl2a.mid
++ xcore.xclk.xl2b.mid xcore.xclk.xl2c.mid xcore.xclk.xl2d.mid xcore.xclk.xp1.mid
++ xcore.xclk.xp2.mid xcore.xclk.xr0.slow xcore.xclk.xs1.mid xcore.xclk.xs2.mid
++ xcore.xclk.xt2.slow xcore.xclk.xw1.mid xcore.xclk.xw2.mid xcore.xclk.xx1.mid
++ xcore.xclk.xx2.mid
   let value = -1e6
   let value = 1000 * vecmax(v($node) - v(vdd))
   if value < -1e5

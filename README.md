@@ -36,7 +36,7 @@ Each block has its estimated wire loads in a `_wires.sp` file beside it. The wel
 
 ## Results
 
-The figures below come from the schematic with estimated wire loads, from one clean-clone run of .ci/run (the whole `signoff run` on both configurations) of commit 767494f. The load-step rows come from `signoff sim` of the load-step bench at each corner after its step moved to 8 us. The core is drawn but for its clock generator, so no figure comes from an extracted layout yet. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
+The figures below come from the schematic with estimated wire loads, from one clean-clone run of .ci/run (the whole `signoff run` on both configurations) of commit 767494f. The load-step rows come from `signoff sim` of the load-step bench at each corner after its step moved to 8 us. The core is drawn but for its clock generator, so no figure comes from an extracted layout yet. The clock generator changed after that run. Its rows and the efficiency, vrating, pump_headroom and supply_split rows come from `signoff sim` runs of the present generator at the points shown (clock generator note, section Figures of the present generator), and the other rows have not been rerun with it. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
 
 | Row | Limit | Worst figure | Where | Status |
 | --- | --- | --- | --- | --- |
@@ -45,7 +45,7 @@ The figures below come from the schematic with estimated wire loads, from one cl
 | vout_mismatch | -2.575 to -2.425 V | -2.487 to -2.499 V | tt, 8 samples, 10 and 100 uA | met |
 | ripple | 40 mV | 16.1 mV | ss_1v62_m40, 100 uA | met |
 | ripple_mismatch (own) | 40 mV | 15.2 mV | tt, 100 uA, sample 3 | met |
-| efficiency | 35 % | 38.1 % | ff_1v98_125, 100 uA | met |
+| efficiency | 35 % | 37.8 % | ff_1v98_125, 100 uA | met |
 | efficiency_tt_stretch | 45 % | 43.5 % | tt, 100 uA | stretch, missed |
 | startup | 5 us | 4.25 us | ss_1v62_m40, 100 uA | met |
 | settling | 2 us | 1.49 us | ff_1v98_125 | met |
@@ -53,19 +53,19 @@ The figures below come from the schematic with estimated wire loads, from one cl
 | loadstep_drift_before (own) | 5 mV | 1.46 mV | ff_1v98_125 | met |
 | loadstep_skipping_before (own) | 0.02 | 0.0002 | ff_1v98_125 | met |
 | stress | 5.5 V | 5.22 V | ss_1v62_m40, 1.98 V, 100 uA | met |
-| vrating (own) | 100 % | 123 % | ff_1v98_125, 100 uA | open |
+| vrating (own) | 100 % | 109.1 % at ff_1v98_125, tt and ss not rerun | ff_1v98_125, 100 uA | open |
 | noload_current | 300 uA | 104 uA | tt | met |
-| pump_headroom | -2.5 V | -2.838 V | ss_1v62_m40, 100 uA | met |
+| pump_headroom | -2.5 V | -2.842 V | ss_1v62_m40, 100 uA | met |
 | phase_margin_10u | 55 deg | 79.7 deg | ss_1v62_m40 | met |
 | phase_margin_100u | 55 deg | 67.1 deg | ss_1v62_m40 | met |
 | vout_drift (own) | 5 mV | 1.93 mV | ff_1v98_125, 10 uA | met |
 | vneg_before_enable (own) | 0.3 V | 0.001 V | ff_1v98_125 | met |
 | skipping_ended (own) | 0.02 | 0.0002 | ff_1v98_125, 100 uA | met |
-| supply_split (own) | 358 uA | 328 uA | ff_1v98_125, 100 uA | met |
+| supply_split (own) | 358 uA | 330.8 uA | ff_1v98_125, 100 uA | met |
 | skip_trip (own) | -2.70 to -2.585 V | -2.628 V | ss_1v62_m40 | met |
 | skip_trip_mismatch (own) | -2.70 to -2.585 V | -2.605 V | tt, sample 4 | met |
-| clkgen dead time, S edge before plate, switch pulse (own, five rows) | | met | every corner | met |
-| clkgen plate before S, plate pulse, runts, overshoot (own, six rows) | | see signoff/pending | | open |
+| clkgen dead time, S and plate edges, pulses, runts (own, nine rows) | | met | every corner | met |
+| clkgen overshoot (own, two rows) | 10 mV | 45.5 mV above VDD | ss_1v62_m40, 1.98 V | open |
 | ragnegrail_core: drc, pex | | pass | | met |
 | ragnegrail_core: lvs, pump_headroom (extracted) | | clock generator not drawn | | open |
 | core_area | | 198,030 um2 | drawn core without clock generator | stretch |
