@@ -11,7 +11,7 @@ rvref vref_source vref 500
 * Reset is held across the first rising clock edge at 10 ns and EN rises just
 * after it, so bias_en rises at 160 ns and run at 360 ns. The logic sees only
 * input events, so a reset released before the first edge never clears its
-* registers. The step at 8 us leaves about 7.6 us of run to settle at 10 uA,
+* registers. The step at 7 us leaves about 6.6 us of run to settle at 10 uA,
 * and the microsecond before it is checked for drift and skipping.
 vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 vrst rst_n_source 0 pwl(0 0 30n 0 31n {vdd})
@@ -33,7 +33,7 @@ cready ready 0 10f
 * LOAD
 * vload in series with the sink reads the load current. The sink carries its
 * current only once VNEG is below about -0.2 V, as a real load would.
-vprofile profile 0 pwl(0 10u 8u 10u 8.1u 100u)
+vprofile profile 0 pwl(0 10u 7u 10u 7.1u 100u)
 cload vneg 0 200p
 vload sink vneg 0
 bload 0 sink i = v(profile) * 0.5 * (1 + tanh((-v(vneg) - 0.2) / 0.03))
@@ -46,14 +46,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vneg) i(vload) v(vdd) v(xdut.gate) v(xdut.vrail) xdut.skip
-tran 0.4n 10.5u
+tran 0.4n 9.5u
 
 * STATE BEFORE AND AFTER THE STEP
-meas tran gate_10u_v avg v(xdut.gate) from=7u to=8u
-meas tran gate_100u_v avg v(xdut.gate) from=9.5u to=10.5u
-meas tran vrail_10u_v avg v(xdut.vrail) from=7u to=8u
-meas tran vrail_100u_v avg v(xdut.vrail) from=9.5u to=10.5u
-meas tran skip_10u_ns integ xdut.skip from=7u to=8u
+meas tran gate_10u_v avg v(xdut.gate) from=6u to=7u
+meas tran gate_100u_v avg v(xdut.gate) from=8.5u to=9.5u
+meas tran vrail_10u_v avg v(xdut.vrail) from=6u to=7u
+meas tran vrail_100u_v avg v(xdut.vrail) from=8.5u to=9.5u
+meas tran skip_10u_ns integ xdut.skip from=6u to=7u
 let skip_10u_fraction = skip_10u_ns / (v(vdd)[0] * 1u)
 echo "skip_10u_fraction = $&skip_10u_fraction"
 

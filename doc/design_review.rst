@@ -178,8 +178,14 @@ design as it first landed, "now" the whole ``signoff run`` named in the README.
      - tt, node c5 of the plate delay chain at 2.17 V and -0.35 V, vrating
        109 % at tt and 123 % at ff_1v98_125.
      - moderate
-     - The clock generator is being reworked and has its own bench.
-     - Row vrating, and the clock generator's rows. Listed.
+     - A new clock generator times both phases from one dead-time chain of
+       res_high_po stages, with a run latch per phase, stack nodes tied to
+       a rail and node loads only where the supply current allows. Its
+       own bench walks RUN across the cycle at a 1.2 V and a full rail.
+       The first generator also let runts through and moved plates after
+       the other switch had turned on, which the new one does not.
+     - The clock generator's rows of our own (met but for its 10 mV
+       overshoot rows) and vrating, which is still open and listed.
    * - B4
      - A clean-clone CI run took 95 minutes and 702 CPU-minutes.
      - serious
