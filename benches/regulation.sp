@@ -43,7 +43,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vneg) v(en) v(vdd) v(vref_source) i(vvdd) i(vvref) i(vsink) xdut.skip
-tran 0.4n 7.5u
+tran 0.5n 7.3u
 
 * OUTPUT
 meas tran vout_v avg v(vneg) from=6u to=7u

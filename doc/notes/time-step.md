@@ -31,3 +31,15 @@ The 0.4 ns ceiling was checked against half of it on the whole regulator at tt a
 | 0.2 ns | -2.4923 V | 14.708 mV | 43.505 % | 109.09 % | 155 s |
 
 Both ran beside other simulations, so the CPU figures are only a comparison. On the core bench at tt, 0.4 and 0.1 ns gave -3.3024 and -3.3023 V at full rail.
+
+## Regulation bench at 0.5 ns
+
+The regulation bench then moved to a 0.5 ns ceiling and a run that ends 0.3 us after the disable, which brought a run at tt alone from 152 to 136 CPU-seconds (including signoff's own work). It was checked against half that ceiling at tt and 100 uA, with two `signoff sim` runs of the present design side by side on an otherwise idle machine:
+
+| Ceiling | vout_v | ripple_mv | efficiency_pct | vrating_pct | CPU |
+| --- | --- | --- | --- | --- | --- |
+| 0.5 ns | -2.4914 V | 16.09 mV | 43.504 % | 99.6 % | 136 s |
+| 0.25 ns | -2.4917 V | 15.75 mV | 43.517 % | 101.7 % | 152 s |
+
+The averaged figures agree within 0.3 mV and 0.02 points, and the ripple within 0.4 mV. The rating figure, a peak over every terminal pair, moves by two points between the two ceilings, so a margin of a few percent on it is not resolved by the bench.
+
