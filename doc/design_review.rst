@@ -190,8 +190,9 @@ design as it first landed, "now" the whole ``signoff run`` named in the README.
      - A clean-clone CI run took 95 minutes and 702 CPU-minutes.
      - serious
      - The divider netlisted in merged segments (it carried half of a
-       regulation run's cost), a 0.4 ns step ceiling shown to agree with
-       0.2 ns, and a trip bench at the same ceiling.
+       regulation run's cost), a 0.4 ns step ceiling on every deck and
+       0.5 ns on the regulation bench, each shown to agree with half of it,
+       and a regulation window moved earlier once light load settled.
      - CPU time per bench in the README, from the clean-clone run.
    * - B5
      - The crossings of the ranges had not been run.
@@ -206,8 +207,8 @@ A reader who had no part in the change was given the specification, the
 changed plan and the figures, and worked 10 uA at every corner, start-up at
 10 and 100 uA, the load step from a settled 10 uA state, mismatch at tt, and a
 disable and re-enable. That reading was made on the scheme with the 340 kohm
-Miller resistor and the 25 uA limit, and 59.5 CPU-minutes of runs. The cases
-below were then rerun on the design as it stands.
+Miller resistor and the 25 uA limit, and 59.5 CPU-minutes of runs. Each case
+below names the run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -234,28 +235,28 @@ below were then rerun on the design as it stands.
        the step.
      - serious
      - 690 kohm Miller resistor. The step now settles in 1.50 us with one
-       overshoot.
+       overshoot in the clean-clone CI run.
      - Rows settling and overshoots.
    * - C3
      - The step came 4 us after enable, before the 10 uA state had
        settled, and the final value was taken from a window that drifted.
      - moderate
-     - The step moved to 8 us and the run to 10.5 us. The drift before the
-       step is 0.04 to 1.5 mV. At 6 us it was 3.5 to 8.3 mV once the skip
-       trip had moved to -2.63 V.
+     - The step moved to 7 us and the run to 9.5 us. The drift before the
+       step is 0.35 to 1.44 mV in the clean-clone CI run.
      - Rows loadstep_drift_before and loadstep_skipping_before of our own.
    * - C4
      - tt, 10 uA nominal and samples 5 and 7. When the start-up overshoot
        stopped short of the trip point none of the additions acted, and
        the slow ring drifted 7.8 to 11.7 mV in the window.
      - moderate
-     - 690 kohm Miller resistor, and the window moved to 7 to 8 us. The
-       worst drift at 10 uA over the corners and samples is now 1.4 mV.
+     - 690 kohm Miller resistor. In the clean-clone CI run the worst drift
+       in the 6 to 7 us window is 1.8 mV over the corners and samples.
      - Row vout_drift of our own.
    * - C5
      - ss_1v62_m40, 1.62 V, 100 uA. Start-up 4.35 us and drift 8.6 mV.
      - moderate
-     - 32 uA current limit. Start-up is 4.25 us and the drift 0.4 mV.
+     - 32 uA current limit. Start-up is 4.30 us and the drift 1.8 mV in the
+       clean-clone CI run.
      - Rows startup and vout_drift.
    * - C6
      - Every enable. SKIP is high from the first evaluation after bias_en

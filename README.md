@@ -36,36 +36,36 @@ Each block has its estimated wire loads in a `_wires.sp` file beside it. The wel
 
 ## Results
 
-The figures below come from the schematic with estimated wire loads, from one clean-clone run of .ci/run (the whole `signoff run` on both configurations) of commit 767494f. The load-step rows come from a second clean-clone run of .ci/run, of commit 4f57367, after the load step moved to 8 us. Both runs ended SIGNOFF OPEN on both configurations, with exit 0. The core is drawn but for its clock generator, so no figure comes from an extracted layout yet. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
+The figures below come from the schematic with estimated wire loads, from one clean-clone run of .ci/run with an empty HOME (the whole `signoff run` on both configurations) of commit 04bf53c. It ended SIGNOFF OPEN on both configurations, with exit 0. The core is drawn but for its clock generator, so no figure comes from an extracted layout yet. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
 
 | Row | Limit | Worst figure | Where | Status |
 | --- | --- | --- | --- | --- |
-| vout_tt | -2.575 to -2.425 V | -2.492 V | tt, 100 uA | met |
-| vout | -2.575 to -2.425 V | -2.489 to -2.504 V | every corner, 10 and 100 uA | met |
-| vout_mismatch | -2.575 to -2.425 V | -2.487 to -2.499 V | tt, 8 samples, 10 and 100 uA | met |
-| ripple | 40 mV | 16.1 mV | ss_1v62_m40, 100 uA | met |
-| ripple_mismatch (own) | 40 mV | 15.2 mV | tt, 100 uA, sample 3 | met |
-| efficiency | 35 % | 37.8 % | ff_1v98_125, 100 uA | met |
+| vout_tt | -2.575 to -2.425 V | -2.491 V | tt, 100 uA | met |
+| vout | -2.575 to -2.425 V | -2.487 to -2.506 V | every corner, 10 and 100 uA | met |
+| vout_mismatch | -2.575 to -2.425 V | -2.484 to -2.509 V | tt, 8 samples, 10 and 100 uA | met |
+| ripple | 40 mV | 19.3 mV | ss_1v62_m40, 100 uA | met |
+| ripple_mismatch (own) | 40 mV | 17.5 mV | tt, 100 uA, sample 1 | met |
+| efficiency | 35 % | 38.0 % | ff_1v98_125, 100 uA | met |
 | efficiency_tt_stretch | 45 % | 43.5 % | tt, 100 uA | stretch, missed |
-| startup | 5 us | 4.25 us | ss_1v62_m40, 100 uA | met |
-| settling | 2 us | 1.49 us | ff_1v98_125 | met |
+| startup | 5 us | 4.30 us | ss_1v62_m40, 100 uA | met |
+| settling | 2 us | 1.50 us | ff_1v98_125 | met |
 | overshoots | 1 | 1 | ff_1v98_125 | met |
-| loadstep_drift_before (own) | 5 mV | 1.46 mV | ff_1v98_125 | met |
+| loadstep_drift_before (own) | 5 mV | 1.44 mV | ss_1v62_m40 | met |
 | loadstep_skipping_before (own) | 0.02 | 0.0002 | ff_1v98_125 | met |
-| stress | 5.5 V | 5.22 V | ss_1v62_m40, 1.98 V, 100 uA | met |
-| vrating (own) | 100 % | 109.1 % at ff_1v98_125, tt and ss not rerun | ff_1v98_125, 100 uA | open |
-| noload_current | 300 uA | 104 uA | tt | met |
+| stress | 5.5 V | 5.20 V | ss_1v62_m40, 1.98 V, 100 uA | met |
+| vrating (own) | 100 % | 109.5 to 119.8 % | ss_1v62_m40, 1.98 V, no load | open |
+| noload_current | 300 uA | 101 uA | tt | met |
 | pump_headroom | -2.5 V | -2.842 V | ss_1v62_m40, 100 uA | met |
-| phase_margin_10u | 55 deg | 79.7 deg | ss_1v62_m40 | met |
-| phase_margin_100u | 55 deg | 67.1 deg | ss_1v62_m40 | met |
-| vout_drift (own) | 5 mV | 1.93 mV | ff_1v98_125, 10 uA | met |
+| phase_margin_10u | 55 deg | 84.4 deg | tt | met |
+| phase_margin_100u | 55 deg | 71.8 deg | tt | met |
+| vout_drift (own) | 5 mV | 1.82 mV | ss_1v62_m40, 100 uA | met |
 | vneg_before_enable (own) | 0.3 V | 0.001 V | ff_1v98_125 | met |
 | skipping_ended (own) | 0.02 | 0.0002 | ff_1v98_125, 100 uA | met |
-| supply_split (own) | 358 uA | 330.8 uA | ff_1v98_125, 100 uA | met |
+| supply_split (own) | 358 uA | 331 uA | ff_1v98_125, 100 uA | met |
 | skip_trip (own) | -2.70 to -2.585 V | -2.628 V | ss_1v62_m40 | met |
-| skip_trip_mismatch (own) | -2.70 to -2.585 V | -2.605 V | tt, sample 4 | met |
-| clkgen dead time, S and plate edges, pulses, runts (own, nine rows) | | met | every corner | met |
-| clkgen overshoot (own, two rows) | 10 mV | 45.5 mV above VDD | ss_1v62_m40, 1.98 V | open |
+| skip_trip_mismatch (own) | -2.70 to -2.585 V | -2.605 to -2.680 V | tt, 8 samples | met |
+| clkgen dead time, edge order, pulses, runts (own, nine rows) | | met | every corner | met |
+| clkgen_overshoot_high, _low (own) | 10 mV | 45.5 mV, 40.9 mV | ss_1v62_m40, 1.98 V | open |
 | ragnegrail_core: drc, pex | | pass | | met |
 | ragnegrail_core: lvs, pump_headroom (extracted) | | clock generator not drawn | | open |
 | core_area | | 198,030 um2 | drawn core without clock generator | stretch |
@@ -73,7 +73,7 @@ The figures below come from the schematic with estimated wire loads, from one cl
 
 The planted fault tests/faults/mt1_bulk_on_input.patch (MT1's p-well on its input-side node) fails pump_headroom as it should. The planted layout fault tests/faults/missing_deep_nwell.patch (the switch block without its deep n-well) is listed in signoff/ragnegrail_core.toml against lvs, and can be caught only once the clean core passes lvs.
 
-doc/crossings.rst records the block benches at the crossings of the ranges, run once with `make crossings`.
+doc/crossings.rst records the block benches at the crossings of the ranges, run once with `make crossings` on the first clock generator.
 
 ## Use
 
@@ -93,20 +93,20 @@ The project needs `signoff`, the team's sign-off command. `make test` runs `sign
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs eight at a time on this machine's eight cores, so the wall time of a run under CI's own load is its CPU time. The figures below are read from the run folders of the clean-clone .ci/run of commit 767494f.
+Each ngspice run uses one thread, and signoff runs eight at a time on this machine's eight cores. The whole clean-clone .ci/run of commit 04bf53c took 111 CPU-minutes and 15 minutes of wall time, pytest, layout, DRC, LVS and extraction included, against a budget of 120 CPU-minutes. The same run on earlier commits took 88 to 115 CPU-minutes. Runs of one bench differ by tens of percent with the load beside them, and signoff's run folders do not show a run's own CPU time, so the figures per run below come from single `signoff sim` invocations (user time, signoff's own work included) while designing, each with the load named.
 
-| Bench | Runs in CI | CPU per run |
-| --- | --- | --- |
-| regulation | 29 | 1.9 to 2.4 min |
-| loadstep | 3 | 2.1 to 2.2 min, and 3.3 min in the second run with the step at 8 us |
-| supply | 1 | 1.8 min |
-| stability | 3 | about 1.1 min |
-| trip | 3, and 8 samples | 0.6 to 0.7 min |
-| clkgen | 6 | about 0.55 min |
-| core | 3, and 3 more for the planted fault | about 0.5 min |
-| core, extracted (ragnegrail_core) | 3 | under 0.1 min |
+| Bench | Runs in CI | CPU per run | Measured |
+| --- | --- | --- | --- |
+| regulation | 29 | 2.3 min | tt, 100 uA, present deck, one other run beside it |
+| loadstep | 3 | 2.5 min | each corner, a 10.5 us run (now 9.5 us), two other runs beside it |
+| supply | 1 | 2.4 min | ff_1v98_125, three other runs beside it, with an earlier clock generator |
+| stability | 3 | 1.1 min | tt, two other runs beside it |
+| trip | 3, and 8 samples | 0.6 min | tt, alone, a 17 us run (now 19 us) |
+| clkgen | 6 | 0.6 min | each corner, other runs beside it |
+| core | 3, and 3 more for the planted fault | 0.5 min | tt, one other run beside it |
+| core, extracted (ragnegrail_core) | 3 | under 0.1 min | from the CI run's folders |
 
-That whole .ci/run took 88 CPU-minutes and 12 minutes of wall time, pytest, layout, DRC, LVS and extraction included. The second run took 93 CPU-minutes and 15 minutes, but it shared the machine with other simulations, which inflates every figure of it. The regulation run fits the 2.5 CPU-minute budget and the whole run the 120 CPU-minute one. The extracted core will cost more once its clock generator is drawn and it runs inside the whole regulator.
+The regulation run is within the 2.5 CPU-minute budget at tt, with little to spare. The extracted core will cost more once its clock generator is drawn and it runs inside the whole regulator.
 
 ## Documents
 

@@ -30,7 +30,7 @@ The stability bench's 10 uA operating point (VRAIL 1.276 V, 97 uA through the pa
 
 ## Attempts
 
-Figures are from single `signoff sim` regulation runs on the schematic, window 6 to 7 us for the first rows and 7 to 8 us from the Miller resistor change on. The kept design's tt and ff_1v98_125 figures come from the clean-clone CI run named in the README, after the skip trip moved to -2.63 V, and its ss_1v62_m40 figure at 1.98 V from a `signoff sim` before that move.
+Figures are from single `signoff sim` regulation runs on the schematic, window 6 to 7 us for the first rows and 7 to 8 us for the runs with the new Miller resistor. The kept design's tt and ff_1v98_125 figures come from the clean-clone CI run named in the README, with the window back at 6 to 7 us, the skip trip at -2.63 V and the present clock generator. Its ss_1v62_m40 figure at 1.98 V comes from a `signoff sim` before those changes, in the 7 to 8 us window.
 
 | Attempt | tt, 10 uA | ff_1v98_125, 10 uA | ss_1v62_m40 at 1.98 V, 100 uA |
 | --- | --- | --- | --- |
@@ -41,6 +41,6 @@ Figures are from single `signoff sim` regulation runs on the schematic, window 6
 | Sink, boost and gate clamp | -2.479 V, drift 8.1 mV | -2.483 V, drift 4.7 mV | -1.52 V |
 | As above, with capacitive kicks on the bias nodes at enable | -2.485 V, drift 1.7 mV | -2.489 V, drift 6.5 mV | no value, and start-up at ss and 1.62 V grew to 5.1 us |
 | As above without the kicks, with a 45 mV error window that speeds the integrator | no value, the loop limit-cycled | not run | no value |
-| Sink, boost, clamp, 690 kohm Miller resistor, 32 uA limit (kept) | -2.492 V, drift 0.02 mV | -2.498 V, drift 1.9 mV | -2.481 V, drift 4.7 mV |
+| Sink, boost, clamp, 690 kohm Miller resistor, 32 uA limit (kept) | -2.493 V, drift 1.3 mV | -2.499 V, drift 1.0 mV | -2.481 V, drift 4.7 mV |
 
 The kicks and the error window were taken out again.
