@@ -78,9 +78,10 @@ xboost X NB XB VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 * beyond what the rail supports, so a PMOS pass device alone cannot bring the
 * rail down after an overshoot. This sink takes up to about 40 uA from the rail
 * once the pass current falls below about 40 uA, and none at either working
-* point (about 100 uA at 10 uA of load, 330 uA at 100 uA), so it costs no
-* efficiency. A replica of the pass device is subtracted from a 0.5 uA
-* reference, and the difference is mirrored 80 times onto the rail.
+* point (about 100 uA at 10 uA of load, 280 to 330 uA at 100 uA). A replica of
+* the pass device is subtracted from a 0.5 uA reference, and the difference is
+* mirrored 80 times onto the rail. The replica itself draws 1/95 of the pass
+* current, about 3.5 uA at 100 uA of load.
 xsinkref SA PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 0.5 uA, 1:1 with the PMOS diode
 xsinkreplica SR OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 1/95 of the pass device
 xsinkrdiode SR SR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

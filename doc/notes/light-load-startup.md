@@ -20,7 +20,7 @@ All changes are in the amplifier.
 
 | Part | What it does |
 | --- | --- |
-| Rail sink | A replica of the pass device is subtracted from a 0.5 uA reference and the difference is mirrored 80 times onto VRAIL. It takes up to about 40 uA from the rail once the pass current falls below about 40 uA, and nothing at either working point. |
+| Rail sink | A replica of the pass device is subtracted from a 0.5 uA reference and the difference is mirrored 80 times onto VRAIL. It takes up to about 40 uA from the rail once the pass current falls below about 40 uA, and nothing at either working point, while its replica draws 1/95 of the pass current. |
 | Skip boost | While the comparator skips, 1 uA on the Miller node lifts the gate by about 40 mV a cycle. |
 | Gate clamp | Four times the sink's difference current is fed back into the Miller node, so the gate stops just above cut-off. |
 | Miller resistor | 690 kohm instead of 340 kohm. The stability bench gives crossovers of 375 to 840 kHz at 10 uA and 840 kHz to 1.56 MHz at 100 uA, with margins of 67 to 90 deg. |
