@@ -1,8 +1,6 @@
-.include ragnegrail_junctions.sp
 .include ragnegrail_clkgen.sp
 .include ragnegrail_driver.sp
 .include ragnegrail_stage.sp
-.include ragnegrail_core_wires.sp
 
 * CAPACITOR ROW
 * Six 30 x 30 um cap_mim_m3_1 units, 1.82 pF each at nominal. The top plate
@@ -27,8 +25,8 @@ xd2 VRAIL VSS p2 plate2 ragnegrail_driver
 
 * transfer stages, MT sized to the Rout budget
 xst1 VDD VSS n1 s1 ragnegrail_stage_first
-xst2 VDD n1 n2 s2 ragnegrail_stage wt=20 welldiode=600 wellperim=112
-xst3 VDD n2 VNEG s1 ragnegrail_stage wt=16 welldiode=540 wellperim=108
+xst2 VDD n1 n2 s2 ragnegrail_stage wt=20
+xst3 VDD n2 VNEG s1 ragnegrail_stage wt=16
 
 * C1 and C2, 36 units each (66 pF at nominal)
 xc1a n1 plate1 ragnegrail_caprow
@@ -48,9 +46,4 @@ xc2f n2 plate2 ragnegrail_caprow
 xcra VRAIL VSS ragnegrail_caprow
 xcrb VRAIL VSS ragnegrail_caprow
 xcrc VRAIL VSS ragnegrail_caprow
-
-* deep n-well to substrate, 60 x 110 um
-xdnw VSS VDD ragnegrail_ps2dn area=6600 perim=340
-
-xwires VDD VSS VRAIL n1 n2 plate1 plate2 s1 s2 ragnegrail_core_wires
 .ends ragnegrail_core

@@ -7,14 +7,12 @@ xmt IN gate OUT OUT sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=6 as=7.5 pd=
 * gate pair sized to swing the MT gate within 0.5 ns
 xmp gate S VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6
 xmn gate S OUT OUT sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6
-* p-well to deep n-well, 18 x 50 um well
-xwell OUT VDD ragnegrail_pw2dn area=900 perim=136
 .ends ragnegrail_stage_first
 
 * BOOSTED TRANSFER STAGE
 * OUT moves by a rail each half cycle, so MN takes S through CB and the keeper
 * MK parks its gate on OUT while MT conducts.
-.subckt ragnegrail_stage VDD IN OUT S wt=20 welldiode=600 wellperim=112
+.subckt ragnegrail_stage VDD IN OUT S wt=20
 xmt IN gate OUT OUT sky130_fd_pr__nfet_g5v0d10v5 w={wt} l=0.5 nf=2 ad={0.075*wt} as={0.15*wt} pd={1.15*wt} ps={2.3*wt}
 xmp gate S VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6
 xmn gate boost OUT OUT sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6
@@ -22,5 +20,4 @@ xmn gate boost OUT OUT sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4
 xmk boost gate OUT OUT sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.44 ps=1.44
 * CB 0.29 pF, about 30 times the boost node
 xcb boost S sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xwell OUT VDD ragnegrail_pw2dn area={welldiode} perim={wellperim}
 .ends ragnegrail_stage
