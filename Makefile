@@ -16,25 +16,25 @@ AT := --at iload=$(ILOAD)$(if $(VDD), --at vdd=$(VDD))$(if $(T), --at temp=$(T))
 include mk/ctrl.mk
 
 .PHONY: all sim corners mismatch crossings test pytest signoff pending clean \
-        layout layout-picture drc lvs pex model datasheet sweep-load
+        layout extracted layout-picture drc lvs pex model datasheet sweep-load
 
 all: test
 
 # SIMULATION
-sim: $(CTRL_VVP)
+sim: $(CTRL_VVP) extracted
 	@test -n "$(CORNER_NAME)" || { echo "CORNER must be tt, ss or ff" >&2; exit 2; }
 	signoff sim $(CONFIG) regulation --corner $(CORNER_NAME) $(AT) --samples 0 -j 1
 
-corners: $(CTRL_VVP)
+corners: $(CTRL_VVP) extracted
 	for corner in tt ss_1v62_m40 ff_1v98_125; do \
 	  signoff sim $(CONFIG) regulation --corner $$corner --at iload=10u,100u --samples 0 -j 2 || exit 1; \
 	done
 
-mismatch: $(CTRL_VVP)
+mismatch: $(CTRL_VVP) extracted
 	signoff sim $(CONFIG) regulation --corner tt --at iload=10u,100u --samples 8 -j 8
 
 # Block benches at the crossings of the ranges, run once outside CI and kept in doc/crossings.rst.
-crossings: $(CTRL_VVP)
+crossings: $(CTRL_VVP) extracted
 	$(PYTHON) scripts/crossings.py
 
 # TESTS AND SIGN-OFF
@@ -43,7 +43,7 @@ test: pytest signoff pending
 pytest: $(CTRL_VVP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(CTRL_VVP) layout
+signoff: $(CTRL_VVP) extracted
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -56,6 +56,10 @@ pending:
 layout:
 	$(PYTHON_EXE) layout/ragnegrail_core.py
 
+# Every simulation of the core reads this netlist, so it is rebuilt from the layout first.
+extracted: layout
+	$(PYTHON_EXE) layout/ragnegrail_core_extracted.py
+
 layout-picture: layout
 	$(PYTHON_EXE) layout/ragnegrail_core_png.py
 
@@ -66,7 +70,7 @@ drc: layout
 lvs: layout
 	signoff run $(CORE_CONFIG) --only lvs
 
-pex: layout
+pex: extracted
 	signoff run $(CORE_CONFIG) --only pex
 	signoff sim $(CORE_CONFIG) core --corner tt
 

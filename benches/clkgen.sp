@@ -24,13 +24,17 @@ xrun run_source 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 * DEVICE UNDER TEST
 xcore vdd 0 clk run vrail vneg ragnegrail_core
 
-* STRESS NETS
-.include benches/stress/clkgen_save.sp
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* STRESS PAIRS
+* The pairs come from the netlist that this run simulates, so an extracted core is covered
+* device by device under its own net names.
+shell python3 $ROOT/scripts/stress_pairs.py --running stress --top xcore
+source stress_nets.ngs
+save v(vdd) v(vrail) v(run) v(xcore.s1) v(xcore.s2) v(xcore.p1) v(xcore.p2) v(xcore.plate1) v(xcore.plate2) $stress_nets
 tran 0.1n 3.9u
 
 * OVERSHOOT OF THE GENERATOR'S NETS
@@ -82,7 +86,7 @@ else
   echo "overshoot below VSS set by $low_node"
 end
 
-source benches/stress/clkgen_pairs.ngs
+source stress_pairs.ngs
 wrdata clkgen.dat v(vdd) v(vrail) v(run) v(xcore.s1) v(xcore.s2) v(xcore.p1) v(xcore.p2) v(xcore.plate1) v(xcore.plate2)
 .endc
 

@@ -35,14 +35,17 @@ bload 0 sink i = {iload} * 0.5 * (1 + tanh((-v(vneg) - 0.2) / 0.03))
 vsink sink vneg 0
 cready ready 0 10f
 
-* STRESS NETS
-.include benches/stress/regulation_save.sp
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vneg) v(en) v(vdd) v(vref_source) i(vvdd) i(vvref) i(vsink) xdut.skip
+
+* STRESS PAIRS
+* The pairs come from the netlist that this run simulates, so an extracted core is covered
+* device by device under its own net names.
+shell python3 $ROOT/scripts/stress_pairs.py --running stress --top xdut
+source stress_nets.ngs
+save v(vneg) v(en) v(vdd) v(vref_source) i(vvdd) i(vvref) i(vsink) xdut.skip v(xdut.vrail) v(xdut.gate) $stress_nets
 tran 0.5n 7.3u
 
 * OUTPUT
@@ -70,7 +73,7 @@ echo "idd_ua = $&idd_ua"
 echo "efficiency_pct = $&efficiency_pct"
 echo "skip_fraction = $&skip_fraction"
 
-source benches/stress/regulation_pairs.ngs
+source stress_pairs.ngs
 wrdata regulation.dat v(vneg) v(en) v(xdut.vrail) v(xdut.gate) xdut.skip
 .endc
 

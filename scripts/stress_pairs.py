@@ -4,6 +4,7 @@ import argparse
 import fnmatch
 import itertools
 import os
+import re
 import shlex
 import sys
 from dataclasses import dataclass, field
@@ -15,6 +16,10 @@ LIBRARY_PATTERN = "spice/{cell}.sp"
 KIT_PREFIXES = ("sky130_fd_pr__", "sky130_fd_sc_", "sky130_ef_sc_")
 GROUND = {"0", "gnd"}
 
+# Wiring elements that Magic's extraction and signoff add to an extracted cell
+WIRING = re.compile(r"(cw|rw|rtie|rlabel|rfloat)\d+|rsubstrate")
+JUNCTION = re.compile(r"cjunction\d+")
+
 # VOLTAGE RATINGS
 # Terminals, then the rating in volts of pairs that include the gate and of all other pairs.
 # A standard cell's terminals are its ports in the kit's library.
@@ -24,7 +29,7 @@ GROUND = {"0", "gnd"}
 # or the parasitic well diodes. Its CVC device list names them without one, and the diode model cards
 # give only the breakdown voltage (bv of 16.38 V and 16.95 V), which is no rating. They take the
 # 5 V device's 5.5 V on every pair.
-# The project's own copies of the well diodes, without series resistance, rate the same.
+# The p-well junctions of an extracted core are capacitors named Cjunction, and rate the same.
 RATINGS = {
     "sky130_fd_pr__nfet_01v8": (("d", "g", "s", "b"), 1.98, 1.98),
     "sky130_fd_pr__pfet_01v8": (("d", "g", "s", "b"), 1.98, 1.98),
@@ -35,8 +40,7 @@ RATINGS = {
     "sky130_fd_pr__res_high_po*": (("r0", "r1", "sub"), 5.5, 5.5),
     "sky130_fd_pr__model__parasitic__diode_pw2dn": (("anode", "cathode"), 5.5, 5.5),
     "sky130_fd_pr__model__parasitic__diode_ps2dn": (("anode", "cathode"), 5.5, 5.5),
-    "ragnegrail_pw2dn": (("anode", "cathode"), 5.5, 5.5),
-    "ragnegrail_ps2dn": (("anode", "cathode"), 5.5, 5.5),
+    "junction": (("anode", "cathode"), 5.5, 5.5),
     "sky130_fd_sc_hd__*": (None, 1.98, 1.98),
 }
 
@@ -139,10 +143,9 @@ class Netlist:
                 if len(tokens) < 2:
                     raise StressError(f"{where}: .subckt without a name")
                 name = tokens[1].lower()
-                if name in self.subcircuits:
-                    raise StressError(f"{where}: {name} defined twice")
                 current = Subcircuit(name, [t.lower() for t in node_tokens(tokens[2:])], where)
-                self.subcircuits[name] = current
+                # ngspice keeps the first definition, which is how an extracted cell replaces its schematic.
+                self.subcircuits.setdefault(name, current)
             elif word == ".ends":
                 if current is None:
                     raise StressError(f"{where}: .ends without .subckt")
@@ -172,6 +175,8 @@ class Netlist:
             target = Path.cwd() / target if (Path.cwd() / target).exists() else folder / target
         pdk = os.environ.get("PDK_ROOT")
         if pdk and str(target.resolve()).startswith(str(Path(pdk).resolve())):
+            return
+        if "/libs.tech/" in str(target):
             return
         if not target.exists():
             raise StressError(f"{where}: included file {name} not found")
@@ -245,7 +250,7 @@ def flatten(netlist, top_instance, cell_ports):
     found = [i for i in netlist.top.instances if i.name == top_instance]
     if not found:
         raise StressError(f"the deck has no instance {top_instance}")
-    devices, skipped = [], []
+    devices, skipped, wiring = [], [], []
 
     def walk(instance, mapping, path, stack):
         sub = netlist.lookup(instance.target, instance.where)
@@ -268,7 +273,12 @@ def flatten(netlist, top_instance, cell_ports):
             return
         for child in sub.instances:
             child_path = f"{path}.{child.name}"
-            if child.target == "":
+            if child.target == "" and WIRING.fullmatch(child.name):
+                wiring.append(child_path)
+            elif child.target == "" and JUNCTION.fullmatch(child.name):
+                devices.append(Device(child_path, "junction", RATINGS["junction"][0],
+                                      tuple(net(n) for n in child.nodes), child.where))
+            elif child.target == "":
                 terminals = PRIMITIVE_TERMINALS.get(child.name[0],
                                                     tuple(f"n{k + 1}" for k in range(len(child.nodes))))
                 devices.append(Device(child_path, f"primitive {child.name[0]}", terminals,
@@ -291,6 +301,8 @@ def flatten(netlist, top_instance, cell_ports):
         return "0" if node in GROUND else node
 
     walk(found[0], deck_net, top_instance, frozenset())
+    if wiring:
+        skipped.append(f"{len(wiring)} wiring elements of extracted cells")
     return devices, skipped
 
 
@@ -340,12 +352,12 @@ def header(command, first="*ng_script"):
             f"* {command}"]
 
 
-def save_script(pairs, command):
+def nets_script(pairs, command):
     nets = sorted({n for key in pairs for n in key if n != "0"})
-    # Netlist .save lines, because ngspice drops a save list made by a sourced control script.
-    lines = header(command, "* STRESS PAIR NETS")
-    for start in range(0, len(nets), 8):
-        lines.append(".save " + " ".join(voltage(n) for n in nets[start:start + 8]))
+    # A save command in a sourced script widens the save list to every vector, so the
+    # script only sets a list that the deck's own save command names.
+    lines = header(command)
+    lines.append("set stress_nets = ( " + " ".join(voltage(n) for n in nets) + " )")
     return "\n".join(lines) + "\n"
 
 
@@ -388,8 +400,33 @@ def command_line(deck, output, top_instance, library_pattern):
     return shlex.join(words)
 
 
+def running_deck(proc=Path("/proc"), pid=None):
+    """The deck of the ngspice process that started this script, found up the chain of parents."""
+    pid = os.getppid() if pid is None else pid
+    while pid > 1:
+        try:
+            arguments = (proc / str(pid) / "cmdline").read_bytes().split(b"\0")
+            status = (proc / str(pid) / "status").read_text()
+        except OSError as error:
+            raise StressError(f"cannot read process {pid}: {error}") from None
+        words = [word.decode() for word in arguments if word]
+        if words and Path(words[0]).name == "ngspice":
+            folder = Path(os.readlink(proc / str(pid) / "cwd"))
+            decks = [folder / word for word in words[1:] if not word.startswith("-") and (folder / word).is_file()]
+            if len(decks) != 1:
+                raise StressError(f"ngspice (process {pid}) runs {len(decks)} deck files, not one")
+            return decks[0]
+        pid = int(next(line.split()[1] for line in status.splitlines() if line.startswith("PPid:")))
+    raise StressError("no ngspice process started this script")
+
+
 def generate(deck, top_instance, output, library_pattern=None, pdk_root=None):
     library_pattern = library_pattern or LIBRARY_PATTERN
+    output = Path(output)
+    nets_path = output.with_name(output.name + "_nets.ngs")
+    pairs_path = output.with_name(output.name + "_pairs.ngs")
+    for stale in (nets_path, pairs_path):
+        stale.unlink(missing_ok=True)
     netlist = Netlist(library_pattern)
     netlist.read_deck(deck)
     cell_ports = kit_cell_ports(pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT"))
@@ -398,34 +435,35 @@ def generate(deck, top_instance, output, library_pattern=None, pdk_root=None):
         raise StressError(f"{top_instance} holds no device")
     pairs = terminal_pairs(devices)
     command = command_line(deck, output, top_instance, library_pattern)
-    output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
-    save_path = output.with_name(output.name + "_save.sp")
-    pairs_path = output.with_name(output.name + "_pairs.ngs")
-    save_path.write_text(save_script(pairs, command))
+    nets_path.write_text(nets_script(pairs, command))
     pairs_path.write_text(pairs_script(pairs, command))
-    return devices, pairs, skipped, save_path, pairs_path
+    return devices, pairs, skipped, nets_path, pairs_path
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("deck", help="bench deck holding the top instance")
-    parser.add_argument("output", help="output stem; writes STEM_save.sp and STEM_pairs.ngs")
+    parser.add_argument("deck", nargs="?", help="bench deck holding the top instance")
+    parser.add_argument("output", help="output stem; writes STEM_nets.ngs and STEM_pairs.ngs")
+    parser.add_argument("--running", action="store_true",
+                        help="take the deck that the calling ngspice process simulates")
     parser.add_argument("--top", default="xdut", help="top instance of the IP in the deck")
     parser.add_argument("--library", default=LIBRARY_PATTERN,
                         help="where a cell not included by the deck is found, from the project root")
     args = parser.parse_args(argv)
     try:
-        devices, pairs, skipped, save_path, pairs_path = generate(
-            args.deck, args.top, args.output, args.library)
+        if args.running == bool(args.deck):
+            raise StressError("give either a deck or --running")
+        deck = running_deck() if args.running else args.deck
+        devices, pairs, skipped, nets_path, pairs_path = generate(deck, args.top, args.output, args.library)
     except StressError as error:
         print(f"stress_pairs: {error}", file=sys.stderr)
         return 1
     nets = {n for key in pairs for n in key if n != "0"}
-    print(f"{len(devices)} devices, {len(pairs)} terminal pairs, {len(nets)} saved nodes")
+    print(f"{deck}: {len(devices)} devices, {len(pairs)} terminal pairs, {len(nets)} saved nodes")
     for name in skipped:
         print(f"not a device, left out: {name}")
-    print(f"wrote {save_path} and {pairs_path}")
+    print(f"wrote {nets_path} and {pairs_path}")
     return 0
 
 

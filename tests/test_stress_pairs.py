@@ -1,6 +1,5 @@
 import os
 import re
-import shlex
 import subprocess
 import sys
 from pathlib import Path
@@ -134,9 +133,10 @@ def run_ngspice(tmp_path, drives, save=True):
     deck.write_text("\n".join([
         "drive the nets of the tiny block",
         *sources,
-        f".include {stem}_save.sp" if save else "",
         ".control",
         "set num_threads=1",
+        f"source {stem}_nets.ngs" if save else "",
+        "save $stress_nets" if save else "",
         "tran 1n 30n",
         f"source {stem}_pairs.ngs",
         ".endc",
@@ -197,30 +197,99 @@ def test_script_with_a_missing_net_prints_no_figure(tmp_path):
     assert "stress pairs: 3 pairs lack a saved vector, no figures" in stdout
 
 
-# STALENESS OF THE COMMITTED SCRIPTS
+# EXTRACTED CELLS
 
-def committed_command(path):
-    lines = path.read_text().splitlines()
-    commands = [line[2:] for line in lines[:4] if line.startswith("* python3 scripts/stress_pairs.py")]
-    assert len(commands) == 1, f"{path} names no generator command"
-    return shlex.split(commands[0])
+def test_wiring_is_left_out_and_junctions_are_rated(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("extracted cell\nxdut a 0 ext\n.subckt ext a b\nCjunction1 a b 1p\nCw0 a b 1f\n"
+                    "Rw3 a b 10\nRfloat0 a b 1e15\n.ends ext\n.end\n")
+    devices, pairs, skipped, *_ = stress_pairs.generate(deck, "xdut", tmp_path / "case", pdk_root="")
+    assert [(d.path, d.kind) for d in devices] == [("xdut.cjunction1", "junction")]
+    assert {key: (p.label, p.rating) for key, p in pairs.items()} == {
+        ("0", "a"): ("xdut.cjunction1 anode-cathode", 5.5)}
+    assert skipped == ["3 wiring elements of extracted cells"]
 
 
-@pytest.mark.parametrize("stem", ["regulation"])
-def test_committed_scripts_match_the_circuit(tmp_path, stem):
-    save = ROOT / "benches" / "stress" / f"{stem}_save.sp"
-    pairs = ROOT / "benches" / "stress" / f"{stem}_pairs.ngs"
-    words = committed_command(save)
-    assert words == committed_command(pairs)
-    assert words[:2] == ["python3", "scripts/stress_pairs.py"]
-    assert words[3] == f"benches/stress/{stem}"
+def test_other_primitives_of_an_extracted_cell_still_fail(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("extracted cell\nxdut a 0 ext\n.subckt ext a b\nCload a b 1p\n.ends ext\n.end\n")
+    with pytest.raises(stress_pairs.StressError, match="no voltage rating for device type primitive c"):
+        stress_pairs.generate(deck, "xdut", tmp_path / "case", pdk_root="")
 
-    fresh = tmp_path / stem
-    result = subprocess.run([sys.executable, *words[1:3], str(fresh), *words[4:]],
-                            capture_output=True, text=True, cwd=ROOT)
-    assert result.returncode == 0, result.stderr
-    for committed in (save, pairs):
-        regenerated = fresh.with_name(committed.name).read_text().splitlines()
-        expected = committed.read_text().splitlines()
-        assert regenerated[3:] == expected[3:], (
-            f"{committed.relative_to(ROOT)} is stale: rerun {shlex.join(words)}")
+
+# THE DECK THAT NGSPICE RUNS
+
+def fake_process(proc, pid, parent, words, folder):
+    entry = proc / str(pid)
+    entry.mkdir(parents=True)
+    (entry / "cmdline").write_bytes(b"\0".join(word.encode() for word in words) + b"\0")
+    (entry / "status").write_text(f"Name:\t{Path(words[0]).name}\nPPid:\t{parent}\n")
+    (entry / "cwd").symlink_to(folder)
+
+
+def test_running_deck_is_found_up_the_parents(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.sp").write_text("deck\n")
+    proc = tmp_path / "proc"
+    fake_process(proc, 40, 1, ["/usr/bin/ngspice", "-b", "run.sp"], folder)
+    fake_process(proc, 41, 40, ["sh", "-c", "python3 stress_pairs.py"], folder)
+    assert stress_pairs.running_deck(proc, 41) == folder / "run.sp"
+
+
+@pytest.mark.parametrize("words, message", [
+    (["python3", "other.sp"], "no ngspice process"),
+    (["ngspice", "-b"], "runs 0 deck files"),
+])
+def test_running_deck_without_one_ngspice_deck_fails(tmp_path, words, message):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "other.sp").write_text("deck\n")
+    proc = tmp_path / "proc"
+    fake_process(proc, 40, 1, words, folder)
+    with pytest.raises(stress_pairs.StressError, match=message):
+        stress_pairs.running_deck(proc, 40)
+
+
+def test_deck_generates_its_own_pairs_while_it_runs(tmp_path):
+    # 3 V across the junction, rated 5.5 V; the wiring capacitor carries no rating
+    deck = tmp_path / "run.sp"
+    deck.write_text("\n".join([
+        "a deck that measures itself",
+        "va a 0 pwl(0 0 10n 3 20n 1)",
+        "xdut a 0 ext",
+        ".subckt ext a b",
+        "Cjunction1 a b 1p",
+        "Cw0 a b 1f",
+        ".ends ext",
+        ".control",
+        "set num_threads=1",
+        f"shell {sys.executable} {ROOT / 'scripts' / 'stress_pairs.py'} --running stress --top xdut",
+        "source stress_nets.ngs",
+        "save $stress_nets",
+        "tran 1n 30n",
+        "source stress_pairs.ngs",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=tmp_path, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    assert float(figures["vstress_v"]) == pytest.approx(3.0, rel=1e-6)
+    assert float(figures["vrating_pct"]) == pytest.approx(100 * 3.0 / 5.5, rel=1e-6)
+    assert "rating set by xdut.cjunction1 anode-cathode (0, a) rated 5.5 volts" in result.stdout
+
+
+def test_giving_both_a_deck_and_running_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts/stress_pairs.py"), str(CASES / "stress_tiny.sp"),
+                             str(tmp_path / "case"), "--running"], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0 and "either a deck or --running" in result.stderr
+
+
+def test_first_definition_of_a_subcircuit_wins(tmp_path):
+    # ngspice keeps the first, so an extracted cell included first replaces the schematic after it
+    deck = tmp_path / "deck.sp"
+    deck.write_text("two definitions\nxdut a 0 blk\n.subckt blk a b\nCjunction1 a b 1p\n.ends blk\n"
+                    ".subckt blk a b\nxn a a b b sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends blk\n.end\n")
+    devices, *_ = stress_pairs.generate(deck, "xdut", tmp_path / "case", pdk_root="")
+    assert [d.path for d in devices] == ["xdut.cjunction1"]
