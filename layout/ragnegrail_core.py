@@ -13,7 +13,7 @@ LAYERS = {
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
-    "hvi": (75, 20), "npc": (95, 20),
+    "hvi": (75, 20), "npc": (95, 20), "polyres": (66, 13), "rpm": (86, 20),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5),
           "met4": (71, 5), "met5": (72, 5)}
@@ -604,6 +604,474 @@ def driver(name):
                       vss=VSS_RAIL_Y + 0.3, vrail=VRAIL_RAIL_Y + 0.3)
 
 
+# CLOCK GENERATOR
+# Every gate is drawn device by device in columns. A column holds the NMOS and
+# the PMOS that share a gate net, or one of them, with a met2 link for the gate
+# on its left and a met2 link for each other terminal on its right. Row A holds
+# the dead-time chain and the plate gates above a band of poly resistors, row B
+# the run latches and the switch commands, mirrored, and the node loads sit
+# above row B. All links end in one channel between the rows, with one met3
+# track for each net segment: row A reaches it on met2, row B and the loads on
+# met4.
+
+GEN_N_Y = 1.0
+GEN_VSS_Y = 4.3
+GEN_P_Y = 6.3
+GEN_VDD_Y = 10.1
+GEN_PIN_Y = 11.5
+GEN_PITCH = 0.75
+GEN_SPARE = 0.585
+GATE_LINK = 0.26
+LINK = 0.32
+TRACK = 0.4
+TRACK_PITCH = 0.8
+RAILS = ("VDD", "VSS")
+
+RES_WIDTH = 0.35
+RES_PITCH = 0.75
+RES_HEAD = 2.08
+RES_LEG = 14.7
+RES_GAP = 0.75
+
+
+def device(w, net_d, net_s, fingers=1):
+    return dict(w=w, fingers=fingers, d=net_d, s=net_s)
+
+
+def inv(name, a, y, wn=0.42, wp=0.42, fn=1, fp=1, slow=None):
+    column = dict(name=name, gate=a, n=device(wn, y, "VSS", fn), p=device(wp, y, "VDD", fp))
+    if slow:
+        column.update(resistor=slow)
+    return [column]
+
+
+def slow(name, a, y, length):
+    """A poly resistor into an inverter. The resistor sits under the column in band R."""
+    return inv(name, name + "_slow", y, slow=dict(name=name + ".xr", a=a, b=name + "_slow", length=length))
+
+
+def nand2(name, a, b, y):
+    mid = name + "_mid"
+    return [dict(name=name + ".a", gate=a, n=device(0.42, y, mid), p=device(0.42, y, "VDD")),
+            dict(name=name + ".b", gate=b, n=device(0.42, mid, "VSS"), p=device(0.42, y, "VDD")),
+            dict(name=name + ".t", gate=b, p=device(0.42, mid, "VDD"))]
+
+
+def nor2(name, a, b, y, resistor=None):
+    mid = name + "_mid"
+    columns = [dict(name=name + ".a", gate=a, n=device(0.42, y, "VSS"), p=device(1.68, mid, "VDD")),
+               dict(name=name + ".b", gate=b, n=device(0.42, y, "VSS"), p=device(0.42, y, mid)),
+               dict(name=name + ".t", gate=a, n=device(0.42, mid, "VSS"))]
+    if resistor:
+        columns[1].update(resistor=resistor)
+    return columns
+
+
+def res_legs(length):
+    """Even leg count and leg height for a folded resistor of a given length.
+
+    Magic counts each bend of the body as RES_PITCH of length, so the legs carry the rest.
+    """
+    legs = 2
+    while (length - (legs - 1) * RES_PITCH) / legs > RES_LEG:
+        legs += 2
+    return legs, (length - (legs - 1) * RES_PITCH) / legs
+
+
+def gen_column(cell, x0, spec):
+    """Draw one column of a gate row and return its links as (x, net, reach)."""
+    if "load" in spec:
+        rect(cell, "met2", x0 - LINK / 2, 0.0, x0 + LINK / 2, GEN_PIN_Y)
+        return [(x0, spec["load"], "load")]
+    placed = {}
+    for polarity, y0 in (("n", GEN_N_Y), ("p", GEN_P_Y)):
+        one = spec.get(polarity)
+        if one:
+            placed[polarity] = mos(cell, polarity, one["w"], 0.15, one["fingers"], x0, y0, thick=False)
+    multi = any(spec[p]["fingers"] > 1 for p in placed)
+    right = max(device["box"][2] for device in placed.values())
+    links = []
+
+    # rails
+    for polarity, rail_y in (("n", GEN_VSS_Y), ("p", GEN_VDD_Y)):
+        if polarity in placed and spec[polarity]["s"] in RAILS:
+            source = placed[polarity]["source"]
+            low, high = sorted((source[1], rail_y + 0.01))
+            rect(cell, "met1", source[0], low, source[2], max(high, source[3]))
+
+    # gate link
+    gate_x = x0 - 0.45 if multi else x0 + 0.165
+    gate_ys = []
+    for device in placed.values():
+        gate_y = centre(device["gate"])[1]
+        if multi:
+            rect(cell, "met1", gate_x - 0.2, device["gate"][1], device["gate"][0] + 0.01, device["gate"][3])
+        cuts(cell, "via1", gate_x - 0.075, gate_y - 0.075, gate_x + 0.075, gate_y + 0.075)
+        gate_ys.append(gate_y)
+    width = LINK if multi else GATE_LINK
+    if "resistor" in spec:
+        rect(cell, "met2", gate_x - width / 2, 0.0, gate_x + width / 2, max(gate_ys) + 0.16)
+        links.append((gate_x, spec["resistor"]["b"], "down"))
+        feed_x = gate_x - GEN_PITCH
+        rect(cell, "met2", feed_x - LINK / 2, 0.0, feed_x + LINK / 2, GEN_PIN_Y)
+        links.append((feed_x, spec["resistor"]["a"], "both"))
+    else:
+        rect(cell, "met2", gate_x - width / 2, min(gate_ys) - 0.16, gate_x + width / 2, GEN_PIN_Y)
+        links.append((gate_x, spec["gate"], "up"))
+
+    # terminal links, nearest first: a shared drain, then PMOS, then NMOS terminals
+    n, p = spec.get("n"), spec.get("p")
+    terminals = []
+    if n and p and n["d"] == p["d"]:
+        terminals.append(("drain", ("n", "p"), n["d"]))
+    for polarity in ("p", "n"):
+        one = spec.get(polarity)
+        if not one:
+            continue
+        if not (n and p and n["d"] == p["d"]):
+            terminals.append(("drain", (polarity,), one["d"]))
+        if one["s"] not in RAILS:
+            terminals.append(("source", (polarity,), one["s"]))
+    for index, (terminal, polarities, net) in enumerate(terminals):
+        x = right + 0.45 + index * GEN_PITCH
+        starts = []
+        for polarity in polarities:
+            device = placed[polarity]
+            if terminal == "drain":
+                bus = device["drain"]
+                rect(cell, "met2", bus[0], bus[1], x + LINK / 2, bus[3])
+            else:
+                bus = device["source"]
+                rect(cell, "met1", bus[0], bus[1], x + LINK / 2, bus[3])
+                cuts(cell, "via1", x - 0.075, centre(bus)[1] - 0.075, x + 0.075, centre(bus)[1] + 0.075)
+            starts.append(centre(bus)[1])
+        reach = "both" if net in spec.get("down", ()) else "up"
+        bottom = 0.0 if reach == "both" else min(starts) - 0.16
+        rect(cell, "met2", x - LINK / 2, bottom, x + LINK / 2, GEN_PIN_Y)
+        links.append((x, net, reach))
+    return links
+
+
+def load_link(net):
+    """A bare met2 link through row A, down to a node load in band R."""
+    return [dict(name="load." + net, load=net)]
+
+
+def column_reach(spec):
+    """Offsets of a column's first and last link from its device origin."""
+    if "load" in spec:
+        return 0.0, 0.0, 0.0
+    multi = any(spec.get(p) and spec[p]["fingers"] > 1 for p in ("n", "p"))
+    gate_offset = -0.45 if multi else 0.165
+    left = gate_offset - (GEN_PITCH if "resistor" in spec else 0.0)
+    length = max((spec[p]["fingers"] + 1) * 0.29 + spec[p]["fingers"] * 0.15 for p in ("n", "p") if spec.get(p))
+    n, p = spec.get("n"), spec.get("p")
+    count = sum(1 for one in (n, p) if one and one["s"] not in RAILS)
+    count += 1 if n and p and n["d"] == p["d"] else sum(1 for one in (n, p) if one)
+    return gate_offset, left, length + 0.45 + (count - 1) * GEN_PITCH
+
+
+def gen_row(name, gates, clear=()):
+    """Place the columns of a gate row left to right and return the cell, links and resistors.
+
+    No link comes within one link pitch of an x in clear, where a load reaches past the row.
+    """
+    cell = layout.create_cell(name)
+    links = []
+    resistors = []
+    last = 0.4 - GEN_PITCH
+    block_right = -0.75
+    for spec in (column for gate in gates for column in gate):
+        gate_offset, left_offset, right_offset = column_reach(spec)
+        x0 = last + GEN_PITCH - left_offset
+        for x in sorted(clear):
+            if x0 + left_offset - GEN_PITCH < x < x0 + right_offset + GEN_PITCH:
+                x0 = x + GEN_PITCH - left_offset
+        if "resistor" in spec:
+            legs, _ = res_legs(spec["resistor"]["length"])
+            span = (legs - 1) * RES_PITCH + RES_WIDTH / 2
+            x0 = max(x0, block_right + RES_GAP + span - gate_offset)
+        x0 = math.ceil(x0 / 0.005 - 1e-6) * 0.005
+        if "resistor" in spec:
+            block_right = x0 + gate_offset + RES_WIDTH / 2
+            resistors.append(dict(spec["resistor"], x=x0 + gate_offset))
+        found = gen_column(cell, x0, spec)
+        links.extend(found)
+        last = max(x for x, _, _ in found)
+    length = last + 0.5
+    rail(cell, "p", 0.0, length, GEN_VSS_Y)
+    rail(cell, "n", 0.0, length, GEN_VDD_Y)
+    rect(cell, "nwell", -0.4, GEN_P_Y - 1.1, length + 0.4, GEN_VDD_Y + 1.0)
+    return cell, dict(length=length, links=links, resistors=resistors)
+
+
+def res_block(cell, x_out, y_top, length):
+    """A folded res_high_po_0p35 with both heads at y_top, its output leg at x_out."""
+    legs, height = res_legs(length)
+    body_top = y_top - RES_HEAD
+    half = RES_WIDTH / 2
+    centres = [x_out - (legs - 1 - index) * RES_PITCH for index in range(legs)]
+    for index, x in enumerate(centres):
+        rect(cell, "poly", x - half, body_top - height, x + half, body_top)
+        rect(cell, "polyres", x - half, body_top - height, x + half, body_top)
+    for index in range(legs - 1):
+        x1, x2 = centres[index] - half, centres[index + 1] + half
+        if index % 2 == 0:
+            y1, y2 = body_top - height - RES_WIDTH, body_top - height
+        else:
+            y1, y2 = body_top, body_top + RES_WIDTH
+        rect(cell, "poly", x1, y1, x2, y2)
+        rect(cell, "polyres", x1, y1, x2, y2)
+
+    # heads
+    for x in (centres[0], centres[-1]):
+        rect(cell, "poly", x - half, body_top, x + half, y_top)
+        rect(cell, "licon", x - 0.095, body_top, x + 0.095, body_top + 2.0)
+        rect(cell, "li", x - half, body_top - 0.08, x + half, y_top)
+        cuts(cell, "mcon", x - 0.085, body_top, x + 0.085, y_top - 0.08)
+        rect(cell, "met1", x - 0.16, body_top - 0.055, x + 0.16, y_top - 0.03)
+    low = body_top - height - RES_WIDTH
+    return centres[0], centres[-1], low
+
+
+def mim_load(cell, x, y, size, link_x):
+    """A node load: capm on the VSS sheet, met4 strip over its via3 column at link_x."""
+    rect(cell, "capm", x, y, x + size, y + size)
+    x1, x2 = max(link_x - 0.6, x + 0.2), min(link_x + 0.6, x + size - 0.2)
+    rect(cell, "met4", x1, y + 0.2, x2, y + size - 0.2)
+    cuts(cell, "via3", x1 + 0.1, y + 0.3, x2 - 0.1, y + size - 0.3)
+
+
+GEN_BOTTOM = 263.6
+GEN_RIGHT = 107.6
+GEN_LEFT_PAD = -3.5
+S_LINK_X = {"s1": 108.6, "s2": 109.6}
+VDD_LINK_X = 111.0
+VDD_LINE_Y = 362.5
+LOAD_GAP = 1.0
+LOAD_SPINE_Y = 262.8
+
+ROW_A = [
+    inv("xi0", "CLK", "ckn"), inv("xi1", "ckn", "ck"),
+    slow("xd1", "ck", "tap1", 90), slow("xd2", "tap1", "tap2", 45),
+    inv("xt1", "tap2", "tap2n"), slow("xt2", "tap2n", "tap2l", 5), inv("xt3", "tap2l", "tap2ln"),
+    load_link("tap2l"), nor2("xx2", "tap2ln", "tap2n", "plate2n"), load_link("tap2ln"),
+    nor2("xp2", "go2n", "plate2s", "p2", resistor=dict(name="xrp2", a="plate2n", b="plate2s", length=30)),
+    load_link("plate2n"), nor2("xx1", "tap2l", "tap2", "plate1n"),
+    nor2("xp1", "go1n", "plate1s", "p1", resistor=dict(name="xrp1", a="plate1n", b="plate1s", length=30)),
+    load_link("plate1n"), nor2("xw1", "tap2l", "ck", "window1"), nor2("xw2", "tap2ln", "ckn", "window2"),
+    slow("xd3", "tap2", "tap3", 206), slow("xd4", "tap3", "late", 206), slow("xd5", "late", "laten", 15),
+    slow("xr0", "RUN", "runn", 20), inv("xr1", "runn", "runp"), load_link("RUN"),
+]
+ROW_B = [
+    nand2("xl2a", "window2", "runp", "set2n"), nand2("xl2b", "window2", "runn", "reset2n"),
+    nand2("xl2c", "set2n", "go2n", "go2"), nand2("xl2d", "reset2n", "go2", "go2n"),
+    nand2("xe2", "laten", "go2", "enable2n"), nor2("xs2", "enable2n", "ck", "on2"),
+    nand2("xl1a", "window1", "runp", "set1n"), nand2("xl1b", "window1", "runn", "reset1n"),
+    nand2("xl1c", "set1n", "go1n", "go1"), nand2("xl1d", "reset1n", "go1", "go1n"),
+    nand2("xe1", "late", "go1", "enable1n"), nor2("xs1", "enable1n", "ckn", "on1"),
+    inv("xs2d", "on2", "s2", wn=4.0, wp=10.0, fn=2, fp=4),
+    inv("xs1d", "on1", "s1", wn=4.0, wp=10.0, fn=2, fp=4),
+]
+LOADS = [("ckn", 2), ("tap2l", 2), ("tap2ln", 2), ("plate1n", 2), ("plate2n", 2), ("window1", 2),
+         ("window2", 2), ("RUN", 10), ("runn", 4), ("runp", 4), ("go1", 3), ("go1n", 5), ("go2", 3),
+         ("go2n", 5), ("reset1n", 3), ("reset2n", 3), ("enable1n", 2), ("enable2n", 2)]
+
+
+def pack_tracks(segments):
+    """Left-edge packing of net segments (net, x1, x2) into channel tracks."""
+    ends = []
+    tracks = {}
+    for net, x1, x2 in sorted(segments, key=lambda one: (one[1], one[2])):
+        for index, end in enumerate(ends):
+            if end + 0.35 <= x1:
+                ends[index] = x2
+                tracks[net] = index
+                break
+        else:
+            ends.append(x2)
+            tracks[net] = len(ends) - 1
+    return tracks, len(ends)
+
+
+def free_spot(taken, low, high, size):
+    """Leftmost x in [low, high] where a load of this size keeps LOAD_GAP from every taken span."""
+    x = snap(low)
+    while x <= high + 1e-6:
+        clash = [x2 for x1, x2 in taken if x < x2 + LOAD_GAP and x + size + LOAD_GAP > x1]
+        if not clash:
+            return x
+        x = snap(max(clash) + LOAD_GAP + 0.0025)
+    return None
+
+
+def mean_x(links, net):
+    found = [x for x, one, reach in links if one == net and reach != "down"]
+    return sum(found) / len(found)
+
+
+def clock_generator():
+    cell = layout.create_cell("ragnegrail_clkgen")
+    for gate in ROW_A:
+        for spec in gate:
+            if spec["name"].startswith("xp") and spec["name"].endswith(".a"):
+                spec["down"] = (spec["n"]["d"],)
+    row_a, a = gen_row("ragnegrail_clkgen_row_a", ROW_A)
+    row_b_nets = {spec[key] for gate in ROW_B for spec in gate for key in ("gate",)}
+    row_b_nets |= {spec[p][t] for gate in ROW_B for spec in gate for p in ("n", "p") if spec.get(p) for t in ("d", "s")}
+
+    row_b, b = gen_row("ragnegrail_clkgen_row_b", ROW_B)
+    if max(a["length"], b["length"]) > GEN_RIGHT:
+        raise ValueError(f"clock generator rows of {a['length']:.2f} and {b['length']:.2f} um pass x = {GEN_RIGHT}")
+
+    # band R under row A
+    tallest = max(res_legs(resistor["length"])[1] for resistor in a["resistors"])
+    res_top = snap(GEN_BOTTOM + 0.3 + RES_WIDTH + tallest + RES_HEAD)
+    row_a_y = res_top + 0.8
+    place(cell, row_a, 0.0, row_a_y)
+    band = [None, None, res_top + 0.3]
+    for resistor in a["resistors"]:
+        x_out = resistor["x"]
+        x_in, _, low = res_block(cell, x_out, res_top, resistor["length"])
+        feed_x = x_out - GEN_PITCH
+        if x_in != feed_x:
+            rect(cell, "met1", x_in - 0.16, res_top - 0.35, feed_x + 0.16, res_top - 0.03)
+        for x, width in ((x_out, GATE_LINK), (feed_x, LINK)):
+            rect(cell, "met2", x - width / 2, res_top - 0.35, x + width / 2, row_a_y + 0.01)
+            cuts(cell, "via1", x - 0.075, res_top - 0.265, x + 0.075, res_top - 0.115)
+        band[0] = x_in if band[0] is None else min(band[0], x_in)
+        band[1] = x_out if band[1] is None else max(band[1], x_out)
+        band[2] = min(band[2], low - 0.3)
+    # node loads of row A nets in band R, on a VSS plate joined to the riser by a met3 spine
+    sizes = dict(LOADS)
+    blocks = [(resistor["x"] - (res_legs(resistor["length"])[0] - 1) * RES_PITCH - RES_WIDTH / 2 - 0.6,
+               resistor["x"] + RES_WIDTH / 2 + 0.6) for resistor in a["resistors"]]
+    p_x = [x for x, net, reach in a["links"] if reach == "both" and net in ("p1", "p2")]
+    spine = (LOAD_SPINE_Y - 0.4, LOAD_SPINE_Y + 0.4)
+    right = VSS_RISER_X
+    for link_x, net, reach in a["links"]:
+        if reach != "load":
+            continue
+        size = sizes[net]
+        x = snap(link_x - size / 2)
+        for x1, x2 in sorted(blocks):
+            if x < x2 and x + size > x1:
+                x = snap(x2)
+        if not x + 0.6 <= link_x <= x + size - 0.6 or any(x - 1.5 < px < x + size + 1.5 for px in p_x):
+            raise ValueError(f"no room in band R for the load on {net}")
+        load_y = spine[1] + 0.5
+        rect(cell, "met3", x - 0.5, spine[0], x + size + 0.5, load_y + size + 0.5)
+        mim_load(cell, x, load_y, size, link_x)
+        landing = load_y + size + 2.1
+        rect(cell, "met4", link_x - 0.2, load_y + size - 0.5, link_x + 0.35, landing + 0.35)
+        rect(cell, "met3", link_x - 0.2, landing - 0.35, link_x + 0.2, landing + 0.35)
+        cuts(cell, "via3", link_x - 0.1, landing - 0.1, link_x + 0.1, landing + 0.1)
+        cuts(cell, "via2", link_x - 0.1, landing - 0.1, link_x + 0.1, landing + 0.1)
+        rect(cell, "met2", link_x - LINK / 2, landing - 0.35, link_x + LINK / 2, row_a_y + 0.01)
+        right = max(right, x + size + 0.5)
+    rect(cell, "met3", VSS_RISER_X - 0.5, spine[0], right, spine[1])
+    cuts(cell, "via2", VSS_RISER_X - 0.4, spine[0] + 0.1, VSS_RISER_X + 0.4, spine[1] - 0.1)
+
+    for name, margin in (("rpm", 0.4), ("psdm", 0.3), ("npc", 0.25)):
+        rect(cell, name, band[0] - RES_WIDTH / 2 - margin, band[2] + 0.3 - margin + 0.0,
+             band[1] + RES_WIDTH / 2 + margin, res_top + margin - 0.1)
+
+    # channel pins
+    pins = {}
+    for x, net, reach in a["links"]:
+        if reach in ("up", "both", "load"):
+            pins.setdefault(net, []).append(("below", x))
+    for x, net, reach in b["links"]:
+        pins.setdefault(net, []).append(("above", x))
+    for net in ("CLK", "RUN"):
+        pins[net].append(("pad", GEN_LEFT_PAD))
+    for net, x in S_LINK_X.items():
+        pins[net].append(("top", x))
+
+    # the other loads sit on a row B link of their own net, anywhere along the load's edge
+    loads = []
+    taken = []
+    for net, size in sorted((load for load in LOADS if load[0] in row_b_nets),
+                            key=lambda load: min(x for x, one, _ in b["links"] if one == load[0])):
+        best = None
+        for link_x in sorted(x for x, one, _ in b["links"] if one == net):
+            x = free_spot(taken, max(0.0, link_x - size + 0.6), link_x - 0.6, size)
+            if x is not None and (best is None or x < best[0]):
+                best = (x, link_x)
+        if best is None:
+            raise ValueError(f"no room over row B for the load on {net}")
+        loads.append((net, size, best[0], best[1]))
+        taken.append((best[0], best[0] + size))
+    if max(x2 for _, x2 in taken) > GEN_RIGHT:
+        raise ValueError(f"clock generator loads reach x = {max(x2 for _, x2 in taken):.2f}")
+
+    # tracks
+    segments = [(net, min(x for _, x in found) - 0.2, max(max(x for _, x in found) + 0.2, min(x for _, x in found) + 0.5))
+                for net, found in pins.items()]
+    tracks, count = pack_tracks(segments)
+    first = row_a_y + GEN_PIN_Y + 0.6
+    track_y = {net: first + index * TRACK_PITCH for net, index in tracks.items()}
+    row_b_y = first + (count - 1) * TRACK_PITCH + 1.0
+    place(cell, row_b, 0.0, row_b_y + GEN_PIN_Y, 0, True)
+    for net, x1, x2 in segments:
+        y = track_y[net]
+        rect(cell, "met3", x1, y - TRACK / 2, x2, y + TRACK / 2)
+
+    # sheet and loads
+    sheet_y = row_b_y + GEN_PIN_Y + 1.0
+    sheet_right = max(x + size for _, size, x, _ in loads) + 0.5
+    rect(cell, "met3", VSS_RISER_X - 0.5, sheet_y, sheet_right, sheet_y + 11.0)
+    for net, size, x, link_x in loads:
+        mim_load(cell, x, sheet_y + 0.5, size, link_x)
+        if net in row_b_nets:
+            rect(cell, "met4", link_x - 0.2, row_b_y, link_x + 0.2, sheet_y + 1.0)
+
+    # stubs
+    top = {}
+    for net, found in pins.items():
+        y = track_y[net]
+        for side, x in found:
+            if side == "below":
+                rect(cell, "met2", x - LINK / 2, row_a_y + GEN_PIN_Y - 0.01, x + LINK / 2, y + 0.2)
+                cuts(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            elif side == "pad":
+                cuts(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            elif side == "above":
+                rect(cell, "met2", x - LINK / 2, row_b_y, x + LINK / 2, row_b_y + 0.7)
+                rect(cell, "met3", x - 0.2, row_b_y, x + 0.2, row_b_y + 0.7)
+                cuts(cell, "via2", x - 0.1, row_b_y + 0.25, x + 0.1, row_b_y + 0.45)
+                cuts(cell, "via3", x - 0.1, row_b_y + 0.25, x + 0.1, row_b_y + 0.45)
+                rect(cell, "met4", x - 0.2, y - 0.2, x + 0.2, row_b_y + 0.7)
+                cuts(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            elif side == "load":
+                rect(cell, "met4", x - 0.2, y - 0.2, x + 0.2, sheet_y + 1.0)
+                cuts(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            else:
+                rect(cell, "met4", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+                cuts(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+                top[net] = (x, y)
+
+    # rails
+    rows = ((row_a_y, a["length"], 1), (row_b_y + GEN_PIN_Y, b["length"], -1))
+    for base, length, sign in rows:
+        vss = sorted((base + sign * GEN_VSS_Y, base + sign * (GEN_VSS_Y + 0.6)))
+        vdd = sorted((base + sign * GEN_VDD_Y, base + sign * (GEN_VDD_Y + 0.6)))
+        rect(cell, "met1", VSS_RISER_X - 0.5, vss[0], 0.01, vss[1])
+        cuts(cell, "via1", VSS_RISER_X - 0.35, vss[0] + 0.1, VSS_RISER_X + 0.35, vss[1] - 0.1)
+        rect(cell, "met1", length - 0.01, vdd[0], VDD_LINK_X + 0.6, vdd[1])
+        via_stack(cell, "met1", "met4", VDD_LINK_X - 0.6, vdd[0], VDD_LINK_X + 0.6, vdd[1])
+    vdd_low = row_a_y + GEN_VDD_Y
+    rect(cell, "met4", VDD_LINK_X - 0.6, vdd_low, VDD_LINK_X + 0.6, VDD_LINE_Y + 1.5)
+    cuts(cell, "via2", VSS_RISER_X - 0.4, sheet_y + 0.5, VSS_RISER_X + 0.4, sheet_y + 10.5)
+
+    # Magic derives device types cell by cell, so the rows are flattened into the generator.
+    cell.flatten(-1, True)
+    p_links = {net: x for x, net, reach in a["links"] if reach == "both" and net in ("p1", "p2")}
+    return cell, dict(row_a_y=row_a_y, pads={net: track_y[net] for net in ("CLK", "RUN")},
+                      s=top, p=p_links, vss_top=sheet_y + 11.0, bottom=band[2], count=count,
+                      area=(a["length"], b["length"]))
+
+
 # TOP CELL
 
 ARRAY_X = 130.0
@@ -615,7 +1083,9 @@ VSS_LINE_Y = -1.35
 VSS_RISER_X = -1.1
 VRAIL_RISER_X = -3.5
 VRAIL_PAD_Y = 199.0
-CLKGEN_ROW = (130.0, 368.0, 460.0, 370.72)
+S_LINE_Y = {"s2": 366.0, "s1": 367.5}
+VDD_RISER_X = 8.0
+P_LANE_BOTTOM = {"p2": 222.0}
 
 
 def pin(cell, metal, text, x, y, size=0.6):
@@ -646,6 +1116,7 @@ def build():
         label(top, "met3", node, (x1 + x2) / 2, out_y)
         in_x, in_y = DRIVER_X + ports["input"][0], y0 + ports["input"][1]
         label(top, "met2", "p" + node[-1], in_x, in_y)
+        driver_input = ports["input"]
 
         # VSS and VRAIL rails
         vss_y, vrail_y = y0 + ports["vss"], y0 + ports["vrail"]
@@ -693,13 +1164,49 @@ def build():
             rect(top, "met3", riser_x - 0.5, min(low, bus_y), riser_x + 0.5, max(high_y, bus_y))
         label(top, "met3", node, riser_x, (low + high_y) / 2)
 
-    # S trunks up to the clock generator row
+    # clock generator over the drivers
+    generator, gen = clock_generator()
+    place(top, generator, 0.0, 0.0)
+    wire(top, "met2", VSS_RISER_X, high + ports["vss"], VSS_RISER_X, gen["vss_top"] - 0.5, 1.0)
+
+    # S lines over the array, from the generator to the trunks of the switch block
     for node in ("s1", "s2"):
         x, y = nets[node]
         x += SWITCH_X
         y += SWITCH_Y
-        rect(top, "met4", x - 0.5, y, x + 0.5, CLKGEN_ROW[1] - 1.0)
-        label(top, "met4", node, x, CLKGEN_ROW[1] - 1.5)
+        line_y = S_LINE_Y[node]
+        rect(top, "met4", x - 0.5, y, x + 0.5, line_y + 0.5)
+        label(top, "met4", node, x, line_y - 1.0)
+        link_x, link_y = gen["s"][node]
+        rect(top, "met4", link_x - 0.3, link_y, link_x + 0.3, line_y + 0.5)
+        rect(top, "met4", link_x - 0.3, line_y - 0.5, x + 0.5, line_y + 0.5)
+
+    # VDD from the n-tap ring of the switch block, on met4 and then met5 over the array
+    ring_x = SWITCH_X + VDD_RISER_X
+    ring_y = SWITCH_Y + block_ports["height"] - 1.3
+    via_stack(top, "met1", "met4", ring_x - 1.5, ring_y - 0.3, ring_x + 1.5, ring_y + 0.3)
+    rect(top, "met4", ring_x - 0.6, ring_y - 0.3, ring_x + 0.6, VDD_LINE_Y + 1.5)
+    rect(top, "met5", VDD_LINK_X - 0.9, VDD_LINE_Y - 1.7, ring_x + 0.9, VDD_LINE_Y + 1.7)
+    for x in (VDD_LINK_X, ring_x):
+        cuts(top, "via4", x - 0.41, VDD_LINE_Y - 1.2, x + 0.41, VDD_LINE_Y + 1.2)
+
+    # P lines down the left of the drivers. p2 turns in at its driver, p1 goes below
+    # its driver and comes up into it, so both lines have about the same length.
+    inputs = {}
+    for node in ("plate1", "plate2"):
+        y0 = DRIVER_Y[node]
+        inputs["p" + node[-1]] = (DRIVER_X + driver_input[0], y0 + driver_input[1])
+    top_y = gen["row_a_y"]
+    x2, x1 = gen["p"]["p2"], gen["p"]["p1"]
+    in_x, in2_y = inputs["p2"]
+    _, in1_y = inputs["p1"]
+    length2 = top_y - in2_y + in_x - x2
+    turn_y = min(max((top_y + in1_y + in_x - x1 - length2) / 2, DRIVER_Y["plate2"] + 17.0), in1_y - 2.0)
+    wire(top, "met2", x2, top_y, x2, in2_y, LINK)
+    wire(top, "met2", x2, in2_y, in_x, in2_y, LINK)
+    wire(top, "met2", x1, top_y, x1, turn_y, LINK)
+    wire(top, "met2", x1, turn_y, in_x, turn_y, LINK)
+    wire(top, "met2", in_x, turn_y, in_x, in1_y, LINK)
 
     # ports
     x, y = nets["vdd"]
@@ -709,9 +1216,8 @@ def build():
     label(top, "met2", "VNEG", SWITCH_X + x, SWITCH_Y + y, SWITCH_X + x - 0.3, SWITCH_Y + y - 0.3,
           SWITCH_X + x + 0.3, SWITCH_Y + y + 0.3)
 
-    # Until the clock generator is drawn, CLK and RUN are pads at the start of its row.
-    pin(top, "met2", "CLK", CLKGEN_ROW[0] - 4.0, CLKGEN_ROW[1] + 0.7, 1.0)
-    pin(top, "met2", "RUN", CLKGEN_ROW[0] - 4.0, CLKGEN_ROW[1] + 2.2, 1.0)
+    for node in ("CLK", "RUN"):
+        pin(top, "met2", node, GEN_LEFT_PAD, gen["pads"][node], 0.5)
     return top
 
 
