@@ -600,7 +600,8 @@ def driver(name):
     rail(cell, "n", 0.0, width, VRAIL_RAIL_Y)
     rect(cell, "nwell", -0.4, PMOS_Y - 1.1, width + 0.4, VRAIL_RAIL_Y + 1.0)
     rect(cell, "met2", previous - 0.15, link_y - 0.15, width + 0.6, link_y + 0.15)
-    return cell, dict(width=width, input=input_point, output=(width + 0.6, link_y),
+    return cell, dict(width=width, input=input_point, input_top=(input_point[0], centre(pmos["gate"])[1]),
+                      output=(width + 0.6, link_y),
                       vss=VSS_RAIL_Y + 0.3, vrail=VRAIL_RAIL_Y + 0.3)
 
 
@@ -754,7 +755,7 @@ def gen_column(cell, x0, spec):
 
 def load_link(net):
     """A bare met2 link through row A, down to a node load in band R."""
-    return [dict(name="load." + net, load=net)]
+    return [dict(name="load." + net, load=net, size=dict(LOADS)[net])]
 
 
 def column_reach(spec):
@@ -791,10 +792,14 @@ def gen_row(name, gates, clear=()):
             legs, _ = res_legs(spec["resistor"]["length"])
             span = (legs - 1) * RES_PITCH + RES_WIDTH / 2
             x0 = max(x0, block_right + RES_GAP + span - gate_offset)
+        elif "load" in spec:
+            x0 = max(x0, block_right + RES_GAP + spec["size"] / 2)
         x0 = math.ceil(x0 / 0.005 - 1e-6) * 0.005
         if "resistor" in spec:
             block_right = x0 + gate_offset + RES_WIDTH / 2
             resistors.append(dict(spec["resistor"], x=x0 + gate_offset))
+        elif "load" in spec:
+            block_right = x0 + spec["size"] / 2
         found = gen_column(cell, x0, spec)
         links.extend(found)
         last = max(x for x, _, _ in found)
@@ -851,15 +856,21 @@ VDD_LINE_Y = 362.5
 LOAD_GAP = 1.0
 LOAD_SPINE_Y = 262.8
 
+LOADS = [("ckn", 2), ("tap2l", 2), ("tap2ln", 2), ("plate1n", 2), ("plate2n", 2), ("window1", 2),
+         ("window2", 2), ("RUN", 10), ("runn", 4), ("runp", 4), ("go1", 3), ("go1n", 5), ("go2", 3),
+         ("go2n", 5), ("reset1n", 3), ("reset2n", 3), ("enable1n", 2), ("enable2n", 2)]
+
 ROW_A = [
     inv("xi0", "CLK", "ckn"), inv("xi1", "ckn", "ck"),
     slow("xd1", "ck", "tap1", 90), slow("xd2", "tap1", "tap2", 45),
     inv("xt1", "tap2", "tap2n"), slow("xt2", "tap2n", "tap2l", 5), inv("xt3", "tap2l", "tap2ln"),
-    load_link("tap2l"), nor2("xx2", "tap2ln", "tap2n", "plate2n"), load_link("tap2ln"),
+    nor2("xw1", "tap2l", "ck", "window1"), nor2("xw2", "tap2ln", "ckn", "window2"),
+    nor2("xx2", "tap2ln", "tap2n", "plate2n"), load_link("tap2ln"),
     nor2("xp2", "go2n", "plate2s", "p2", resistor=dict(name="xrp2", a="plate2n", b="plate2s", length=30)),
-    load_link("plate2n"), nor2("xx1", "tap2l", "tap2", "plate1n"),
+    load_link("plate2n"),
+    nor2("xx1", "tap2l", "tap2", "plate1n"), load_link("tap2l"),
     nor2("xp1", "go1n", "plate1s", "p1", resistor=dict(name="xrp1", a="plate1n", b="plate1s", length=30)),
-    load_link("plate1n"), nor2("xw1", "tap2l", "ck", "window1"), nor2("xw2", "tap2ln", "ckn", "window2"),
+    load_link("plate1n"),
     slow("xd3", "tap2", "tap3", 206), slow("xd4", "tap3", "late", 206), slow("xd5", "late", "laten", 15),
     slow("xr0", "RUN", "runn", 20), inv("xr1", "runn", "runp"), load_link("RUN"),
 ]
@@ -873,10 +884,6 @@ ROW_B = [
     inv("xs2d", "on2", "s2", wn=4.0, wp=10.0, fn=2, fp=4),
     inv("xs1d", "on1", "s1", wn=4.0, wp=10.0, fn=2, fp=4),
 ]
-LOADS = [("ckn", 2), ("tap2l", 2), ("tap2ln", 2), ("plate1n", 2), ("plate2n", 2), ("window1", 2),
-         ("window2", 2), ("RUN", 10), ("runn", 4), ("runp", 4), ("go1", 3), ("go1n", 5), ("go2", 3),
-         ("go2n", 5), ("reset1n", 3), ("reset2n", 3), ("enable1n", 2), ("enable2n", 2)]
-
 
 def pack_tracks(segments):
     """Left-edge packing of net segments (net, x1, x2) into channel tracks."""
@@ -953,12 +960,12 @@ def clock_generator():
         if reach != "load":
             continue
         size = sizes[net]
-        x = snap(link_x - size / 2)
-        for x1, x2 in sorted(blocks):
-            if x < x2 and x + size > x1:
-                x = snap(x2)
-        if not x + 0.6 <= link_x <= x + size - 0.6 or any(x - 1.5 < px < x + size + 1.5 for px in p_x):
+        spots = [snap(link_x - size + 0.6 + 0.05 * k) for k in range(int((size - 1.2) / 0.05 + 1e-6) + 1)]
+        spots = [x for x in spots if all(x + size <= x1 or x >= x2 for x1, x2 in blocks)
+                 and not any(x - 1.5 < px < x + size + 1.5 for px in p_x)]
+        if not spots:
             raise ValueError(f"no room in band R for the load on {net}")
+        x = min(spots, key=lambda spot: abs(spot + size / 2 - link_x))
         load_y = spine[1] + 0.5
         rect(cell, "met3", x - 0.5, spine[0], x + size + 0.5, load_y + size + 0.5)
         mim_load(cell, x, load_y, size, link_x)
@@ -1085,7 +1092,6 @@ VRAIL_RISER_X = -3.5
 VRAIL_PAD_Y = 199.0
 S_LINE_Y = {"s2": 366.0, "s1": 367.5}
 VDD_RISER_X = 8.0
-P_LANE_BOTTOM = {"p2": 222.0}
 
 
 def pin(cell, metal, text, x, y, size=0.6):
@@ -1116,7 +1122,7 @@ def build():
         label(top, "met3", node, (x1 + x2) / 2, out_y)
         in_x, in_y = DRIVER_X + ports["input"][0], y0 + ports["input"][1]
         label(top, "met2", "p" + node[-1], in_x, in_y)
-        driver_input = ports["input"]
+        driver_input = (ports["input"], ports["input_top"])
 
         # VSS and VRAIL rails
         vss_y, vrail_y = y0 + ports["vss"], y0 + ports["vrail"]
@@ -1190,16 +1196,14 @@ def build():
     for x in (VDD_LINK_X, ring_x):
         cuts(top, "via4", x - 0.41, VDD_LINE_Y - 1.2, x + 0.41, VDD_LINE_Y + 1.2)
 
-    # P lines down the left of the drivers. p2 turns in at its driver, p1 goes below
-    # its driver and comes up into it, so both lines have about the same length.
-    inputs = {}
-    for node in ("plate1", "plate2"):
-        y0 = DRIVER_Y[node]
-        inputs["p" + node[-1]] = (DRIVER_X + driver_input[0], y0 + driver_input[1])
+    # P lines down the left of the drivers. p2 turns in at the top of its driver's input,
+    # p1 passes its driver and comes up into the bottom of its input, so that the two
+    # lines differ less in length.
     top_y = gen["row_a_y"]
     x2, x1 = gen["p"]["p2"], gen["p"]["p1"]
-    in_x, in2_y = inputs["p2"]
-    _, in1_y = inputs["p1"]
+    in_x = DRIVER_X + driver_input[0][0]
+    in2_y = DRIVER_Y["plate2"] + driver_input[1][1]
+    in1_y = DRIVER_Y["plate1"] + driver_input[0][1]
     length2 = top_y - in2_y + in_x - x2
     turn_y = min(max((top_y + in1_y + in_x - x1 - length2) / 2, DRIVER_Y["plate2"] + 17.0), in1_y - 2.0)
     wire(top, "met2", x2, top_y, x2, in2_y, LINK)
