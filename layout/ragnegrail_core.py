@@ -621,7 +621,6 @@ GEN_P_Y = 6.3
 GEN_VDD_Y = 10.1
 GEN_PIN_Y = 11.5
 GEN_PITCH = 0.75
-GEN_SPARE = 0.585
 GATE_LINK = 0.26
 LINK = 0.32
 TRACK = 0.4
@@ -640,31 +639,33 @@ def device(w, net_d, net_s, fingers=1):
 
 
 def inv(name, a, y, wn=0.42, wp=0.42, fn=1, fp=1, slow=None):
-    column = dict(name=name, gate=a, n=device(wn, y, "VSS", fn), p=device(wp, y, "VDD", fp))
+    column = dict(gate=a, n=device(wn, y, "VSS", fn), p=device(wp, y, "VDD", fp))
     if slow:
         column.update(resistor=slow)
     return [column]
 
 
 def slow(name, a, y, length):
-    """A poly resistor into an inverter. The resistor sits under the column in band R."""
-    return inv(name, name + "_slow", y, slow=dict(name=name + ".xr", a=a, b=name + "_slow", length=length))
+    """A poly resistor into an inverter, the resistor under the column in band R."""
+    return inv(name, name + "_slow", y, slow=dict(a=a, b=name + "_slow", length=length))
 
 
 def nand2(name, a, b, y):
     mid = name + "_mid"
-    return [dict(name=name + ".a", gate=a, n=device(0.42, y, mid), p=device(0.42, y, "VDD")),
-            dict(name=name + ".b", gate=b, n=device(0.42, mid, "VSS"), p=device(0.42, y, "VDD")),
-            dict(name=name + ".t", gate=b, p=device(0.42, mid, "VDD"))]
+    return [dict(gate=a, n=device(0.42, y, mid), p=device(0.42, y, "VDD")),
+            dict(gate=b, n=device(0.42, mid, "VSS"), p=device(0.42, y, "VDD")),
+            dict(gate=b, p=device(0.42, mid, "VDD"))]
 
 
 def nor2(name, a, b, y, resistor=None):
     mid = name + "_mid"
-    columns = [dict(name=name + ".a", gate=a, n=device(0.42, y, "VSS"), p=device(1.68, mid, "VDD")),
-               dict(name=name + ".b", gate=b, n=device(0.42, y, "VSS"), p=device(0.42, y, mid)),
-               dict(name=name + ".t", gate=a, n=device(0.42, mid, "VSS"))]
+    columns = [dict(gate=a, n=device(0.42, y, "VSS"), p=device(1.68, mid, "VDD")),
+               dict(gate=b, n=device(0.42, y, "VSS"), p=device(0.42, y, mid)),
+               dict(gate=a, n=device(0.42, mid, "VSS"))]
     if resistor:
+        # a plate gate, whose output leaves down to its driver
         columns[1].update(resistor=resistor)
+        columns[0].update(down=(y,))
     return columns
 
 
@@ -720,7 +721,9 @@ def gen_column(cell, x0, spec):
         rect(cell, "met2", gate_x - width / 2, min(gate_ys) - 0.16, gate_x + width / 2, GEN_PIN_Y)
         links.append((gate_x, spec["gate"], "up"))
 
-    # terminal links, nearest first: a shared drain, then PMOS, then NMOS terminals
+    # terminal links
+    # A shared drain link comes nearest the devices, then the PMOS links and then the
+    # NMOS links, so that no bus has to cross a link of another net.
     n, p = spec.get("n"), spec.get("p")
     terminals = []
     if n and p and n["d"] == p["d"]:
@@ -755,27 +758,22 @@ def gen_column(cell, x0, spec):
 
 def load_link(net):
     """A bare met2 link through row A, down to a node load in band R."""
-    return [dict(name="load." + net, load=net, size=dict(LOADS)[net])]
+    return [dict(load=net, size=dict(LOADS)[net])]
 
 
-def column_reach(spec):
-    """Offsets of a column's first and last link from its device origin."""
+def column_offsets(spec):
+    """Offsets of a column's gate link and of its leftmost link from its device origin."""
     if "load" in spec:
-        return 0.0, 0.0, 0.0
+        return 0.0, 0.0
     multi = any(spec.get(p) and spec[p]["fingers"] > 1 for p in ("n", "p"))
     gate_offset = -0.45 if multi else 0.165
-    left = gate_offset - (GEN_PITCH if "resistor" in spec else 0.0)
-    length = max((spec[p]["fingers"] + 1) * 0.29 + spec[p]["fingers"] * 0.15 for p in ("n", "p") if spec.get(p))
-    n, p = spec.get("n"), spec.get("p")
-    count = sum(1 for one in (n, p) if one and one["s"] not in RAILS)
-    count += 1 if n and p and n["d"] == p["d"] else sum(1 for one in (n, p) if one)
-    return gate_offset, left, length + 0.45 + (count - 1) * GEN_PITCH
+    return gate_offset, gate_offset - (GEN_PITCH if "resistor" in spec else 0.0)
 
 
-def gen_row(name, gates, clear=()):
+def gen_row(name, gates):
     """Place the columns of a gate row left to right and return the cell, links and resistors.
 
-    No link comes within one link pitch of an x in clear, where a load reaches past the row.
+    A column over a resistor or a band R load moves right until band R has room for it.
     """
     cell = layout.create_cell(name)
     links = []
@@ -783,11 +781,8 @@ def gen_row(name, gates, clear=()):
     last = 0.4 - GEN_PITCH
     block_right = -0.75
     for spec in (column for gate in gates for column in gate):
-        gate_offset, left_offset, right_offset = column_reach(spec)
+        gate_offset, left_offset = column_offsets(spec)
         x0 = last + GEN_PITCH - left_offset
-        for x in sorted(clear):
-            if x0 + left_offset - GEN_PITCH < x < x0 + right_offset + GEN_PITCH:
-                x0 = x + GEN_PITCH - left_offset
         if "resistor" in spec:
             legs, _ = res_legs(spec["resistor"]["length"])
             span = (legs - 1) * RES_PITCH + RES_WIDTH / 2
@@ -866,10 +861,10 @@ ROW_A = [
     inv("xt1", "tap2", "tap2n"), slow("xt2", "tap2n", "tap2l", 5), inv("xt3", "tap2l", "tap2ln"),
     nor2("xw1", "tap2l", "ck", "window1"), nor2("xw2", "tap2ln", "ckn", "window2"),
     nor2("xx2", "tap2ln", "tap2n", "plate2n"), load_link("tap2ln"),
-    nor2("xp2", "go2n", "plate2s", "p2", resistor=dict(name="xrp2", a="plate2n", b="plate2s", length=30)),
+    nor2("xp2", "go2n", "plate2s", "p2", resistor=dict(a="plate2n", b="plate2s", length=30)),
     load_link("plate2n"),
     nor2("xx1", "tap2l", "tap2", "plate1n"), load_link("tap2l"),
-    nor2("xp1", "go1n", "plate1s", "p1", resistor=dict(name="xrp1", a="plate1n", b="plate1s", length=30)),
+    nor2("xp1", "go1n", "plate1s", "p1", resistor=dict(a="plate1n", b="plate1s", length=30)),
     load_link("plate1n"),
     slow("xd3", "tap2", "tap3", 206), slow("xd4", "tap3", "late", 206), slow("xd5", "late", "laten", 15),
     slow("xr0", "RUN", "runn", 20), inv("xr1", "runn", "runp"), load_link("RUN"),
@@ -912,26 +907,16 @@ def free_spot(taken, low, high, size):
     return None
 
 
-def mean_x(links, net):
-    found = [x for x, one, reach in links if one == net and reach != "down"]
-    return sum(found) / len(found)
-
-
 def clock_generator():
     cell = layout.create_cell("ragnegrail_clkgen")
-    for gate in ROW_A:
-        for spec in gate:
-            if spec["name"].startswith("xp") and spec["name"].endswith(".a"):
-                spec["down"] = (spec["n"]["d"],)
     row_a, a = gen_row("ragnegrail_clkgen_row_a", ROW_A)
-    row_b_nets = {spec[key] for gate in ROW_B for spec in gate for key in ("gate",)}
-    row_b_nets |= {spec[p][t] for gate in ROW_B for spec in gate for p in ("n", "p") if spec.get(p) for t in ("d", "s")}
-
     row_b, b = gen_row("ragnegrail_clkgen_row_b", ROW_B)
     if max(a["length"], b["length"]) > GEN_RIGHT:
         raise ValueError(f"clock generator rows of {a['length']:.2f} and {b['length']:.2f} um pass x = {GEN_RIGHT}")
 
-    # band R under row A
+    # band R
+    # A slow node feeds one inverter and must stay short, so each resistor sits under
+    # its inverter with its output head on the gate link.
     tallest = max(res_legs(resistor["length"])[1] for resistor in a["resistors"])
     res_top = snap(GEN_BOTTOM + 0.3 + RES_WIDTH + tallest + RES_HEAD)
     row_a_y = res_top + 0.8
@@ -949,7 +934,10 @@ def clock_generator():
         band[0] = x_in if band[0] is None else min(band[0], x_in)
         band[1] = x_out if band[1] is None else max(band[1], x_out)
         band[2] = min(band[2], low - 0.3)
-    # node loads of row A nets in band R, on a VSS plate joined to the riser by a met3 spine
+
+    # band R loads
+    # Loads of nets that only row A carries sit between the resistors, on VSS plates
+    # that a met3 spine joins to the VSS riser.
     sizes = dict(LOADS)
     blocks = [(resistor["x"] - (res_legs(resistor["length"])[0] - 1) * RES_PITCH - RES_WIDTH / 2 - 0.6,
                resistor["x"] + RES_WIDTH / 2 + 0.6) for resistor in a["resistors"]]
@@ -970,7 +958,7 @@ def clock_generator():
         rect(cell, "met3", x - 0.5, spine[0], x + size + 0.5, load_y + size + 0.5)
         mim_load(cell, x, load_y, size, link_x)
         landing = load_y + size + 2.1
-        rect(cell, "met4", link_x - 0.2, load_y + size - 0.5, link_x + 0.35, landing + 0.35)
+        rect(cell, "met4", link_x - 0.2, load_y + size - 0.5, link_x + 0.2, landing + 0.35)
         rect(cell, "met3", link_x - 0.2, landing - 0.35, link_x + 0.2, landing + 0.35)
         cuts(cell, "via3", link_x - 0.1, landing - 0.1, link_x + 0.1, landing + 0.1)
         cuts(cell, "via2", link_x - 0.1, landing - 0.1, link_x + 0.1, landing + 0.1)
@@ -979,8 +967,9 @@ def clock_generator():
     rect(cell, "met3", VSS_RISER_X - 0.5, spine[0], right, spine[1])
     cuts(cell, "via2", VSS_RISER_X - 0.4, spine[0] + 0.1, VSS_RISER_X + 0.4, spine[1] - 0.1)
 
+    # resistor markers over the whole band
     for name, margin in (("rpm", 0.4), ("psdm", 0.3), ("npc", 0.25)):
-        rect(cell, name, band[0] - RES_WIDTH / 2 - margin, band[2] + 0.3 - margin + 0.0,
+        rect(cell, name, band[0] - RES_WIDTH / 2 - margin, band[2] + 0.3 - margin,
              band[1] + RES_WIDTH / 2 + margin, res_top + margin - 0.1)
 
     # channel pins
@@ -995,7 +984,9 @@ def clock_generator():
     for net, x in S_LINK_X.items():
         pins[net].append(("top", x))
 
-    # the other loads sit on a row B link of their own net, anywhere along the load's edge
+    # band L loads
+    # Every other load sits over row B on a link of its own net, anywhere along its edge.
+    row_b_nets = {one for _, one, _ in b["links"]}
     loads = []
     taken = []
     for net, size in sorted((load for load in LOADS if load[0] in row_b_nets),
@@ -1024,14 +1015,15 @@ def clock_generator():
         y = track_y[net]
         rect(cell, "met3", x1, y - TRACK / 2, x2, y + TRACK / 2)
 
-    # sheet and loads
+    # band L sheet
     sheet_y = row_b_y + GEN_PIN_Y + 1.0
+    sheet_top = sheet_y + max(size for _, size, _, _ in loads) + 1.0
     sheet_right = max(x + size for _, size, x, _ in loads) + 0.5
-    rect(cell, "met3", VSS_RISER_X - 0.5, sheet_y, sheet_right, sheet_y + 11.0)
+    rect(cell, "met3", VSS_RISER_X - 0.5, sheet_y, sheet_right, sheet_top)
+    cuts(cell, "via2", VSS_RISER_X - 0.4, sheet_y + 0.5, VSS_RISER_X + 0.4, sheet_top - 0.5)
     for net, size, x, link_x in loads:
         mim_load(cell, x, sheet_y + 0.5, size, link_x)
-        if net in row_b_nets:
-            rect(cell, "met4", link_x - 0.2, row_b_y, link_x + 0.2, sheet_y + 1.0)
+        rect(cell, "met4", link_x - 0.2, row_b_y, link_x + 0.2, sheet_y + 1.0)
 
     # stubs
     top = {}
@@ -1050,9 +1042,6 @@ def clock_generator():
                 cuts(cell, "via3", x - 0.1, row_b_y + 0.25, x + 0.1, row_b_y + 0.45)
                 rect(cell, "met4", x - 0.2, y - 0.2, x + 0.2, row_b_y + 0.7)
                 cuts(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-            elif side == "load":
-                rect(cell, "met4", x - 0.2, y - 0.2, x + 0.2, sheet_y + 1.0)
-                cuts(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
             else:
                 rect(cell, "met4", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
                 cuts(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
@@ -1067,16 +1056,14 @@ def clock_generator():
         cuts(cell, "via1", VSS_RISER_X - 0.35, vss[0] + 0.1, VSS_RISER_X + 0.35, vss[1] - 0.1)
         rect(cell, "met1", length - 0.01, vdd[0], VDD_LINK_X + 0.6, vdd[1])
         via_stack(cell, "met1", "met4", VDD_LINK_X - 0.6, vdd[0], VDD_LINK_X + 0.6, vdd[1])
-    vdd_low = row_a_y + GEN_VDD_Y
-    rect(cell, "met4", VDD_LINK_X - 0.6, vdd_low, VDD_LINK_X + 0.6, VDD_LINE_Y + 1.5)
-    cuts(cell, "via2", VSS_RISER_X - 0.4, sheet_y + 0.5, VSS_RISER_X + 0.4, sheet_y + 10.5)
+    rect(cell, "met4", VDD_LINK_X - 0.6, row_a_y + GEN_VDD_Y, VDD_LINK_X + 0.6, VDD_LINE_Y + 1.5)
 
     # Magic derives device types cell by cell, so the rows are flattened into the generator.
     cell.flatten(-1, True)
     p_links = {net: x for x, net, reach in a["links"] if reach == "both" and net in ("p1", "p2")}
-    return cell, dict(row_a_y=row_a_y, pads={net: track_y[net] for net in ("CLK", "RUN")},
-                      s=top, p=p_links, vss_top=sheet_y + 11.0, bottom=band[2], count=count,
-                      area=(a["length"], b["length"]))
+    return cell, dict(row_a_y=row_a_y, pads={net: track_y[net] for net in ("CLK", "RUN")}, s=top, p=p_links,
+                      vss_top=sheet_top, box=(GEN_LEFT_PAD - 0.25, spine[0], VDD_LINK_X + 0.6, sheet_top),
+                      rows=(a["length"], b["length"]), tracks=count)
 
 
 # TOP CELL
@@ -1222,16 +1209,19 @@ def build():
 
     for node in ("CLK", "RUN"):
         pin(top, "met2", node, GEN_LEFT_PAD, gen["pads"][node], 0.5)
-    return top
+    return top, gen
 
 
 def main():
-    top = build()
+    top, gen = build()
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
     box = top.dbbox()
     print(f"ragnegrail_core: {box.width():.2f} x {box.height():.2f} um, "
           f"{box.width() * box.height():.0f} um2, written to {os.path.relpath(OUTPUT, ROOT)}")
+    x1, y1, x2, y2 = gen["box"]
+    print(f"clock generator: {x2 - x1:.2f} x {y2 - y1:.2f} um from ({x1:.2f}, {y1:.2f}), "
+          f"rows of {gen['rows'][0]:.2f} and {gen['rows'][1]:.2f} um, {gen['tracks']} channel tracks")
 
 
 if __name__ == "__main__":
