@@ -845,7 +845,7 @@ def mim_load(cell, x, y, size, link_x):
 GEN_BOTTOM = 263.6
 GEN_RIGHT = 107.6
 GEN_LEFT_PAD = -3.5
-S_LINK_X = {"s1": 108.6, "s2": 109.6}
+S_LINK_X = {"s1": 108.2, "s2": 109.5}
 VDD_LINK_X = 111.0
 VDD_LINE_Y = 362.5
 LOAD_GAP = 1.0
@@ -1077,7 +1077,7 @@ VSS_LINE_Y = -1.35
 VSS_RISER_X = -1.1
 VRAIL_RISER_X = -3.5
 VRAIL_PAD_Y = 199.0
-S_LINE_Y = {"s2": 366.0, "s1": 367.5}
+S_LINE_Y = {"s2": 366.0, "s1": 369.0}
 VDD_RISER_X = 8.0
 
 
