@@ -84,7 +84,7 @@ doc/crossings.rst records the block benches at the crossings of the ranges, run 
     make crossings                        # block benches at the crossings of the ranges, outside CI
     make test                             # pytest, then signoff on every configuration, then the open items
 
-`make layout` draws the pump core into build/layout/ragnegrail_core.gds, and `make layout-picture` redraws doc/ragnegrail_core_layout.png from it (see doc/notes/core-layout.md). `make drc`, `make lvs` and `make pex` run those checks of signoff/ragnegrail_core.toml on it, and `make pex` also runs the core bench at tt on the extracted core. lvs and the core bench cannot pass until the clock generator is drawn. `model`, `datasheet` and `sweep-load` stop with a message until those steps exist.
+`make layout` draws the pump core into build/layout/ragnegrail_core.gds, and `make layout-picture` redraws doc/ragnegrail_core_layout.png from it (see doc/notes/core-layout.md). `make drc`, `make lvs` and `make pex` run those checks of signoff/ragnegrail_core.toml on it, and `make pex` also runs the core bench at tt on the extracted core. The core is drawn in full, clock generator included, and passes drc and lvs (doc/notes/core-layout.md). `model`, `datasheet` and `sweep-load` stop with a message until those steps exist.
 
 ## Sign-off
 
