@@ -926,7 +926,7 @@ def clock_generator():
         x_out = resistor["x"]
         x_in, _, low = res_block(cell, x_out, res_top, resistor["length"])
         feed_x = x_out - GEN_PITCH
-        if x_in != feed_x:
+        if abs(x_in - feed_x) > 1e-6:
             rect(cell, "met1", x_in - 0.16, res_top - 0.35, feed_x + 0.16, res_top - 0.03)
         for x, width in ((x_out, GATE_LINK), (feed_x, LINK)):
             rect(cell, "met2", x - width / 2, res_top - 0.35, x + width / 2, row_a_y + 0.01)
@@ -1025,7 +1025,7 @@ def clock_generator():
         mim_load(cell, x, sheet_y + 0.5, size, link_x)
         rect(cell, "met4", link_x - 0.2, row_b_y, link_x + 0.2, sheet_y + 1.0)
 
-    # stubs
+    # links onto the tracks
     top = {}
     for net, found in pins.items():
         y = track_y[net]
@@ -1162,7 +1162,7 @@ def build():
     place(top, generator, 0.0, 0.0)
     wire(top, "met2", VSS_RISER_X, high + ports["vss"], VSS_RISER_X, gen["vss_top"] - 0.5, 1.0)
 
-    # S lines over the array, from the generator to the trunks of the switch block
+    # S lines over the array
     for node in ("s1", "s2"):
         x, y = nets[node]
         x += SWITCH_X
@@ -1174,7 +1174,7 @@ def build():
         rect(top, "met4", link_x - 0.3, link_y, link_x + 0.3, line_y + 0.5)
         rect(top, "met4", link_x - 0.3, line_y - 0.5, x + 0.5, line_y + 0.5)
 
-    # VDD from the n-tap ring of the switch block, on met4 and then met5 over the array
+    # VDD from the switch block
     ring_x = SWITCH_X + VDD_RISER_X
     ring_y = SWITCH_Y + block_ports["height"] - 1.3
     via_stack(top, "met1", "met4", ring_x - 1.5, ring_y - 0.3, ring_x + 1.5, ring_y + 0.3)
@@ -1183,16 +1183,17 @@ def build():
     for x in (VDD_LINK_X, ring_x):
         cuts(top, "via4", x - 0.41, VDD_LINE_Y - 1.2, x + 0.41, VDD_LINE_Y + 1.2)
 
-    # P lines down the left of the drivers. p2 turns in at the top of its driver's input,
-    # p1 passes its driver and comes up into the bottom of its input, so that the two
-    # lines differ less in length.
+    # P lines
+    # p2 turns in at the top of its driver's input. p1 passes its driver and comes up
+    # into the bottom of its input, which brings the two lengths closer.
     top_y = gen["row_a_y"]
     x2, x1 = gen["p"]["p2"], gen["p"]["p1"]
     in_x = DRIVER_X + driver_input[0][0]
     in2_y = DRIVER_Y["plate2"] + driver_input[1][1]
     in1_y = DRIVER_Y["plate1"] + driver_input[0][1]
     length2 = top_y - in2_y + in_x - x2
-    turn_y = min(max((top_y + in1_y + in_x - x1 - length2) / 2, DRIVER_Y["plate2"] + 17.0), in1_y - 2.0)
+    lowest = DRIVER_Y["plate2"] + VRAIL_RAIL_Y + 1.8
+    turn_y = min(max((top_y + in1_y + in_x - x1 - length2) / 2, lowest), in1_y - 2.0)
     wire(top, "met2", x2, top_y, x2, in2_y, LINK)
     wire(top, "met2", x2, in2_y, in_x, in2_y, LINK)
     wire(top, "met2", x1, top_y, x1, turn_y, LINK)
@@ -1206,7 +1207,6 @@ def build():
     x, y = nets["vneg"]
     label(top, "met2", "VNEG", SWITCH_X + x, SWITCH_Y + y, SWITCH_X + x - 0.3, SWITCH_Y + y - 0.3,
           SWITCH_X + x + 0.3, SWITCH_Y + y + 0.3)
-
     for node in ("CLK", "RUN"):
         pin(top, "met2", node, GEN_LEFT_PAD, gen["pads"][node], 0.5)
     return top, gen
