@@ -18,7 +18,7 @@ rneg neg_source vneg 100
 * in 16 repeats at each rail.
 vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 rclk clk_source clk 500
-vrun run_source 0 pulse({vdd} 0 500n 50p 50p 53.3n 103.3n)
+vrun run_source 0 pulse({vdd} 0 500n 100p 100p 53.3n 103.3n)
 xrun run_source 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
@@ -44,20 +44,20 @@ let low_mv = -1e6
 let missing = 0
 set high_node = "none"
 set low_node = "none"
-foreach node clk run xcore.p1 xcore.p2 xcore.s1 xcore.s2 xcore.xclk.ck xcore.xclk.ckn
+foreach node clk run xcore.p1 xcore.p2 xcore.s1 xcore.s2 xcore.xclk.ck xcore.xclk.ckn xcore.xclk.ckb
 + xcore.xclk.enable1n xcore.xclk.enable2n xcore.xclk.go1 xcore.xclk.go1n xcore.xclk.go2
-+ xcore.xclk.go2n xcore.xclk.late xcore.xclk.laten xcore.xclk.on1 xcore.xclk.on2
-+ xcore.xclk.plate1n xcore.xclk.plate1s xcore.xclk.plate2n xcore.xclk.plate2s
++ xcore.xclk.go2n xcore.xclk.late xcore.xclk.laten xcore.xclk.on1 xcore.xclk.on2 xcore.xclk.on1b xcore.xclk.on1c
++ xcore.xclk.on2b xcore.xclk.on2c
++ xcore.xclk.plate1s xcore.xclk.plate2s
 + xcore.xclk.reset1n xcore.xclk.reset2n xcore.xclk.runn xcore.xclk.runp xcore.xclk.set1n
-+ xcore.xclk.set2n xcore.xclk.tap1 xcore.xclk.tap2 xcore.xclk.tap2l xcore.xclk.tap2ln
++ xcore.xclk.set2n xcore.xclk.tap1 xcore.xclk.tap2
 + xcore.xclk.tap2n xcore.xclk.tap3 xcore.xclk.window1 xcore.xclk.window2
-+ xcore.xclk.xd1.slow xcore.xclk.xd2.slow xcore.xclk.xd3.slow xcore.xclk.xd4.slow
-+ xcore.xclk.xd5.slow xcore.xclk.xe1.mid xcore.xclk.xe2.mid xcore.xclk.xl1a.mid
++ xcore.xclk.xd3.slow xcore.xclk.xd4.slow
++ xcore.xclk.xe1.mid xcore.xclk.xe2.mid xcore.xclk.xl1a.mid
 + xcore.xclk.xl1b.mid xcore.xclk.xl1c.mid xcore.xclk.xl1d.mid xcore.xclk.xl2a.mid
 + xcore.xclk.xl2b.mid xcore.xclk.xl2c.mid xcore.xclk.xl2d.mid xcore.xclk.xp1.mid
 + xcore.xclk.xp2.mid xcore.xclk.xr0.slow xcore.xclk.xs1.mid xcore.xclk.xs2.mid
-+ xcore.xclk.xt2.slow xcore.xclk.xw1.mid xcore.xclk.xw2.mid xcore.xclk.xx1.mid
-+ xcore.xclk.xx2.mid
++ xcore.xclk.xw1.mid xcore.xclk.xw2.mid
   let value = -1e6
   let value = 1000 * vecmax(v($node) - v(vdd))
   if value < -1e5

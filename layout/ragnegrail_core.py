@@ -130,16 +130,19 @@ def strip_y(row):
 
 
 # PUMP CAPACITOR ARRAY
-# Columns alternate A B B A A B B A between C1 and C2, so both have their centroid
-# at the array centre. A column is one met3 strip (its bottom plate) and one
-# met4 strip (its top plate). Bottom plates are joined by met2 buses in the row
-# gaps, top plates by met5 buses, so no bus has to cross the dummy ring.
+# C1 takes the four left columns and C2 the four right ones. The plates of the
+# two swing in opposite directions, so a single boundary between them keeps their
+# coupling small, and the pump needs no matching between C1 and C2. A column is
+# one met3 strip (its bottom plate) and one met4 strip (its top plate). Bottom
+# plates are joined by met2 buses in the row gaps, top plates by met5 buses, so
+# no bus has to cross the dummy ring.
 
 ARRAY_COLUMNS = 8
 ARRAY_ROWS = 9
-COLUMN_NODES = ["C1", "C2", "C2", "C1", "C1", "C2", "C2", "C1"]
+COLUMN_NODES = ["C1", "C1", "C1", "C1", "C2", "C2", "C2", "C2"]
 DUMMY_MARGIN = 3.0
 BUS_WIDTH = 1.4
+NARROW_BUS = 0.5
 TOP_BUS_WIDTH = 1.6
 TOP_PAD_HEIGHT = 4.0
 
@@ -181,16 +184,20 @@ def pump_array(unit):
         cuts(cell, "via3", x1 + 0.3, y1 + 0.3, x2 - 0.3, y2 - 0.3)
 
     # bottom-plate buses in the row gaps
+    # A bus narrows where it passes under the other capacitor's columns.
     buses = {"C1": [], "C2": []}
     for gap in range(1, ARRAY_ROWS):
         node = "C1" if gap % 2 else "C2"
         centre = (gap + 1) * MIM_PITCH_Y
         y1, y2 = centre - BUS_WIDTH / 2, centre + BUS_WIDTH / 2
-        rect(cell, "met2", BUS_LEFT, y1, strip_x(ARRAY_COLUMNS)[1], y2)
+        last = max(column for column in range(1, ARRAY_COLUMNS + 1) if COLUMN_NODES[column - 1] == node)
+        rect(cell, "met2", BUS_LEFT, centre - NARROW_BUS / 2, strip_x(last)[1], centre + NARROW_BUS / 2)
+        rect(cell, "met2", BUS_LEFT, y1, strip_x(1)[0], y2)
         buses[node].append((y1, y2))
         for column in range(1, ARRAY_COLUMNS + 1):
             if COLUMN_NODES[column - 1] == node:
                 x1, x2 = strip_x(column)
+                rect(cell, "met2", x1 - 0.75, y1, x2 + 0.75, y2)
                 cuts(cell, "via2", x1 + 0.3, y1 + 0.2, x2 - 0.3, y2 - 0.2)
 
     # top-plate buses
@@ -547,7 +554,7 @@ def switches():
 # with an n-tap rail on VRAIL at the top. Each inverter's input link and
 # output link are met2 verticals, joined along the VSS rail.
 
-DRIVER_STAGES = ((0.5, 1, 1.2, 1), (1.5, 1, 3.6, 1), (4.5, 2, 11.0, 2), (14.0, 4, 34.0, 8))
+DRIVER_STAGES = ((0.5, 1, 1.2, 1), (1.5, 1, 3.6, 1), (4.5, 2, 11.0, 2), (14.0, 4, 48.0, 12))
 NMOS_Y = 2.0
 VSS_RAIL_Y = 6.6
 PMOS_Y = 8.6
@@ -608,12 +615,12 @@ def driver(name):
 # CLOCK GENERATOR
 # Every gate is drawn device by device in columns. A column holds the NMOS and
 # the PMOS that share a gate net, or one of them, with a met2 link for the gate
-# on its left and a met2 link for each other terminal on its right. Row A holds
-# the dead-time chain and the plate gates above a band of poly resistors, row B
-# the run latches and the switch commands, mirrored, and the node loads sit
-# above row B. All links end in one channel between the rows, with one met3
-# track for each net segment: row A reaches it on met2, row B and the loads on
-# met4.
+# on its left and a met2 link for each other terminal on its right. Row A sits
+# above a band of poly resistors and holds every gate with a resistor at its
+# input, and row B is mirrored above the channel. The gate order in both rows
+# keeps the tracks of the nets that switch every cycle short. All links end in
+# one channel between the rows, with one met3 track for each net segment: row A
+# reaches it on met2 and row B on met4.
 
 GEN_N_Y = 1.0
 GEN_VSS_Y = 4.3
@@ -645,9 +652,9 @@ def inv(name, a, y, wn=0.42, wp=0.42, fn=1, fp=1, slow=None):
     return [column]
 
 
-def slow(name, a, y, length):
+def slow(name, a, y, length, wn=0.42, wp=0.42):
     """A poly resistor into an inverter, the resistor under the column in band R."""
-    return inv(name, name + "_slow", y, slow=dict(a=a, b=name + "_slow", length=length))
+    return inv(name, name + "_slow", y, wn=wn, wp=wp, slow=dict(a=a, b=name + "_slow", length=length))
 
 
 def nand2(name, a, b, y):
@@ -657,10 +664,10 @@ def nand2(name, a, b, y):
             dict(gate=b, p=device(0.42, mid, "VDD"))]
 
 
-def nor2(name, a, b, y, resistor=None):
+def nor2(name, a, b, y, resistor=None, wa=1.68, wb=0.42):
     mid = name + "_mid"
-    columns = [dict(gate=a, n=device(0.42, y, "VSS"), p=device(1.68, mid, "VDD")),
-               dict(gate=b, n=device(0.42, y, "VSS"), p=device(0.42, y, mid)),
+    columns = [dict(gate=a, n=device(0.42, y, "VSS"), p=device(wa, mid, "VDD", 2 if wa > 2 else 1)),
+               dict(gate=b, n=device(0.42, y, "VSS"), p=device(wb, y, mid)),
                dict(gate=a, n=device(0.42, mid, "VSS"))]
     if resistor:
         # a plate gate, whose output leaves down to its driver
@@ -848,36 +855,32 @@ GEN_LEFT_PAD = -3.5
 S_LINK_X = {"s1": 108.2, "s2": 109.5}
 VDD_LINK_X = 111.0
 VDD_LINE_Y = 362.5
-LOAD_GAP = 1.0
 LOAD_SPINE_Y = 262.8
 
-LOADS = [("ckn", 2), ("tap2l", 2), ("tap2ln", 2), ("plate1n", 2), ("plate2n", 2), ("window1", 2),
-         ("window2", 2), ("RUN", 10), ("runn", 4), ("runp", 4), ("go1", 3), ("go1n", 5), ("go2", 3),
-         ("go2n", 5), ("reset1n", 3), ("reset2n", 3), ("enable1n", 2), ("enable2n", 2)]
+LOADS = [("RUN", 10)]
 
 ROW_A = [
-    inv("xi0", "CLK", "ckn"), inv("xi1", "ckn", "ck"),
-    slow("xd1", "ck", "tap1", 90), slow("xd2", "tap1", "tap2", 45),
-    inv("xt1", "tap2", "tap2n"), slow("xt2", "tap2n", "tap2l", 5), inv("xt3", "tap2l", "tap2ln"),
-    nor2("xw1", "tap2l", "ck", "window1"), nor2("xw2", "tap2ln", "ckn", "window2"),
-    nor2("xx2", "tap2ln", "tap2n", "plate2n"), load_link("tap2ln"),
-    nor2("xp2", "go2n", "plate2s", "p2", resistor=dict(a="plate2n", b="plate2s", length=30)),
-    load_link("plate2n"),
-    nor2("xx1", "tap2l", "tap2", "plate1n"), load_link("tap2l"),
-    nor2("xp1", "go1n", "plate1s", "p1", resistor=dict(a="plate1n", b="plate1s", length=30)),
-    load_link("plate1n"),
-    slow("xd3", "tap2", "tap3", 206), slow("xd4", "tap3", "late", 206), slow("xd5", "late", "laten", 15),
-    slow("xr0", "RUN", "runn", 20), inv("xr1", "runn", "runp"), load_link("RUN"),
+    slow("xr0", "RUN", "runn", 20), load_link("RUN"), nand2("xl2a", "window2", "runp", "set2n"),
+    nor2("xw2", "tap2n", "ckn", "window2", wa=3.36, wb=0.84),
+    nor2("xp2", "go2n", "plate2s", "p2", resistor=dict(a="ck", b="plate2s", length=200), wa=3.36, wb=0.84),
+    inv("xt1", "tap2", "tap2n", wn=0.84, wp=1.68),
+    nand2("xl1c", "set1n", "go1n", "go1"), slow("xd3", "tap2", "tap3", 165, wn=0.84, wp=1.68), slow("xd4", "tap3", "late", 165, wn=0.84, wp=1.68),
+    inv("xd1", "ck", "tap1"), inv("xd2", "tap1", "tap2", wn=0.84, wp=1.68),
+    nor2("xp1", "go1n", "plate1s", "p1", resistor=dict(a="ckb", b="plate1s", length=180), wa=3.36, wb=0.84),
+    inv("xd5", "late", "laten"), nand2("xe2", "laten", "go2", "enable2n"),
+    nor2("xs1", "enable1n", "tap1", "on1", wa=3.36, wb=0.84),
 ]
 ROW_B = [
-    nand2("xl2a", "window2", "runp", "set2n"), nand2("xl2b", "window2", "runn", "reset2n"),
-    nand2("xl2c", "set2n", "go2n", "go2"), nand2("xl2d", "reset2n", "go2", "go2n"),
-    nand2("xe2", "laten", "go2", "enable2n"), nor2("xs2", "enable2n", "ck", "on2"),
-    nand2("xl1a", "window1", "runp", "set1n"), nand2("xl1b", "window1", "runn", "reset1n"),
-    nand2("xl1c", "set1n", "go1n", "go1"), nand2("xl1d", "reset1n", "go1", "go1n"),
-    nand2("xe1", "late", "go1", "enable1n"), nor2("xs1", "enable1n", "ckn", "on1"),
-    inv("xs2d", "on2", "s2", wn=4.0, wp=10.0, fn=2, fp=4),
-    inv("xs1d", "on1", "s1", wn=4.0, wp=10.0, fn=2, fp=4),
+    inv("xi0", "CLK", "ckn"), nand2("xl2d", "reset2n", "go2", "go2n"), nand2("xl2c", "set2n", "go2n", "go2"),
+    nand2("xl2b", "window2", "runn", "reset2n"),
+    inv("xr1", "runn", "runp"), nand2("xl1a", "window1", "runp", "set1n"),
+    nand2("xl1b", "window1", "runn", "reset1n"), nand2("xl1d", "reset1n", "go1", "go1n"),
+    nor2("xw1", "tap2", "ck", "window1", wa=3.36, wb=0.84), inv("xi1", "ckn", "ck"), inv("xi2", "ck", "ckb"),
+    nand2("xe1", "late", "go1", "enable1n"), nor2("xs2", "enable2n", "tap2", "on2", wa=3.36, wb=0.84),
+    inv("xs2a", "on2", "on2b", wn=1.68, wp=0.84), inv("xs2b", "on2b", "on2c", wn=0.6, wp=6.0, fp=2),
+    inv("xs1a", "on1", "on1b", wn=1.68, wp=0.42), inv("xs1b", "on1b", "on1c", wn=0.6, wp=6.0, fp=2),
+    inv("xs2d", "on2c", "s2", wn=4.0, wp=10.0, fn=2, fp=4),
+    inv("xs1d", "on1c", "s1", wn=4.0, wp=10.0, fn=2, fp=4),
 ]
 
 def pack_tracks(segments):
@@ -894,17 +897,6 @@ def pack_tracks(segments):
             ends.append(x2)
             tracks[net] = len(ends) - 1
     return tracks, len(ends)
-
-
-def free_spot(taken, low, high, size):
-    """Leftmost x in [low, high] where a load of this size keeps LOAD_GAP from every taken span."""
-    x = snap(low)
-    while x <= high + 1e-6:
-        clash = [x2 for x1, x2 in taken if x < x2 + LOAD_GAP and x + size + LOAD_GAP > x1]
-        if not clash:
-            return x
-        x = snap(max(clash) + LOAD_GAP + 0.0025)
-    return None
 
 
 def clock_generator():
@@ -984,25 +976,6 @@ def clock_generator():
     for net, x in S_LINK_X.items():
         pins[net].append(("top", x))
 
-    # band L loads
-    # Every other load sits over row B on a link of its own net, anywhere along its edge.
-    row_b_nets = {one for _, one, _ in b["links"]}
-    loads = []
-    taken = []
-    for net, size in sorted((load for load in LOADS if load[0] in row_b_nets),
-                            key=lambda load: min(x for x, one, _ in b["links"] if one == load[0])):
-        best = None
-        for link_x in sorted(x for x, one, _ in b["links"] if one == net):
-            x = free_spot(taken, max(0.0, link_x - size + 0.6), link_x - 0.6, size)
-            if x is not None and (best is None or x < best[0]):
-                best = (x, link_x)
-        if best is None:
-            raise ValueError(f"no room over row B for the load on {net}")
-        loads.append((net, size, best[0], best[1]))
-        taken.append((best[0], best[0] + size))
-    if max(x2 for _, x2 in taken) > GEN_RIGHT:
-        raise ValueError(f"clock generator loads reach x = {max(x2 for _, x2 in taken):.2f}")
-
     # tracks
     segments = [(net, min(x for _, x in found) - 0.2, max(max(x for _, x in found) + 0.2, min(x for _, x in found) + 0.5))
                 for net, found in pins.items()]
@@ -1015,15 +988,7 @@ def clock_generator():
         y = track_y[net]
         rect(cell, "met3", x1, y - TRACK / 2, x2, y + TRACK / 2)
 
-    # band L sheet
-    sheet_y = row_b_y + GEN_PIN_Y + 1.0
-    sheet_top = sheet_y + max(size for _, size, _, _ in loads) + 1.0
-    sheet_right = max(x + size for _, size, x, _ in loads) + 0.5
-    rect(cell, "met3", VSS_RISER_X - 0.5, sheet_y, sheet_right, sheet_top)
-    cuts(cell, "via2", VSS_RISER_X - 0.4, sheet_y + 0.5, VSS_RISER_X + 0.4, sheet_top - 0.5)
-    for net, size, x, link_x in loads:
-        mim_load(cell, x, sheet_y + 0.5, size, link_x)
-        rect(cell, "met4", link_x - 0.2, row_b_y, link_x + 0.2, sheet_y + 1.0)
+    top_y = row_b_y + GEN_PIN_Y + 1.0
 
     # links onto the tracks
     top = {}
@@ -1062,7 +1027,7 @@ def clock_generator():
     cell.flatten(-1, True)
     p_links = {net: x for x, net, reach in a["links"] if reach == "both" and net in ("p1", "p2")}
     return cell, dict(row_a_y=row_a_y, pads={net: track_y[net] for net in ("CLK", "RUN")}, s=top, p=p_links,
-                      vss_top=sheet_top, box=(GEN_LEFT_PAD - 0.25, spine[0], VDD_LINK_X + 0.6, sheet_top),
+                      vss_top=top_y, box=(GEN_LEFT_PAD - 0.25, spine[0], VDD_LINK_X + 0.6, top_y),
                       rows=(a["length"], b["length"]), tracks=count)
 
 
@@ -1077,7 +1042,8 @@ VSS_LINE_Y = -1.35
 VSS_RISER_X = -1.1
 VRAIL_RISER_X = -3.5
 VRAIL_PAD_Y = 199.0
-S_LINE_Y = {"s2": 366.0, "s1": 369.0}
+S_LINE_Y = {"s2": 368.0, "s1": 371.0}
+S_LINE_WIDTH = 0.5
 VDD_RISER_X = 8.0
 
 
@@ -1172,7 +1138,7 @@ def build():
         label(top, "met4", node, x, line_y - 1.0)
         link_x, link_y = gen["s"][node]
         rect(top, "met4", link_x - 0.3, link_y, link_x + 0.3, line_y + 0.5)
-        rect(top, "met4", link_x - 0.3, line_y - 0.5, x + 0.5, line_y + 0.5)
+        rect(top, "met4", link_x - 0.3, line_y - S_LINE_WIDTH / 2, x + 0.5, line_y + S_LINE_WIDTH / 2)
 
     # VDD from the switch block
     ring_x = SWITCH_X + VDD_RISER_X

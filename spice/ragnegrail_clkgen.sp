@@ -20,11 +20,11 @@ xpt mid B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 
 * The NOR's top device is wide and the one at the output narrow, so the stack node
 * is held hard against the gate charge of both inputs.
-.subckt ragnegrail_nor2 VDD VSS A B Y
+.subckt ragnegrail_nor2 VDD VSS A B Y wa=1.68 wb=0.42
 xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpa mid A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xpb Y B mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpa mid A VDD VDD sky130_fd_pr__pfet_01v8 w={wa} l=0.15 ad={0.29*wa} as={0.29*wa} pd={2*wa+0.58} ps={2*wa+0.58}
+xpb Y B mid VDD sky130_fd_pr__pfet_01v8 w={wb} l=0.15 ad={0.29*wb} as={0.29*wb} pd={2*wb+0.58} ps={2*wb+0.58}
 xnt mid A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends ragnegrail_nor2
 
@@ -37,9 +37,9 @@ xc A VSS sky130_fd_pr__cap_mim_m3_1 w={size} l={size}
 * resistor's own capacitance loads the node that drives it. The slow node must
 * feed this one inverter only. At the input of a two-input gate it would be kicked
 * beyond the rails whenever the other input switches.
-.subckt ragnegrail_slow VDD VSS A Y length=85
+.subckt ragnegrail_slow VDD VSS A Y length=85 wn=0.42 wp=0.42
 xr A slow VSS sky130_fd_pr__res_high_po_0p35 l={length}
-xi VDD VSS slow Y ragnegrail_inv
+xi VDD VSS slow Y ragnegrail_inv wn={wn} wp={wp}
 .ends ragnegrail_slow
 
 * CLOCK GENERATOR
@@ -48,46 +48,34 @@ xi VDD VSS slow Y ragnegrail_inv
 * clock input
 xi0 VDD VSS CLK ckn ragnegrail_inv
 xi1 VDD VSS ckn ck ragnegrail_inv
-xcckn VSS ckn ragnegrail_load size=2
+xi2 VDD VSS ck ckb ragnegrail_inv
 
 * dead-time chain
-* One chain serves both phases. A phase starts when the delayed clock agrees with
-* the clock, so the two switch commands can never be on together.
-xd1 VDD VSS ck tap1 ragnegrail_slow length=90
-xd2 VDD VSS tap1 tap2 ragnegrail_slow length=45
-xd3 VDD VSS tap2 tap3 ragnegrail_slow length=206
-xd4 VDD VSS tap3 late ragnegrail_slow length=206
-xd5 VDD VSS late laten ragnegrail_slow length=15
+* One chain serves both phases. A switch command turns off from the middle tap
+* and the other one turns on from the end of the chain, so the two commands can
+* never be on together.
+xd1 VDD VSS ck tap1 ragnegrail_inv
+xd2 VDD VSS tap1 tap2 ragnegrail_inv wn=0.84 wp=1.68  ; drives the chain, a window and a switch gate
+xd3 VDD VSS tap2 tap3 ragnegrail_slow length=165 wn=0.84 wp=1.68  ; mostly resistor delay, which spreads less over the corners than gate delay
+xd4 VDD VSS tap3 late ragnegrail_slow length=165 wn=0.84 wp=1.68
+xd5 VDD VSS late laten ragnegrail_inv
 
-* plate taps
-* Each plate rises from the middle tap and falls one short stage later, which
-* offsets the drivers' slower rising edge.
-xt1 VDD VSS tap2 tap2n ragnegrail_inv
-xt2 VDD VSS tap2n tap2l ragnegrail_slow length=5
-xt3 VDD VSS tap2l tap2ln ragnegrail_inv
-xct2 VSS tap2l ragnegrail_load size=2
-xct3 VSS tap2ln ragnegrail_load size=2
-xx1 VDD VSS tap2l tap2 plate1n ragnegrail_nor2
-xx2 VDD VSS tap2ln tap2n plate2n ragnegrail_nor2
-xcx1 VSS plate1n ragnegrail_load size=2
-xcx2 VSS plate2n ragnegrail_load size=2
+* window tap
+xt1 VDD VSS tap2 tap2n ragnegrail_inv wn=0.84 wp=1.68
 
 * run latch windows
 * A phase is busy from the clock edge that starts it until its plate falls, and
 * its latch is open for the rest of the cycle.
-xw1 VDD VSS tap2l ck window1 ragnegrail_nor2
-xw2 VDD VSS tap2ln ckn window2 ragnegrail_nor2
-xcw1 VSS window1 ragnegrail_load size=2
-xcw2 VSS window2 ragnegrail_load size=2
+xw1 VDD VSS tap2 ck window1 ragnegrail_nor2 wa=3.36 wb=0.84  ; twice the minimum, so the latch opens soon after the plate falls
+xw2 VDD VSS tap2n ckn window2 ragnegrail_nor2 wa=3.36 wb=0.84
 
 * run latches
-* RUN and the latch nodes hold still while the pump runs, so their loads cost
-* current only at RUN edges.
+* RUN holds still while the pump runs, so its load costs current only at RUN
+* edges. The latch nodes carry no load, because a latch that settles slowly
+* delays the plate edge after a RUN edge near the clock edge.
 xr0 VDD VSS RUN runn ragnegrail_slow length=20
-xr1 VDD VSS runn runp ragnegrail_inv
 xcrun VSS RUN ragnegrail_load size=10
-xcrunn VSS runn ragnegrail_load size=4
-xcrunp VSS runp ragnegrail_load size=4
+xr1 VDD VSS runn runp ragnegrail_inv
 xl1a VDD VSS window1 runp set1n ragnegrail_nand2
 xl1b VDD VSS window1 runn reset1n ragnegrail_nand2
 xl1c VDD VSS set1n go1n go1 ragnegrail_nand2
@@ -96,29 +84,29 @@ xl2a VDD VSS window2 runp set2n ragnegrail_nand2
 xl2b VDD VSS window2 runn reset2n ragnegrail_nand2
 xl2c VDD VSS set2n go2n go2 ragnegrail_nand2
 xl2d VDD VSS reset2n go2 go2n ragnegrail_nand2
-xcgo1 VSS go1 ragnegrail_load
-xcgo1n VSS go1n ragnegrail_load size=5
-xcgo2 VSS go2 ragnegrail_load
-xcgo2n VSS go2n ragnegrail_load size=5
-xcreset1n VSS reset1n ragnegrail_load
-xcreset2n VSS reset2n ragnegrail_load
 
 * switch commands, high means the transfer switches are off
+* Each command leaves its gate through a buffer that is slow to turn the switches
+* off and fast to turn them on. The skew moves both ends of the dead time
+* towards the plate edges, which spread further over the corners than the gates do.
 xe1 VDD VSS late go1 enable1n ragnegrail_nand2
 xe2 VDD VSS laten go2 enable2n ragnegrail_nand2
-xce1 VSS enable1n ragnegrail_load size=2
-xce2 VSS enable2n ragnegrail_load size=2
-xs1 VDD VSS enable1n ckn on1 ragnegrail_nor2
-xs2 VDD VSS enable2n ck on2 ragnegrail_nor2
-xs1d VDD VSS on1 S1 ragnegrail_inv wn=4 wp=10
-xs2d VDD VSS on2 S2 ragnegrail_inv wn=4 wp=10
+xs1 VDD VSS enable1n tap1 on1 ragnegrail_nor2 wa=3.36 wb=0.84  ; strong pull-up for a prompt turn-on
+xs2 VDD VSS enable2n tap2 on2 ragnegrail_nor2 wa=3.36 wb=0.84
+xs1a VDD VSS on1 on1b ragnegrail_inv wn=1.68 wp=0.42  ; weak pull-up delays the turn-off
+xs1b VDD VSS on1b on1c ragnegrail_inv wn=0.6 wp=6  ; weak pull-down delays the turn-off
+xs1d VDD VSS on1c S1 ragnegrail_inv wn=4 wp=10
+xs2a VDD VSS on2 on2b ragnegrail_inv wn=1.68 wp=0.84  ; S2 turns off from the earlier tap2, so less skew
+xs2b VDD VSS on2b on2c ragnegrail_inv wn=0.6 wp=6
+xs2d VDD VSS on2c S2 ragnegrail_inv wn=4 wp=10
 
 * plate commands
-* The timing input of each plate gate comes through a resistor. It may be slow and
-* high-impedance, because go only moves while plate1n or plate2n holds the
-* output low.
-xrp1 plate1n plate1s VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrp2 plate2n plate2s VSS sky130_fd_pr__res_high_po_0p35 l=30
-xp1 VDD VSS go1n plate1s P1 ragnegrail_nor2
-xp2 VDD VSS go2n plate2s P2 ragnegrail_nor2
+* Each plate gate takes the clock through a long resistor. It may be slow and
+* high-impedance, because go only moves while that input holds the output low.
+* Its delay lets a RUN edge near the clock edge settle in the latch before the
+* plate moves, and it sets how far the switch commands lead the plates.
+xrp1 ckb plate1s VSS sky130_fd_pr__res_high_po_0p35 l=180  ; 20 um shorter than xrp2 to make up for xi2
+xrp2 ck plate2s VSS sky130_fd_pr__res_high_po_0p35 l=200
+xp1 VDD VSS go1n plate1s P1 ragnegrail_nor2 wa=3.36 wb=0.84  ; strong pull-up, so the rising command does not trail the falling one
+xp2 VDD VSS go2n plate2s P2 ragnegrail_nor2 wa=3.36 wb=0.84
 .ends ragnegrail_clkgen

@@ -2,7 +2,7 @@
 
 ## Design
 
-The clock generator in use is the third one. It times both phases from a single dead-time chain of four slow stages on the clock. Each slow stage is a res_high_po resistor into a minimum inverter, and the resistor's own capacitance loads the node that drives it. A phase's switch command turns on when the clock and the chain's output agree and the phase's run latch holds go, so the two switch commands can never be on together, and the dead time is the chain's delay.
+This note covers the first three clock generators. The fourth, which replaced the third once the core was drawn and extracted, is described in the note on the clock generator timing on the extracted core. The third generator times both phases from a single dead-time chain of four slow stages on the clock. Each slow stage is a res_high_po resistor into a minimum inverter, and the resistor's own capacitance loads the node that drives it. A phase's switch command turns on when the clock and the chain's output agree and the phase's run latch holds go, so the two switch commands can never be on together, and the dead time is the chain's delay.
 
 | Port | Direction | Function |
 | --- | --- | --- |
@@ -49,11 +49,11 @@ The clock generator bench (benches/clkgen.sp) runs the core with its rail at 1.2
 
 1. Splitting each long-channel device of the slow stage into a short device at the output and a long one at the rail brought c5 to 2.11 V and -0.19 V only, and moved the dead time. It was dropped.
 2. A reworked generator kept the NOR pair and its two chains, with 0.15 um devices, a res_high_po resistor and a 3 x 3 um MIM load in every dead-time stage, MIM loads on every other node, tied stack nodes and one run latch per phase. It had no runts, every plate edge cleared its switch edges by 0.78 ns or more, and the nets stayed within 59 mV above VDD and 18 mV below VSS at 1.98 V. The dead time at ss_1v62_m40 was 4.79 ns against the 4 ns budget. Its loads raised the generator's current from about 28 to 52 uA at ff_1v98_125, and the whole regulator there at 100 uA gave 35.25 % efficiency against the specification's 35 %, with 355 uA in the supply bench against the 358 uA of our own row. It was not kept.
-3. The present generator shares one chain between both phases and the plates, and loads only the nodes listed above. It meets every function row of the clkgen bench at all three corners and costs about 3 uA more than the first generator. We kept it.
+3. The third generator shares one chain between both phases and the plates, and loads only the nodes listed above. It meets every function row of the clkgen bench at all three corners and costs about 3 uA more than the first generator. We kept it.
 
-## Figures of the present generator
+## Figures of the third generator
 
-All figures are from the schematic with estimated wire loads, from `signoff sim` runs on the present netlist. The clkgen rows run at each corner's own supply, and the overshoot rows at 1.98 V.
+All figures are from the schematic with estimated wire loads, from `signoff sim` runs on that netlist. The clkgen rows run at each corner's own supply, and the overshoot rows at 1.98 V.
 
 | Figure | tt | ss_1v62_m40 | ff_1v98_125 |
 | --- | --- | --- | --- |
@@ -71,7 +71,7 @@ The bench's rating figure at 1.98 V is set by the latch set nodes at ss_1v62_m40
 
 The whole regulator at ff_1v98_125 and 100 uA:
 
-| Figure | First generator | Present generator |
+| Figure | First generator | Third generator |
 | --- | --- | --- |
 | supply bench, idd_total_ua, uA | 328 | 330.8 |
 | supply bench, efficiency_pct, % | | 37.97 |

@@ -9,22 +9,22 @@ The core is placed left to right in the order of the charge flow. Coordinates ar
 | Part | Place | Size |
 | --- | --- | --- |
 | rail decap, 18 units on VRAIL to VSS | x 0.75 to 96.75, y 1 to 197 | 3 x 6 units |
-| plate drivers 2 and 1 | origin (60, 215) and (60, 245) | 16.4 x 15.1 each |
+| plate drivers 2 and 1 | origin (60, 215) and (60, 245) | 18.2 x 15.1 each |
 | plate collectors (met3) | x 115 to 118 (plate2), 122 to 125 (plate1) | full array height |
 | C1 and C2 array with dummy ring | x 127.75 to 457.25, y -2 to 365 | 10 x 11 units |
 | switch block (deep n-well) | x 480 to 517.8, y 90 to 146.8 | 37.8 x 56.8 |
-| clock generator, over the drivers | x -3.75 to 111.6, y 262.4 to 326.15 | 115.35 x 63.75 |
-| VDD line (met5) and S lines (met4) | along the top edge of the array, y 360.8 to 369.5 | |
+| clock generator, over the drivers | x -3.75 to 111.6, y 262.4 to 315.84 | 115.35 x 53.44 |
+| VDD line (met5) and S lines (met4) | along the top edge of the array, y 360.8 to 371.25 | |
 
-`make layout` on this drawing prints a bounding box of 531.33 x 371.50 um, or 197,389 um2, for the top cell. The generator sits in the corner that the decap and the drivers left free, so the box is a little smaller than the 531.33 x 372.70 um of the core without it, whose top edge was set by the CLK and RUN pads.
+`make layout` on this drawing prints a bounding box of 531.33 x 373.50 um, or 198,452 um2, for the top cell. The generator sits in the corner that the decap and the drivers left free, and the top edge is set by the S1 line.
 
 ## Capacitor arrays
 
 Every unit is a 30 x 30 um cap_mim_m3_1 with its capm on a met3 pad and a 20 x 20 um via3 field to met4. The pitch is 32.5 um across and 33 um up, which leaves 2 um from a capm edge to any met3 of another net, above the 1.34 um that Magic asks for (capm.11).
 
-- C1 and C2 have 36 units each, in eight columns of nine. The columns run C1 C2 C2 C1 C1 C2 C2 C1, so both capacitors have their centroid at the array centre.
+- C1 and C2 have 36 units each, in eight columns of nine. C1 takes the four left columns and C2 the four right ones, so their plates, which swing in opposite directions, meet along one boundary only. The pump needs no matching between the two.
 - Each column is one met3 strip (the bottom plate) and one met4 strip (the top plate).
-- The bottom plates are joined by met2 buses in the row gaps, four for plate1 and four for plate2, and these meet the two met3 collectors on the driver side.
+- The bottom plates are joined by met2 buses in the row gaps, four for plate1 and four for plate2, and these meet the two met3 collectors on the driver side. A bus is 1.4 um wide over its own columns and up to the collectors, 0.5 um wide under the other capacitor's columns, and ends at its last own column.
 - The top plates are joined by one met5 bus per node, at the minimum met5 width where it crosses the other node's columns and 4 um wide over its own. The bus runs straight on to a met3 riser at the switch block. Via4 sits at the column edges, since Magic refuses via4 over the via3 field.
 - A ring of 38 dummy units surrounds the array. Its met3 and met4 are shorted through via3 in an outer margin and tied to VSS, so every dummy extracts as a capacitor from VSS to VSS.
 - The rail decap is one met3 sheet on VSS under 18 units and one met4 sheet on VRAIL over them. VRAIL reaches the sheet through a met3 pad under a met4 extension at its top edge.
@@ -64,35 +64,33 @@ The deep n-well figures are those of the deep n-well layer alone. The n-well ove
 
 ## Drivers
 
-Each driver has four inverters in one row on VRAIL, with NMOS below and PMOS above a p-tap rail on VSS and an n-tap rail on VRAIL at the top. The last stage has an NMOS of 14/0.15 in 4 fingers and a PMOS of 34/0.15 in 8 fingers. The inverters are joined by met2 along the VSS rail, and each output runs on met2 to its collector. VSS and VRAIL are fed from risers on the left of the decap.
+Each driver has four inverters in one row on VRAIL, with NMOS below and PMOS above a p-tap rail on VSS and an n-tap rail on VRAIL at the top. The last stage has an NMOS of 14/0.15 in 4 fingers and a PMOS of 48/0.15 in 12 fingers. The inverters are joined by met2 along the VSS rail, and each output runs on met2 to its collector. VSS and VRAIL are fed from risers on the left of the decap.
 
 ## Clock generator
 
-The generator is ragnegrail_clkgen of the schematic, drawn from thin-oxide nfet_01v8 and pfet_01v8 at l = 0.15 um with the schematic's widths, nine res_high_po_0p35 resistors and eighteen cap_mim_m3_1 node loads. It runs on VDD and VSS.
+The generator is ragnegrail_clkgen of the schematic, drawn from thin-oxide nfet_01v8 and pfet_01v8 at l = 0.15 um with the schematic's widths, five res_high_po_0p35 resistors and one cap_mim_m3_1 load on RUN. It runs on VDD and VSS. Its timing on the extracted core is the subject of the note on the clock generator timing on the extracted core.
 
 ### Placement
 
-The generator sits over the plate drivers, left of the plate collectors. P1 and P2 come from minimum NOR gates, so we keep them short and drop them straight down the left of the drivers. S1 and S2 come from the 4/10 inverters, which can drive the long met4 lines across the top of the array to the switch block.
+The generator sits over the plate drivers, left of the plate collectors. P1 and P2 come from NOR gates, so we keep them short and drop them straight down the left of the drivers. S1 and S2 come from the 4/10 inverters, which can drive the long met4 lines across the top of the array to the switch block.
 
-From the bottom up the generator has five bands.
+From the bottom up the generator has four bands.
 
 | Band | Contents |
 | --- | --- |
-| band R | the resistors, and the loads of the nets that only row A carries |
-| row A | dead-time chain, plate taps, window gates, plate gates and the RUN input stage |
-| channel | 17 met3 tracks at 0.8 um pitch |
-| row B, mirrored | run latches, switch enables, switch gates and the two S inverters |
-| band L | the other loads, on a VSS sheet |
+| band R | the resistors and the RUN load |
+| row A | every gate with a resistor at its input, and some of the latch, window and switch gates |
+| channel | 12 met3 tracks at 0.8 um pitch |
+| row B, mirrored | the other gates, with the six switch buffers at its right end |
 
-Row A is 94.34 um long and row B 89.09 um, as printed by the script.
+The gate order of both rows was chosen by a search over orders that shortens the channel tracks of the nets that switch every cycle, with the nets that hold still while the pump runs weighted less. Row A is 79.79 um long and row B 87.05 um, and the generator measures 115.35 x 53.44 um, as printed by the script.
 
 ### Rows
 
 Each gate is drawn device by device in columns. A column holds the NMOS and the PMOS that share a gate net, or one of them, with a met2 link for the gate on its left and one met2 link for each other terminal on its right. A shared drain link comes first, then the PMOS links and then the NMOS links, so that no drain or source bus crosses a link of another net. The NMOS sit below a p-tap rail on VSS and the PMOS above it, under an n-well with an n-tap rail on VDD, as in the drivers.
 
-- An inverter is one column. The S inverters have NMOS of 2 fingers of 2 um and PMOS of 4 fingers of 2.5 um.
-- A nand2 or nor2 is three columns, the third holding the device that ties the stack node to the opposite rail.
-- Row B holds the phase 2 latch, enable and switch gates and then the phase 1 gates in the same order, so both phases are drawn alike. In row A the plate tap, load and plate gate groups of the two phases are drawn alike too.
+- An inverter is one column. The S inverters have NMOS of 2 fingers of 2 um and PMOS of 4 fingers of 2.5 um, and the middle buffers PMOS of 2 fingers of 3 um.
+- A nand2 or nor2 is three columns, the third holding the device that ties the stack node to the opposite rail. A NOR top device wider than 2 um is drawn in 2 fingers.
 
 The stack nodes and the outputs are joined in the channel like every other net, which costs some wiring but keeps each column the same.
 
@@ -104,53 +102,43 @@ Magic counts each bend as 0.75 um of body, so the legs carry l less 0.75 um for 
 
 | Resistor | l in the schematic | Legs | Extracted l |
 | --- | --- | --- | --- |
-| xd1 | 90 | 6 | 90 |
-| xd2 | 45 | 4 | 44.97 |
-| xd3, xd4 | 206 | 14 | 206.03 |
-| xd5 | 15 | 2 | 15 |
-| xt2 | 5 | 2 | 5 |
+| xd3, xd4 | 165 | 12 | 165.03 |
+| xrp1 | 180 | 12 | 180.03 |
+| xrp2 | 200 | 14 | 200.01 |
 | xr0 | 20 | 2 | 20 |
-| xrp1, xrp2 | 30 | 2 | 30 |
 
 A slow node must feed its inverter only and stay small. Each resistor therefore sits under its inverter, or under the plate gate input that it feeds, with its output head on the gate link. The input head reaches the channel on a met2 link beside it.
 
-### Node loads
+### RUN load
 
-Every load is a capm square of the schematic's size on a met3 VSS plate. Its top plate is a met4 strip over one column of via3, narrower than 3 um, so that a narrow met4 link may join it without the wide-metal spacing rule of the plate trap above.
-
-- The 13 loads of nets that row B carries sit in band L, each straight above a row B link of its own net, which its met4 link joins.
-- The loads of tap2l, tap2ln, plate1n, plate2n and RUN sit in band R between the resistors. A bare met2 link through row A reaches each one, landing 1.2 um or more from the plate (capm.2b_a) and 1.34 um or more from the capm (capm.11). A met3 spine joins their plates to the VSS riser.
+The RUN load is a 10 x 10 um capm on a met3 VSS plate in band R. Its top plate is a met4 strip over one column of via3, narrower than 3 um, so that a narrow met4 link may join it without the wide-metal spacing rule of the plate trap above. A bare met2 link through row A reaches it, landing 1.2 um or more from the plate (capm.2b_a) and 1.34 um or more from the capm (capm.11). A met3 spine joins its plate to the VSS riser.
 
 ### Wiring
 
-The channel holds one met3 track for each net, packed left to right so that nets that do not overlap share a track. Row A links reach their track on met2 and via2, while row B links and band L loads reach it on met4 and via3, so links from the two sides never meet.
+The channel holds one met3 track for each net, packed left to right so that nets that do not overlap share a track. Row A links reach their track on met2 and via2, while row B links reach it on met4 and via3, so links from the two sides never meet.
 
 - CLK and RUN are met2 pads at the left end of the channel.
-- P1 and P2 leave row A downwards from the plate gates on met2. Below row A, p2 runs 80.6 um to the top of its driver's input, and p1 runs 70.2 um down past its driver and up into the bottom of its input. p1 cannot turn lower without crossing the other driver, so it stays 10 um shorter than p2.
-- S1 and S2 rise on met4 at the right end of the channel to y = 369.0 and 366.0 um and run 2 um apart along the top edge of the array to the trunks of the switch block.
+- P1 and P2 leave row A downwards from the plate gates on met2. p2 turns in at the top of its driver's input, and p1 runs down past its driver and up into the bottom of its input.
+- S1 and S2 rise on met4 at the right end of the channel to y = 371.0 and 368.0 um and run 0.5 um wide and 3 um apart along the top edge of the array to the trunks of the switch block.
 - VDD comes from the n-tap ring of the switch block through a via stack at x = 488 um, up on met4 to a met5 line 3.4 um wide along the top of the array, and down on met4 to the VDD rails of both rows at the generator's right end.
-- The VSS riser left of the decap now runs up to band L, and the VSS rails of both rows, the band R spine and the band L sheet join it.
+- The VSS riser left of the decap runs up past row B, and the VSS rails of both rows and the band R spine join it.
 
 ### Wiring loads
 
-The schematic has no wire loads, so all of the following add to the generator's nodes. They come from the pex check of the run listed under Checks run (extracted layout, Magic's default extraction style, capacitance only).
+The schematic has no wire loads, so all of the following add to the generator's nodes. They come from `make extracted` on this drawing (extracted layout, Magic's default extraction style, capacitance only). The generator's nets carry 647 fF in all.
 
 | Net | Total | To VSS | To VDD | Largest coupling |
 | --- | --- | --- | --- | --- |
-| each of the nine slow nodes | 2.7 to 2.8 fF | 1.0 to 1.3 fF | 0.3 fF | 0.8 fF |
-| ck | 23.2 fF | 4.0 fF | 1.6 fF | 3.4 fF to runp |
-| ckn | 34.4 fF | 5.0 fF | 2.2 fF | 4.8 fF to laten |
-| tap2l | 37.7 fF | 8.1 fF | 3.2 fF | 3.4 fF to the xx1 stack node |
-| tap2ln | 29.5 fF | 6.4 fF | 2.4 fF | 3.6 fF to the xx2 stack node |
-| plate1n | 18.8 fF | 4.7 fF | 1.0 fF | 3.5 fF to tap2 |
-| plate2n | 23.1 fF | 5.3 fF | 1.1 fF | 2.4 fF to tap2n |
-| go1, go2 | 34.7, 35.6 fF | 4.6, 4.4 fF | 4.4, 4.2 fF | 5.2, 5.5 fF to the xl1d and xl2d stack nodes |
-| p1 | 16.1 fF | 7.7 fF | 0.5 fF | 2.4 fF to the xp1 stack node |
-| p2 | 16.4 fF | 8.8 fF | 0.5 fF | 2.0 fF to the xp2 stack node |
-| s1 | 110.2 fF | 48.1 fF | 11.2 fF | 30.7 fF to s2 |
-| s2 | 133.1 fF | 61.8 fF | 19.3 fF | 30.7 fF to s1 |
-
-The tap2l and tap2ln loads differ by 8 fF, and plate1n and plate2n by 4 fF, because their tracks have different lengths. We have not simulated the effect of these loads on the dead time or on the overshoot rows.
+| each of the three slow nodes | 2.8 fF | | | |
+| ck | 23.5 fF | 6.0 fF | 2.7 fF | 2.3 fF to window1 |
+| ckn | 22.0 fF | 3.5 fF | 2.7 fF | 2.8 fF to window2 |
+| tap2 | 31.8 fF | 6.2 fF | 3.1 fF | 3.7 fF to the xw1 stack node |
+| window1, window2 | 22.9, 15.4 fF | 3.0, 2.6 fF | 2.0, 1.9 fF | 2.9 fF to the xw1 stack node, 2.8 fF to ckn |
+| go1, go2 | 26.0, 33.8 fF | 3.0, 4.0 fF | 3.7, 3.7 fF | 3.5, 4.0 fF to the xl1d and xl2d stack nodes |
+| p1 | 14.1 fF | 7.1 fF | 0.6 fF | 1.7 fF to the xp1 stack node |
+| p2 | 17.2 fF | 10.3 fF | 0.5 fF | 1.8 fF to ck |
+| s1 | 106.8 fF | 47.0 fF | 10.8 fF | 29.9 fF to s2 |
+| s2 | 104.6 fF | 40.3 fF | 15.2 fF | 29.9 fF to s1 |
 
 ## Ports and labels
 
@@ -173,26 +161,25 @@ We ran the following on the drawing of this note, one thread at a time.
 
 | Command | Result |
 | --- | --- |
-| `make layout` | the bounding box above, and the generator of 115.35 x 63.75 um from (-3.75, 262.40) with rows of 94.34 and 89.09 um and 17 channel tracks |
-| `signoff run signoff/ragnegrail_core.toml --only drc,lvs -j 1` | drc passes, with no violation in the kit's KLayout deck (sky130A_mr.drc with its FEOL, BEOL and grid rules, one thread) and in Magic's drc(full) style. lvs passes, 264 devices and 6 ports match against the committed schematic |
-| `signoff run signoff/ragnegrail_core.toml --only drc,lvs,pex -j 1` | the same, and pex passes with 1.13e+04 fF and no resistors of wiring |
+| `make layout` | the bounding box above, and the generator of 115.35 x 53.44 um from (-3.75, 262.40) with rows of 79.79 and 87.05 um and 12 channel tracks |
+| `signoff run signoff/ragnegrail_core.toml --only drc,lvs,pex -j 1` | drc passes, with no violation in the kit's KLayout deck (sky130A_mr.drc with its FEOL, BEOL and grid rules, one thread) and in Magic's drc(full) style. lvs passes, 239 devices and 6 ports match against the committed schematic, and pex passes with 1.108e+04 fF and no resistors of wiring |
 | `signoff extract signoff/ragnegrail_core.toml` | match, and the extracted netlist carries the schematic's net names, such as xclk_tap2 for xclk/tap2 |
 | `python3 -m pytest -q tests/test_wells.py` | 8 passed |
 | `$PYTHON_EXE layout/ragnegrail_core_wells.py` | the well figures below, unchanged by the generator |
-| `git apply --check tests/faults/missing_deep_nwell.patch` on a copy of the tree | applies |
+| `git apply --check` of both patches in tests/faults | both apply |
 
-We did not run the spec or faults groups, nor any transient simulation, on this drawing.
+The transient runs on this drawing are listed in the notes on the clock generator timing and on the efficiency on the extracted core. We did not run the spec or faults groups of the core's configuration on it.
 
-The pex run's extraction gives these loads on the pump nodes (extracted layout, Magic's default extraction style). They are the same as before the generator was drawn.
+`make extracted` on this drawing gives these loads on the pump nodes (extracted layout, Magic's default extraction style).
 
 | Net | To VSS | To VDD | Other |
 | --- | --- | --- | --- |
-| n1 | 82.8 fF | 26.6 fF | 123.9 fF to n2 |
-| n2 | 52.2 fF | 30.8 fF | 123.9 fF to n1 |
-| plate1 | 687 fF | | 267 fF to plate2 |
-| plate2 | 663 fF | | 267 fF to plate1 |
+| n1 | 69.2 fF | 26.6 fF | 83.1 fF to n2 |
+| n2 | 65.9 fF | 30.8 fF | 83.1 fF to n1 |
+| plate1 | 630 fF | | 89.3 fF to plate2 |
+| plate2 | 676 fF | | 89.3 fF to plate1 |
 
-Each node carries about 3.07 pF to its own plate besides the units, mostly met4 over its own met3 strip, which adds to the pump capacitance. Note that the n1 to n2 coupling swings with both nodes in opposite directions, so its effect on the pump is larger than that of the same capacitance to ground. It has not been simulated.
+Each node carries about 3.07 pF to its own plate besides the units, mostly met4 over its own met3 strip, which adds to the pump capacitance. The n1 to n2 and plate1 to plate2 couplings swing with both nodes in opposite directions, so each costs more supply current than the same capacitance to ground. With interleaved columns they were 124 and 267 fF, and grouping the columns cut them to the figures above (note on the efficiency on the extracted core).
 
 ## LVS
 
@@ -223,21 +210,20 @@ Our decision is the following.
 - Such a capacitor keeps the junction's load on N1, N2 and VNEG, but not its change with bias, corner and temperature, nor its leakage. Its value is therefore to be the largest that the junction reaches, at zero bias and the high-capacitance corner, less the 120 aF/um2 that Magic already puts there. The experiment above did not subtract it.
 - The deep n-well to substrate junction stays as Magic extracts it, since it lies between the two supplies and only adds to their decoupling.
 
-That netlist is a built file and goes stale with each change of the layout. It must be rebuilt from the same extraction before every run that reads it, a planted layout fault's own build included. Its generator is not written yet.
+That netlist is a built file and goes stale with each change of the layout. `make extracted` rebuilds it from the same extraction before every run that reads it, a planted layout fault's own build included. The note on the extracted pump core in the regulator describes the generator and the capacitor values it uses.
 
 ## Sign-off configuration
 
 signoff/ragnegrail_core.toml lists ragnegrail_core with its GDS and the committed schematic, and runs the core bench for the pump_headroom row. `make drc`, `make lvs` and `make pex` build the layout and run the check of that name on this configuration, and `make pex` then runs the core bench at tt on the extracted core. We ran the checks through `signoff run` directly, as listed above, and not through these targets.
 
-The pump_headroom row and the planted fault stand on the pending list from runs made before the generator was drawn. Neither has been run on this drawing.
+The pump_headroom row and both planted faults run in CI's full run of this configuration and of signoff/ragnegrail.toml.
 
 ## Planted fault
 
 tests/faults/missing_deep_nwell.patch drops the deep n-well of the switch block from layout/ragnegrail_core.py. The stage p-wells are then part of the substrate, and their p-tap rings tie N1, N2 and VNEG to VSS. signoff/ragnegrail_core.toml lists it as a fault that must fail lvs:ragnegrail_core.
 
-With the configuration of the drawn part, `--only lvs,faults` caught it ("the ports VSS and VNEG are shorted (that net is the substrate's)"). lvs now passes on the clean core, so signoff/ragnegrail_core.toml can judge the fault, but the faults group has not been run on this drawing and the fault stays on the pending list until a run shows it caught. The patch still applies to the script.
+With the configuration of the drawn part, `--only lvs,faults` caught it ("the ports VSS and VNEG are shorted (that net is the substrate's)"). lvs now passes on the clean core, and the faults group of the full run judges the fault. The patch still applies to the script.
 
 ## Not done yet
 
 - No metal fill or density check has been done.
-- The generator's wiring loads have not been simulated.
