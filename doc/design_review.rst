@@ -136,7 +136,9 @@ Cases of the second reading
      - serious
      - Rows of regulation.vout_v at 10 and 100 uA with the extracted core
        inside the whole regulator, at every corner and with mismatch.
-     - Not built yet: the core is not drawn. Listed.
+     - Rows vout and vout_mismatch. Every bench of the models configuration
+       now runs the extracted core, and the planted fault of MT1's p-well
+       is drawn in the layout.
 
 Cases of the review of the first landing
 ----------------------------------------
@@ -266,3 +268,50 @@ below names the run that covers it now.
      - Not fixed. Masking SKIP until the comparator's bias is up needs the
        control logic's bench, which is not built yet.
      - Listed in signoff/pending.
+
+Cases met when the core was drawn
+---------------------------------
+
+Figures come from ``signoff sim`` runs on the extracted core while designing,
+named in the notes that each case cites.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - tt, clock generator bench. With its wiring extracted the third
+       generator's dead time grew to 6.1 to 7.1 ns and its shortest
+       switch-on pulse fell to 18.0 ns. Once the chain was fixed, a RUN
+       edge just before a clock edge delayed a plate by 3 ns, because the
+       loaded run latch settled late.
+     - serious
+     - The fourth generator (note on the clock generator timing on the
+       extracted core). The dead time is 2.45 to 3.72 ns over the
+       corners, and every plate edge clears its switch edges by 0.76 ns
+       or more.
+     - The clock generator's function rows of our own, all met. The
+       overshoot rows and vrating stay open and listed.
+   * - D2
+     - ff_1v98_125, 100 uA. Efficiency 32.0 % against 35 % and 393 uA of
+       supply current, from the drawn wiring of the clock generator, the
+       S lines and the interleaved capacitor columns.
+     - serious
+     - Three recorded attempts (note on efficiency on the extracted core).
+       The best gives 33.6 % and 373.6 uA.
+     - Rows efficiency and supply_split, listed with their figures.
+   * - D3
+     - ss_1v62_m40 devices at 1.98 V, a point that only the stress and
+       vrating rows hold. The last plate edge comes 0.42 ns before S1 turns
+       on, and at 100 uA the regulator starts in 5.47 us with 55 mV of
+       ripple in the window.
+     - moderate
+     - Not fixed. The clock generator's rows run at each corner's own
+       supply.
+     - No row. Recorded in the note on the clock generator timing on the
+       extracted core.

@@ -32,48 +32,51 @@ ragnegrail is a regulated -2.50 V rail for the SKY130 microcontroller. It delive
 | ragnegrail_ctrl | rtl/ragnegrail_ctrl.sv | synchroniser, bias enable, run, skip and READY |
 | ragnegrail | spice/ragnegrail.sp | top level |
 
-Each block has its estimated wire loads in a `_wires.sp` file beside it. The well junctions of the core are in spice/ragnegrail_junctions.sp (see doc/notes/core-well-diode-charge.md).
+The core is drawn, and every bench runs the netlist extracted from its layout, with its p-well junctions added as capacitors (doc/notes/extracted-core.md). The other blocks are schematics, each with its estimated wire loads in a `_wires.sp` file beside it.
 
 ## Results
 
-The figures below come from the schematic with estimated wire loads, from one clean-clone run of .ci/run with an empty HOME (the whole `signoff run` on both configurations) of commit 04bf53c. It ended SIGNOFF OPEN on both configurations, with exit 0. The core is drawn but for its clock generator, so no figure comes from an extracted layout yet. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
+The figures below come from one clean-clone run of .ci/run with an empty HOME (the whole `signoff run` on both configurations) of commit 8818086. It ended SIGNOFF OPEN on signoff/ragnegrail.toml and SIGNOFF PASS on signoff/ragnegrail_core.toml, with exit 0. Every bench that holds the pump core ran the netlist extracted from its layout, so a figure marked "extracted" comes from the drawn core inside the regulator, whose other blocks are schematics with estimated wire loads. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
 
-| Row | Limit | Worst figure | Where | Status |
-| --- | --- | --- | --- | --- |
-| vout_tt | -2.575 to -2.425 V | -2.491 V | tt, 100 uA | met |
-| vout | -2.575 to -2.425 V | -2.487 to -2.506 V | every corner, 10 and 100 uA | met |
-| vout_mismatch | -2.575 to -2.425 V | -2.484 to -2.509 V | tt, 8 samples, 10 and 100 uA | met |
-| ripple | 40 mV | 19.3 mV | ss_1v62_m40, 100 uA | met |
-| ripple_mismatch (own) | 40 mV | 17.5 mV | tt, 100 uA, sample 1 | met |
-| efficiency | 35 % | 38.0 % | ff_1v98_125, 100 uA | met |
-| efficiency_tt_stretch | 45 % | 43.5 % | tt, 100 uA | stretch, missed |
-| startup | 5 us | 4.30 us | ss_1v62_m40, 100 uA | met |
-| settling | 2 us | 1.50 us | ff_1v98_125 | met |
-| overshoots | 1 | 1 | ff_1v98_125 | met |
-| loadstep_drift_before (own) | 5 mV | 1.44 mV | ss_1v62_m40 | met |
-| loadstep_skipping_before (own) | 0.02 | 0.0002 | ff_1v98_125 | met |
-| stress | 5.5 V | 5.20 V | ss_1v62_m40, 1.98 V, 100 uA | met |
-| vrating (own) | 100 % | 109.5 to 119.8 % | ss_1v62_m40, 1.98 V, no load | open |
-| noload_current | 300 uA | 101 uA | tt | met |
-| pump_headroom | -2.5 V | -2.842 V | ss_1v62_m40, 100 uA | met |
-| phase_margin_10u | 55 deg | 84.4 deg | tt | met |
-| phase_margin_100u | 55 deg | 71.8 deg | tt | met |
-| vout_drift (own) | 5 mV | 1.82 mV | ss_1v62_m40, 100 uA | met |
-| vneg_before_enable (own) | 0.3 V | 0.001 V | ff_1v98_125 | met |
-| skipping_ended (own) | 0.02 | 0.0002 | ff_1v98_125, 100 uA | met |
-| supply_split (own) | 358 uA | 331 uA | ff_1v98_125, 100 uA | met |
-| skip_trip (own) | -2.70 to -2.585 V | -2.628 V | ss_1v62_m40 | met |
-| skip_trip_mismatch (own) | -2.70 to -2.585 V | -2.605 to -2.680 V | tt, 8 samples | met |
-| clkgen dead time, edge order, pulses, runts (own, nine rows) | | met | every corner | met |
-| clkgen_overshoot_high, _low (own) | 10 mV | 45.5 mV, 40.9 mV | ss_1v62_m40, 1.98 V | open |
-| ragnegrail_core: drc, pex | | pass | | met |
-| ragnegrail_core: lvs, pump_headroom (extracted) | | clock generator not drawn | | open |
-| core_area | | 198,030 um2 | drawn core without clock generator | stretch |
-| model_agreement, ctrl and flow rows | | not built yet | | open |
+| Row | Limit | Worst figure | Where | Source | Status |
+| --- | --- | --- | --- | --- | --- |
+| vout_tt | -2.575 to -2.425 V | -2.492 V | tt, 100 uA | extracted | met |
+| vout | -2.575 to -2.425 V | -2.4875 to -2.5056 V | every corner, 10 and 100 uA | extracted | met |
+| vout_mismatch | -2.575 to -2.425 V | -2.484 to -2.501 V | tt, 8 samples, 10 and 100 uA | extracted | met |
+| ripple | 40 mV | 21.8 mV | ss_1v62_m40, 100 uA | extracted | met |
+| ripple_mismatch (own) | 40 mV | 16.0 mV | tt, 100 uA, sample 5 | extracted | met |
+| efficiency | 35 % | 33.6 % | ff_1v98_125, 100 uA | extracted | open |
+| efficiency_tt_stretch | 45 % | 39.3 % | tt, 100 uA | extracted | stretch, missed |
+| startup | 5 us | 3.95 us | ss_1v62_m40, 100 uA | extracted | met |
+| settling | 2 us | 1.47 us | ff_1v98_125 | extracted | met |
+| overshoots | 1 | 1 | ff_1v98_125 | extracted | met |
+| loadstep_drift_before (own) | 5 mV | 0.84 mV | ss_1v62_m40 | extracted | met |
+| loadstep_skipping_before (own) | 0.02 | 0.0002 | ff_1v98_125 | extracted | met |
+| stress | 5.5 V | 5.23 V | ss_1v62_m40, 1.98 V, 100 uA | extracted | met |
+| vrating (own) | 100 % | 108.3 to 119.8 % | ss_1v62_m40, 1.98 V, no load | extracted | open |
+| noload_current | 300 uA | 135 uA | tt | extracted | met |
+| pump_headroom | -2.5 V | -2.844 V | ss_1v62_m40, 100 uA | extracted | met |
+| phase_margin_10u | 55 deg | 85.1 deg | ss_1v62_m40 | extracted, averaged | met |
+| phase_margin_100u | 55 deg | 75.0 deg | ss_1v62_m40 | extracted, averaged | met |
+| vout_drift (own) | 5 mV | 1.36 mV | ss_1v62_m40, 100 uA | extracted | met |
+| vneg_before_enable (own) | 0.3 V | 0.0004 V | ff_1v98_125 | extracted | met |
+| skipping_ended (own) | 0.02 | 0.0002 | ff_1v98_125, 10 uA | extracted | met |
+| supply_split (own) | 358 uA | 373.6 uA | ff_1v98_125, 100 uA | extracted | open |
+| skip_trip (own) | -2.70 to -2.585 V | -2.628 V | ss_1v62_m40 | schematic | met |
+| skip_trip_mismatch (own) | -2.70 to -2.585 V | -2.605 to -2.680 V | tt, 8 samples | schematic | met |
+| clkgen dead time (own) | 1.5 to 4 ns | 2.45 to 3.72 ns | ff_1v98_125, ss_1v62_m40 | extracted | met |
+| clkgen switch and plate edge order (own, four rows) | 0.7 ns | 0.763 ns | ff_1v98_125, S1 before the plates | extracted | met |
+| clkgen pulses and runts (own, three rows) | 20 ns, 0 | 20.9 ns, 0 | ss_1v62_m40 | extracted | met |
+| clkgen_overshoot_high, _low (own) | 10 mV | 169.1 mV, 93.9 mV | ss_1v62_m40, 1.98 V | extracted | open |
+| ragnegrail_core: drc, lvs, pex, pump_headroom, fault | | pass | every corner | extracted | met |
+| core_area | | 198,452 um2 | drawn core | layout | stretch |
+| model_agreement, ctrl and flow rows | | not built yet | | | open |
 
-The planted fault tests/faults/mt1_bulk_on_input.patch (MT1's p-well on its input-side node) fails pump_headroom as it should. The planted layout fault tests/faults/missing_deep_nwell.patch (the switch block without its deep n-well) is listed in signoff/ragnegrail_core.toml against lvs, and can be caught only once the clean core passes lvs.
+The stability bench fits the pump's two-port to a transient of the extracted core and closes the small-signal loop with that averaged model ("extracted, averaged"). The trip bench holds the divider and the comparator without the core, so its figures come from the schematic alone.
 
-doc/crossings.rst records the block benches at the crossings of the ranges, run once with `make crossings` on the first clock generator.
+The planted fault tests/faults/mt1_bulk_on_input.patch (MT1's p-well on its input-side node, drawn in the layout and the schematic alike) fails pump_headroom in that run, with -2.248 V at ss_1v62_m40. The planted layout fault tests/faults/missing_deep_nwell.patch (the switch block without its deep n-well) fails lvs of signoff/ragnegrail_core.toml.
+
+doc/crossings.rst records the block benches at the crossings of the ranges, run once with `make crossings` on the schematic with the first clock generator. They have not been rerun on the extracted core.
 
 ## Use
 
@@ -84,7 +87,7 @@ doc/crossings.rst records the block benches at the crossings of the ranges, run 
     make crossings                        # block benches at the crossings of the ranges, outside CI
     make test                             # pytest, then signoff on every configuration, then the open items
 
-`make layout` draws the pump core into build/layout/ragnegrail_core.gds, and `make layout-picture` redraws doc/ragnegrail_core_layout.png from it (see doc/notes/core-layout.md). `make drc`, `make lvs` and `make pex` run those checks of signoff/ragnegrail_core.toml on it, and `make pex` also runs the core bench at tt on the extracted core. The core is drawn in full, clock generator included, and passes drc and lvs (doc/notes/core-layout.md). `model`, `datasheet` and `sweep-load` stop with a message until those steps exist.
+`make layout` draws the pump core into build/layout/ragnegrail_core.gds, and `make layout-picture` redraws doc/ragnegrail_core_layout.png from it (see doc/notes/core-layout.md). `make drc`, `make lvs` and `make pex` run those checks of signoff/ragnegrail_core.toml on it, and `make pex` also runs the core bench at tt on the extracted core. The core is drawn in full and passes drc and lvs (doc/notes/core-layout.md), and `make extracted` writes the netlist that the benches run. `model`, `datasheet` and `sweep-load` stop with a message until those steps exist.
 
 ## Sign-off
 
@@ -94,20 +97,19 @@ The project needs `signoff`, the team's sign-off command. `make test` runs `sign
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs eight at a time on this machine's eight cores. The whole clean-clone .ci/run of commit 04bf53c took 111 CPU-minutes and 15 minutes of wall time, pytest, layout, DRC, LVS and extraction included, against a budget of 120 CPU-minutes. The same run on earlier commits took 88 to 115 CPU-minutes. Runs of one bench differ by tens of percent with the load beside them, and signoff's run folders do not show a run's own CPU time, so the figures per run below come from single `signoff sim` invocations (user time, signoff's own work included) while designing, each with the load named.
+Each ngspice run uses one thread, and signoff runs eight at a time on this machine's eight cores. The whole clean-clone .ci/run of commit 8818086, with the extracted core in every bench that holds the core, took 131.7 CPU-minutes (user and system time of the run and its children) and 18.8 minutes of wall time, pytest, layout, DRC, LVS and extraction included. That is over the budget of 120 CPU-minutes, and a regulation run at tt is over its 2.5 CPU-minutes, so both stand in signoff/pending. signoff's run folders do not show a run's own CPU time, so the figures per run below come from single `signoff sim` invocations of that commit with `--samples 0`, run while nothing else but the other invocations of this table shared the machine (user time, signoff's own work included).
 
 | Bench | Runs in CI | CPU per run | Measured |
 | --- | --- | --- | --- |
-| regulation | 29 | 2.3 min | tt, 100 uA, present deck, one other run beside it |
-| loadstep | 3 | 2.5 min | each corner, a 10.5 us run (now 9.5 us), two other runs beside it |
-| supply | 1 | 2.4 min | ff_1v98_125, three other runs beside it, with an earlier clock generator |
-| stability | 3 | 1.1 min | tt, two other runs beside it |
-| trip | 3, and 8 samples | 0.6 min | tt, alone, a 17 us run (now 19 us) |
-| clkgen | 6 | 0.6 min | each corner, other runs beside it |
-| core | 3, and 3 more for the planted fault | 0.5 min | tt, one other run beside it |
-| core, extracted (ragnegrail_core) | 3 | under 0.1 min | from the CI run's folders |
+| regulation | 29 | 2.73 min | tt, 100 uA, alone |
+| loadstep | 3 | 3.9 min | tt |
+| supply | 1 | 2.7 min | ff_1v98_125 |
+| stability | 3 | 2.2 min | tt |
+| trip | 3, and 8 samples | 0.72 min | tt |
+| clkgen | 6 | 1.1 min | tt, both supplies, halved |
+| core | 3, and 3 more for the planted fault | 1.0 min | tt |
 
-The regulation run is within the 2.5 CPU-minute budget at tt, with little to spare. The extracted core will cost more once its clock generator is drawn and it runs inside the whole regulator.
+With the schematic core a regulation run cost 2.3 CPU-minutes and the whole run 105.6 to 111 CPU-minutes. The extracted core's wiring capacitors account for the rise.
 
 ## Documents
 

@@ -60,6 +60,6 @@ The core bench gives a full-rail output of -3.308, -2.843 and -3.683 V at tt, ss
 ## Caveats
 
 - The switch-before-plate margins are 0.76 to 0.85 ns against 0.7 ns at all three corners. Mismatch is not run on this bench.
-- With ss_1v62_m40 devices at 1.98 V, a point that no function row holds, the last plate edge comes 0.42 ns before S1 turns on.
+- With ss_1v62_m40 devices at 1.98 V, a point that no function row holds, the last plate edge comes 0.42 ns before S1 turns on. The regulation bench there at 100 uA starts in 5.47 us and shows 55 mV of ripple in its window, against 3.95 us and 21.8 mV at that corner's own 1.62 V.
 - The overshoot rows are further from their 10 mV than with the third generator, because the node loads are gone. The latch nodes now set the worst figure.
 - The skewed buffers, the wider pull-ups and the driver PMOS cost supply current (note on efficiency on the extracted core).
