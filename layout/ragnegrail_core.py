@@ -862,12 +862,12 @@ LOADS = [("RUN", 10)]
 ROW_A = [
     slow("xr0", "RUN", "runn", 20), load_link("RUN"), nand2("xl2a", "window2", "runp", "set2n"),
     nor2("xw2", "tap2n", "ckn", "window2", wa=3.36, wb=0.84),
-    nor2("xp2", "go2n", "plate2s", "p2", resistor=dict(a="ck", b="plate2s", length=200), wa=3.36, wb=0.84),
+    nor2("xp2", "go2n", "plate2s", "p2", resistor=dict(a="ck", b="plate2s", length=220), wa=3.36, wb=0.84),
     inv("xt1", "tap2", "tap2n", wn=0.84, wp=1.68),
-    nand2("xl1c", "set1n", "go1n", "go1"), slow("xd3", "tap2", "tap3", 165, wn=0.84, wp=1.68), slow("xd4", "tap3", "late", 165, wn=0.84, wp=1.68),
+    nand2("xl1c", "set1n", "go1n", "go1"), slow("xd3", "tap2", "tap3", 168, wn=0.84, wp=1.68), slow("xd4", "tap3", "late", 168, wn=0.84, wp=1.68),
     inv("xd1", "ck", "tap1"), inv("xd2", "tap1", "tap2", wn=0.84, wp=1.68),
-    nor2("xp1", "go1n", "plate1s", "p1", resistor=dict(a="ckb", b="plate1s", length=180), wa=3.36, wb=0.84),
-    inv("xd5", "late", "laten"), nand2("xe2", "laten", "go2", "enable2n"),
+    nor2("xp1", "go1n", "plate1s", "p1", resistor=dict(a="ckb", b="plate1s", length=200), wa=3.36, wb=0.84),
+    inv("xd5", "late", "laten", wn=0.84, wp=1.68), nand2("xe2", "laten", "go2", "enable2n"),
     nor2("xs1", "enable1n", "tap1", "on1", wa=3.36, wb=0.84),
 ]
 ROW_B = [

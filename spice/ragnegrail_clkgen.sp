@@ -56,9 +56,9 @@ xi2 VDD VSS ck ckb ragnegrail_inv
 * never be on together.
 xd1 VDD VSS ck tap1 ragnegrail_inv
 xd2 VDD VSS tap1 tap2 ragnegrail_inv wn=0.84 wp=1.68  ; drives the chain, a window and a switch gate
-xd3 VDD VSS tap2 tap3 ragnegrail_slow length=165 wn=0.84 wp=1.68  ; mostly resistor delay, which spreads less over the corners than gate delay
-xd4 VDD VSS tap3 late ragnegrail_slow length=165 wn=0.84 wp=1.68
-xd5 VDD VSS late laten ragnegrail_inv
+xd3 VDD VSS tap2 tap3 ragnegrail_slow length=168 wn=0.84 wp=1.68  ; mostly resistor delay, which spreads less over the corners than gate delay
+xd4 VDD VSS tap3 late ragnegrail_slow length=168 wn=0.84 wp=1.68
+xd5 VDD VSS late laten ragnegrail_inv wn=0.84 wp=1.68
 
 * window tap
 xt1 VDD VSS tap2 tap2n ragnegrail_inv wn=0.84 wp=1.68
@@ -105,8 +105,8 @@ xs2d VDD VSS on2c S2 ragnegrail_inv wn=4 wp=10
 * high-impedance, because go only moves while that input holds the output low.
 * Its delay lets a RUN edge near the clock edge settle in the latch before the
 * plate moves, and it sets how far the switch commands lead the plates.
-xrp1 ckb plate1s VSS sky130_fd_pr__res_high_po_0p35 l=180  ; 20 um shorter than xrp2 to make up for xi2
-xrp2 ck plate2s VSS sky130_fd_pr__res_high_po_0p35 l=200
+xrp1 ckb plate1s VSS sky130_fd_pr__res_high_po_0p35 l=200  ; 20 um shorter than xrp2 to make up for xi2
+xrp2 ck plate2s VSS sky130_fd_pr__res_high_po_0p35 l=220
 xp1 VDD VSS go1n plate1s P1 ragnegrail_nor2 wa=3.36 wb=0.84  ; strong pull-up, so the rising command does not trail the falling one
 xp2 VDD VSS go2n plate2s P2 ragnegrail_nor2 wa=3.36 wb=0.84
 .ends ragnegrail_clkgen
