@@ -13,7 +13,7 @@ The core is placed left to right in the order of the charge flow. Coordinates ar
 | plate collectors (met3) | x 115 to 118 (plate2), 122 to 125 (plate1) | full array height |
 | C1 and C2 array with dummy ring | x 127.75 to 457.25, y -2 to 365 | 10 x 11 units |
 | switch block (deep n-well) | x 480 to 517.8, y 90 to 146.8 | 37.8 x 56.8 |
-| clock generator, over the drivers | x -3.75 to 111.6, y 262.4 to 315.84 | 115.35 x 53.44 |
+| clock generator, over the drivers | x -3.75 to 111.6, y 262.4 to 315.12 | 115.35 x 52.72 |
 | VDD line (met5) and S lines (met4) | along the top edge of the array, y 360.8 to 371.25 | |
 
 `make layout` on this drawing prints a bounding box of 531.33 x 373.50 um, or 198,452 um2, for the top cell. The generator sits in the corner that the decap and the drivers left free, and the top edge is set by the S1 line.
@@ -83,7 +83,7 @@ From the bottom up the generator has four bands.
 | channel | 12 met3 tracks at 0.8 um pitch |
 | row B, mirrored | the other gates, with the six switch buffers at its right end |
 
-The gate order of both rows was chosen by a search over orders that shortens the channel tracks of the nets that switch every cycle, with the nets that hold still while the pump runs weighted less. Row A is 79.79 um long and row B 87.05 um, and the generator measures 115.35 x 53.44 um, as printed by the script.
+The gate order of both rows was chosen by a search over orders that shortens the channel tracks of the nets that switch every cycle, with the nets that hold still while the pump runs weighted less. Row A is 81.02 um long and row B 87.05 um, and the generator measures 115.35 x 52.72 um, as printed by the script.
 
 ### Rows
 
@@ -102,9 +102,9 @@ Magic counts each bend as 0.75 um of body, so the legs carry l less 0.75 um for 
 
 | Resistor | l in the schematic | Legs | Extracted l |
 | --- | --- | --- | --- |
-| xd3, xd4 | 165 | 12 | 165.03 |
-| xrp1 | 180 | 12 | 180.03 |
-| xrp2 | 200 | 14 | 200.01 |
+| xd3, xd4 | 168 | 12 | 167.97 |
+| xrp1 | 200 | 14 | 200.01 |
+| xrp2 | 220 | 16 | 219.97 |
 | xr0 | 20 | 2 | 20 |
 
 A slow node must feed its inverter only and stay small. Each resistor therefore sits under its inverter, or under the plate gate input that it feeds, with its output head on the gate link. The input head reaches the channel on a met2 link beside it.
@@ -125,20 +125,20 @@ The channel holds one met3 track for each net, packed left to right so that nets
 
 ### Wiring loads
 
-The schematic has no wire loads, so all of the following add to the generator's nodes. They come from `make extracted` on this drawing (extracted layout, Magic's default extraction style, capacitance only). The generator's nets carry 647 fF in all.
+The schematic has no wire loads, so all of the following add to the generator's nodes. They come from `make extracted` on this drawing (extracted layout, Magic's default extraction style, capacitance only). The generator's nets carry 659 fF in all.
 
 | Net | Total | To VSS | To VDD | Largest coupling |
 | --- | --- | --- | --- | --- |
 | each of the three slow nodes | 2.8 fF | | | |
-| ck | 23.5 fF | 6.0 fF | 2.7 fF | 2.3 fF to window1 |
+| ck | 23.6 fF | 6.1 fF | 2.7 fF | 2.3 fF to window1 |
 | ckn | 22.0 fF | 3.5 fF | 2.7 fF | 2.8 fF to window2 |
-| tap2 | 31.8 fF | 6.2 fF | 3.1 fF | 3.7 fF to the xw1 stack node |
+| tap2 | 32.3 fF | 6.1 fF | 3.1 fF | 3.7 fF to the xw1 stack node |
 | window1, window2 | 22.9, 15.4 fF | 3.0, 2.6 fF | 2.0, 1.9 fF | 2.9 fF to the xw1 stack node, 2.8 fF to ckn |
-| go1, go2 | 26.0, 33.8 fF | 3.0, 4.0 fF | 3.7, 3.7 fF | 3.5, 4.0 fF to the xl1d and xl2d stack nodes |
-| p1 | 14.1 fF | 7.1 fF | 0.6 fF | 1.7 fF to the xp1 stack node |
-| p2 | 17.2 fF | 10.3 fF | 0.5 fF | 1.8 fF to ck |
-| s1 | 106.8 fF | 47.0 fF | 10.8 fF | 29.9 fF to s2 |
-| s2 | 104.6 fF | 40.3 fF | 15.2 fF | 29.9 fF to s1 |
+| go1, go2 | 26.0, 34.2 fF | 3.0, 4.1 fF | 3.7, 3.8 fF | 3.5, 4.0 fF to the xl1d and xl2d stack nodes |
+| p1 | 14.0 fF | 7.2 fF | 0.6 fF | 1.7 fF to the xp1 stack node |
+| p2 | 17.1 fF | 10.2 fF | 0.5 fF | 1.8 fF to ck |
+| s1 | 106.9 fF | 47.1 fF | 10.8 fF | 29.9 fF to s2 |
+| s2 | 104.8 fF | 40.3 fF | 15.2 fF | 29.9 fF to s1 |
 
 ## Ports and labels
 
@@ -161,7 +161,7 @@ We ran the following on the drawing of this note, one thread at a time.
 
 | Command | Result |
 | --- | --- |
-| `make layout` | the bounding box above, and the generator of 115.35 x 53.44 um from (-3.75, 262.40) with rows of 79.79 and 87.05 um and 12 channel tracks |
+| `make layout` | the bounding box above, and the generator of 115.35 x 52.72 um from (-3.75, 262.40) with rows of 81.02 and 87.05 um and 12 channel tracks |
 | `signoff run signoff/ragnegrail_core.toml --only drc,lvs,pex -j 1` | drc passes, with no violation in the kit's KLayout deck (sky130A_mr.drc with its FEOL, BEOL and grid rules, one thread) and in Magic's drc(full) style. lvs passes, 239 devices and 6 ports match against the committed schematic, and pex passes with 1.108e+04 fF and no resistors of wiring |
 | `signoff extract signoff/ragnegrail_core.toml` | match, and the extracted netlist carries the schematic's net names, such as xclk_tap2 for xclk/tap2 |
 | `python3 -m pytest -q tests/test_wells.py` | 8 passed |
