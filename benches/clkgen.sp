@@ -18,6 +18,8 @@ rneg neg_source vneg 100
 * in 16 repeats at each rail.
 vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 rclk clk_source clk 500
+* The source edges take 100 ps. With 50 ps ngspice stopped at ss_1v62_m40 on a
+* time step too small at a RUN edge.
 vrun run_source 0 pulse({vdd} 0 500n 100p 100p 53.3n 103.3n)
 xrun run_source 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 

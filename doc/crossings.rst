@@ -4,17 +4,21 @@ Crossings of the operating ranges
 The configuration's corners pair slow devices with cold, low supply and
 low MIM capacitance, and fast devices with hot, high supply and high MIM
 capacitance. The specification's ranges also allow the crossings below, so
-each block's shortest bench was run there once, outside CI, on the schematic
-with estimated wire loads. ``make crossings`` writes
-``build/crossings/crossings.toml``, which adds these corners to
+each block's shortest bench was run there outside CI. ``make crossings``
+writes ``build/crossings/crossings.toml``, which adds these corners to
 ``signoff/ragnegrail.toml``, and runs::
 
-    python3 scripts/crossings.py --corner CORNER
+    python3 scripts/crossings.py --bench BENCH --corner CORNER
 
 which calls ``signoff sim build/crossings/crossings.toml BENCH --corner
-CORNER --samples 0`` for the core, clkgen, trip and stability benches. The
-figures below come from one such run for each corner, of the design at
-commit "Clock generator bench and rows of our own on the first generator".
+CORNER --samples 0`` for the core, clkgen, trip and stability benches. Every
+bench that holds the core runs its extracted netlist. We ran each bench and
+corner once, as a separate call of that command on a copy of the tree. The
+core, clock generator and stability figures below come from the design with
+the fourth clock generator at commit "Clock generator: plate resistors 200
+and 220 um, chain stages 168 um, xd5 doubled". The trip bench holds no core,
+and its figures come from the commit before it, whose divider and comparator
+are the same.
 
 Corners
 -------
@@ -63,37 +67,41 @@ Results
      - Pump headroom (at most -2.5 V)
      - Skip trip (-2.70 to -2.585 V)
      - Phase margin 10 / 100 uA (at least 55 deg)
-     - Clock generator rows
+     - Clock generator function rows
    * - ss_1v62_m40
-     - -2.838 V
+     - -2.861 V
      - -2.628 V
-     - 79.7 / 67.1 deg
-     - as at the configuration's corners
+     - 84.8 / 74.1 deg
+     - met, smallest margin 0.92 ns, dead time 3.61 to 3.68 ns
    * - ff_1v62_125
-     - -2.896 V
+     - -2.920 V
      - -2.634 V
-     - 85.3 / 91.8 deg
-     - runts (0.90 ns plate pulse), plate to S2 0.43 ns, overshoot 347 mV
+     - 90.3 / 95.3 deg
+     - met, smallest margin 0.82 ns, dead time 2.66 to 2.83 ns
    * - ss_1v98_125
-     - -3.595 V
+     - -3.606 V
      - -2.638 V
-     - 87.0 / 81.6 deg
-     - runts (0.77 ns), plate to S2 -0.01 ns, overshoot 411 mV
+     - 87.6 / 81.4 deg
+     - met, smallest margin 0.78 ns, dead time 2.87 to 3.01 ns
    * - ff_1v98_125_res_high
-     - -3.647 V
+     - -3.659 V
      - -2.636 V
-     - 87.8 / 86.8 deg
-     - as at ff_1v98_125
+     - 89.2 / 86.5 deg
+     - met, smallest margin 0.80 ns, dead time 2.91 to 3.01 ns
    * - ss_1v62_m40_res_low
-     - -2.856 V
+     - -2.892 V
      - -2.625 V
-     - 82.8 / 72.1 deg
-     - as at ss_1v62_m40
+     - 88.2 / 79.2 deg
+     - met, smallest margin 0.75 ns, dead time 3.19 to 3.29 ns
 
-Every crossing holds the pump headroom, skip trip and phase margin rows.
-The crossover frequencies span 348 to 843 kHz at 10 uA and 606 kHz to
-1.57 MHz at 100 uA. The clock generator misses the same rows of its bench
-as at the configuration's corners (late plate edges, runts after RUN edges
-and nodes beyond the rails), and they stay on the pending list. No crossing
-showed a block that stopped working. The whole regulator was not run at
-these corners.
+Every crossing holds the pump headroom, skip trip and phase margin rows and
+the clock generator's function rows. The clock generator's overshoot rows
+miss as at the configuration's corners and stay on the pending list.
+
+The first run on the fourth generator, one commit earlier, found two misses
+of the clock generator's function rows. At ss_1v62_m40_res_low S2 led the
+plates by 0.64 ns, and at ss_1v98_125 the last plate came 0.699 ns before S1
+turned on, both against 0.7 ns. Longer plate resistors and chain stages
+mended both (note on the clock generator timing on the extracted core). No
+row in CI runs at these crossings, so the case stands on the pending list as
+crossings-clkgen. The whole regulator was not run at these corners.

@@ -10,5 +10,5 @@ xn3 c b VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.65 as=1.3 pd=5.08
 xp3 c b VRAIL VRAIL sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=2 ad=1.6 as=3.2 pd=11.9 ps=23.8
 * last stage near 80 ohm at ss and 1.57 V
 xn4 OUT c VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=2.54 pd=16.6 ps=20.7
-xp4 OUT c VRAIL VRAIL sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=7.56 pd=55.2 ps=60.0
+xp4 OUT c VRAIL VRAIL sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=7.56 pd=55.2 ps=60.0  ; wider than the NMOS by more than the mobility ratio, so the rising plate keeps pace at a 1.2 V rail
 .ends ragnegrail_driver

@@ -36,47 +36,47 @@ The core is drawn, and every bench runs the netlist extracted from its layout, w
 
 ## Results
 
-The figures below come from one clean-clone run of .ci/run with an empty HOME (the whole `signoff run` on both configurations) of commit 8818086. It ended SIGNOFF OPEN on signoff/ragnegrail.toml and SIGNOFF PASS on signoff/ragnegrail_core.toml, with exit 0. Every bench that holds the pump core ran the netlist extracted from its layout, so a figure marked "extracted" comes from the drawn core inside the regulator, whose other blocks are schematics with estimated wire loads. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
+The figures below come from one clean-clone run of .ci/run with an empty HOME (the whole `signoff run` on both configurations) of commit 091a6e6. Since then only documents, comments and the pending list have changed. It ended SIGNOFF OPEN on signoff/ragnegrail.toml and SIGNOFF PASS on signoff/ragnegrail_core.toml, with exit 0. Every bench that holds the pump core ran the netlist extracted from its layout, so a figure marked "extracted" comes from the drawn core inside the regulator, whose other blocks are schematics with estimated wire loads. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 | --- | --- | --- | --- | --- | --- |
 | vout_tt | -2.575 to -2.425 V | -2.492 V | tt, 100 uA | extracted | met |
-| vout | -2.575 to -2.425 V | -2.4875 to -2.5056 V | every corner, 10 and 100 uA | extracted | met |
+| vout | -2.575 to -2.425 V | -2.4879 to -2.5056 V | every corner, 10 and 100 uA | extracted | met |
 | vout_mismatch | -2.575 to -2.425 V | -2.484 to -2.501 V | tt, 8 samples, 10 and 100 uA | extracted | met |
-| ripple | 40 mV | 21.8 mV | ss_1v62_m40, 100 uA | extracted | met |
+| ripple | 40 mV | 19.4 mV | ss_1v62_m40, 100 uA | extracted | met |
 | ripple_mismatch (own) | 40 mV | 16.0 mV | tt, 100 uA, sample 5 | extracted | met |
-| efficiency | 35 % | 33.6 % | ff_1v98_125, 100 uA | extracted | open |
+| efficiency | 35 % | 33.55 % | ff_1v98_125, 100 uA | extracted | open |
 | efficiency_tt_stretch | 45 % | 39.3 % | tt, 100 uA | extracted | stretch, missed |
-| startup | 5 us | 3.95 us | ss_1v62_m40, 100 uA | extracted | met |
-| settling | 2 us | 1.47 us | ff_1v98_125 | extracted | met |
+| startup | 5 us | 3.94 us | ss_1v62_m40, 100 uA | extracted | met |
+| settling | 2 us | 1.48 us | ff_1v98_125 | extracted | met |
 | overshoots | 1 | 1 | ff_1v98_125 | extracted | met |
-| loadstep_drift_before (own) | 5 mV | 0.84 mV | ss_1v62_m40 | extracted | met |
+| loadstep_drift_before (own) | 5 mV | 0.87 mV | ss_1v62_m40 | extracted | met |
 | loadstep_skipping_before (own) | 0.02 | 0.0002 | ff_1v98_125 | extracted | met |
-| stress | 5.5 V | 5.23 V | ss_1v62_m40, 1.98 V, 100 uA | extracted | met |
+| stress | 5.5 V | 5.24 V | ss_1v62_m40, 1.98 V, 100 uA | extracted | met |
 | vrating (own) | 100 % | 108.3 to 119.8 % | ss_1v62_m40, 1.98 V, no load | extracted | open |
-| noload_current | 300 uA | 135 uA | tt | extracted | met |
-| pump_headroom | -2.5 V | -2.844 V | ss_1v62_m40, 100 uA | extracted | met |
-| phase_margin_10u | 55 deg | 85.1 deg | ss_1v62_m40 | extracted, averaged | met |
-| phase_margin_100u | 55 deg | 75.0 deg | ss_1v62_m40 | extracted, averaged | met |
-| vout_drift (own) | 5 mV | 1.36 mV | ss_1v62_m40, 100 uA | extracted | met |
+| noload_current | 300 uA | 136 uA | tt | extracted | met |
+| pump_headroom | -2.5 V | -2.861 V | ss_1v62_m40, 100 uA | extracted | met |
+| phase_margin_10u | 55 deg | 84.8 deg | ss_1v62_m40 | extracted, averaged | met |
+| phase_margin_100u | 55 deg | 74.1 deg | ss_1v62_m40 | extracted, averaged | met |
+| vout_drift (own) | 5 mV | 1.20 mV | ss_1v62_m40, 100 uA | extracted | met |
 | vneg_before_enable (own) | 0.3 V | 0.0004 V | ff_1v98_125 | extracted | met |
 | skipping_ended (own) | 0.02 | 0.0002 | ff_1v98_125, 10 uA | extracted | met |
-| supply_split (own) | 358 uA | 373.6 uA | ff_1v98_125, 100 uA | extracted | open |
+| supply_split (own) | 358 uA | 374.8 uA | ff_1v98_125, 100 uA | extracted | open |
 | skip_trip (own) | -2.70 to -2.585 V | -2.628 V | ss_1v62_m40 | schematic | met |
 | skip_trip_mismatch (own) | -2.70 to -2.585 V | -2.605 to -2.680 V | tt, 8 samples | schematic | met |
-| clkgen dead time (own) | 1.5 to 4 ns | 2.45 to 3.72 ns | ff_1v98_125, ss_1v62_m40 | extracted | met |
-| clkgen switch and plate edge order (own, four rows) | 0.7 ns | 0.763 ns | ff_1v98_125, S1 before the plates | extracted | met |
-| clkgen pulses and runts (own, three rows) | 20 ns, 0 | 20.9 ns, 0 | ss_1v62_m40 | extracted | met |
-| clkgen_overshoot_high, _low (own) | 10 mV | 169.1 mV, 93.9 mV | ss_1v62_m40, 1.98 V | extracted | open |
+| clkgen dead time (own) | 1.5 to 4 ns | 2.50 to 3.68 ns | ff_1v98_125, ss_1v62_m40 | extracted | met |
+| clkgen switch and plate edge order (own, four rows) | 0.7 ns | 0.769 ns | ff_1v98_125, S2 before the plates | extracted | met |
+| clkgen pulses and runts (own, three rows) | 20 ns, 0 | 21.0 ns, 0 | ss_1v62_m40 | extracted | met |
+| clkgen_overshoot_high, _low (own) | 10 mV | 172.1 mV, 93.8 mV | ss_1v62_m40, 1.98 V | extracted | open |
 | ragnegrail_core: drc, lvs, pex, pump_headroom, fault | | pass | every corner | extracted | met |
 | core_area | | 198,452 um2 | drawn core | layout | stretch |
 | model_agreement, ctrl and flow rows | | not built yet | | | open |
 
 The stability bench fits the pump's two-port to a transient of the extracted core and closes the small-signal loop with that averaged model ("extracted, averaged"). The trip bench holds the divider and the comparator without the core, so its figures come from the schematic alone.
 
-The planted fault tests/faults/mt1_bulk_on_input.patch (MT1's p-well on its input-side node, drawn in the layout and the schematic alike) fails pump_headroom in that run, with -2.248 V at ss_1v62_m40. The planted layout fault tests/faults/missing_deep_nwell.patch (the switch block without its deep n-well) fails lvs of signoff/ragnegrail_core.toml.
+The planted fault tests/faults/mt1_bulk_on_input.patch (MT1's p-well on its input-side node, drawn in the layout and the schematic alike) fails pump_headroom in that run, with -2.258 V at ss_1v62_m40. The planted layout fault tests/faults/missing_deep_nwell.patch (the switch block without its deep n-well) fails lvs of signoff/ragnegrail_core.toml.
 
-doc/crossings.rst records the block benches at the crossings of the ranges, run once with `make crossings` on the schematic with the first clock generator. They have not been rerun on the extracted core.
+doc/crossings.rst records the block benches at the crossings of the ranges, run with `make crossings` on the extracted core and the fourth clock generator. Every crossing holds the pump headroom, skip trip, phase margin and clock generator function rows.
 
 ## Use
 
@@ -97,7 +97,7 @@ The project needs `signoff`, the team's sign-off command. `make test` runs `sign
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs eight at a time on this machine's eight cores. The whole clean-clone .ci/run of commit 8818086, with the extracted core in every bench that holds the core, took 131.7 CPU-minutes (user and system time of the run and its children) and 18.8 minutes of wall time, pytest, layout, DRC, LVS and extraction included. That is over the budget of 120 CPU-minutes, and a regulation run at tt is over its 2.5 CPU-minutes, so both stand in signoff/pending. signoff's run folders do not show a run's own CPU time, so the figures per run below come from single `signoff sim` invocations of that commit with `--samples 0`, run while nothing else but the other invocations of this table shared the machine (user time, signoff's own work included).
+Each ngspice run uses one thread, and signoff runs eight at a time on this machine's eight cores. The whole clean-clone .ci/run, with the extracted core in every bench that holds the core, took 131.7 CPU-minutes (user and system time of the run and its children) and 18.8 minutes of wall time for commit 8818086, pytest, layout, DRC, LVS and extraction included, with nothing else on the machine. For commit 091a6e6 it took 141.0 CPU-minutes and 19.9 minutes, with five other simulations of ours sharing the machine for its first minutes. That is over the budget of 120 CPU-minutes, and a regulation run at tt is over its 2.5 CPU-minutes, so both stand in signoff/pending. signoff's run folders do not show a run's own CPU time, so the figures per run below come from single `signoff sim` invocations of commit 8818086 with `--samples 0`, run while nothing else but the other invocations of this table shared the machine (user time, signoff's own work included).
 
 | Bench | Runs in CI | CPU per run | Measured |
 | --- | --- | --- | --- |
