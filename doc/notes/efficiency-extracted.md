@@ -41,7 +41,7 @@ The regulation bench at ff_1v98_125 and 100 uA gives the efficiency row itself. 
 
 ## Status
 
-Efficiency and supply_split stay listed in signoff/pending. On the present generator the clean-clone CI run gave 33.55 % and 374.8 uA. About 16 uA more must go at ff_1v98_125. What is left is larger than a tweak.
+Efficiency and supply_split stay listed in signoff/pending. On the present generator the clean-clone CI run gave 33.55 % and 374.8 uA. About 17 uA more must go at ff_1v98_125. What is left is larger than a tweak.
 
 - The clock generator is drawn device by device with every terminal brought to a shared channel. A generator of abutted gates with local wiring would carry a fraction of its 650 fF.
 - S1 and S2 still carry about 105 fF each, 30 fF of it between each other, and where in the layout it lies has not been traced.
