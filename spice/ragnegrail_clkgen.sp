@@ -51,9 +51,9 @@ xi1 VDD VSS ckn ck ragnegrail_inv
 xi2 VDD VSS ck ckb ragnegrail_inv
 
 * dead-time chain
-* One chain serves both phases. A switch command turns off from the middle tap
-* and the other one turns on from the end of the chain, so the two commands can
-* never be on together.
+* One chain serves both phases. A switch command turns off from the start of the
+* chain (tap1 or tap2) and the other one turns on from its end, so the two
+* commands can never be on together.
 xd1 VDD VSS ck tap1 ragnegrail_inv
 xd2 VDD VSS tap1 tap2 ragnegrail_inv wn=0.84 wp=1.68  ; drives the chain, a window and a switch gate
 xd3 VDD VSS tap2 tap3 ragnegrail_slow length=168 wn=0.84 wp=1.68  ; mostly resistor delay, which spreads less over the corners than gate delay
@@ -96,7 +96,7 @@ xs2 VDD VSS enable2n tap2 on2 ragnegrail_nor2 wa=3.36 wb=0.84
 xs1a VDD VSS on1 on1b ragnegrail_inv wn=1.68 wp=0.42  ; weak pull-up delays the turn-off
 xs1b VDD VSS on1b on1c ragnegrail_inv wn=0.6 wp=6  ; weak pull-down delays the turn-off
 xs1d VDD VSS on1c S1 ragnegrail_inv wn=4 wp=10
-xs2a VDD VSS on2 on2b ragnegrail_inv wn=1.68 wp=0.84  ; S2 turns off from the earlier tap2, so less skew
+xs2a VDD VSS on2 on2b ragnegrail_inv wn=1.68 wp=0.84  ; S2 turns off from the later tap2, so less skew
 xs2b VDD VSS on2b on2c ragnegrail_inv wn=0.6 wp=6
 xs2d VDD VSS on2c S2 ragnegrail_inv wn=4 wp=10
 
