@@ -97,7 +97,7 @@ The project needs `signoff`, the team's sign-off command. `make test` runs `sign
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs eight at a time on this machine's eight cores. The whole clean-clone .ci/run, with the extracted core in every bench that holds the core, took 131.7 CPU-minutes (user and system time of the run and its children) and 18.8 minutes of wall time for commit 8818086, pytest, layout, DRC, LVS and extraction included, with nothing else on the machine. For commit 091a6e6 it took 141.0 CPU-minutes and 19.9 minutes, with five other simulations of ours sharing the machine for its first minutes. That is over the budget of 120 CPU-minutes, and a regulation run at tt is over its 2.5 CPU-minutes, so both stand in signoff/pending. signoff's run folders do not show a run's own CPU time, so the figures per run below come from single `signoff sim` invocations of commit 8818086 with `--samples 0`, run while nothing else but the other invocations of this table shared the machine (user time, signoff's own work included).
+Each ngspice run uses one thread, and signoff runs eight at a time on this machine's eight cores. The whole clean-clone .ci/run, with the extracted core in every bench that holds the core, took 131.7 CPU-minutes (user and system time of the run and its children) and 18.8 minutes of wall time for commit 8818086, pytest, layout, DRC, LVS and extraction included, with nothing else on the machine. For commit 091a6e6 it took 141.0 CPU-minutes and 19.9 minutes, with five other simulations of ours sharing the machine for its first minutes. For commit ff4d4f5, which changed only comments, documents and the pending list since, it took 130.7 CPU-minutes and 18.3 minutes with nothing else running, and gave the same verdicts and rows. That is over the budget of 120 CPU-minutes, and a regulation run at tt is over its 2.5 CPU-minutes, so both stand in signoff/pending. signoff's run folders do not show a run's own CPU time, so the figures per run below come from single `signoff sim` invocations of commit 8818086 with `--samples 0`, run while nothing else but the other invocations of this table shared the machine (user time, signoff's own work included).
 
 | Bench | Runs in CI | CPU per run | Measured |
 | --- | --- | --- | --- |
