@@ -43,3 +43,40 @@ The regulation bench then moved to a 0.5 ns ceiling and a run that ends 0.3 us a
 
 The averaged figures agree within 0.3 mV and 0.02 points, and the ripple within 0.4 mV. The rating figure, a peak over every terminal pair, moves by two points between the two ceilings, so a margin of a few percent on it is not resolved by the bench.
 
+
+## KLU and a looser charge tolerance on the regulation and load-step decks
+
+With the extracted core a regulation run at tt cost 2.73 CPU-minutes, over its budget of 2.5. ngspice's own accounting (`rusage all` after the transient) showed where the time went, on the run at tt and 100 uA:
+
+| Item | Figure |
+| --- | --- |
+| Accepted time points | 35,337 |
+| Rejected time points | 11,328 |
+| Iterations | 175,259 |
+| Device load time | 118 s of 171 s |
+| Factor and solve time | 34 s |
+
+The devices' load dominates, and a quarter of the points are rejected. Most steps are set by the small logic nodes of the clock generator and the comparator, whose charge sits far below ngspice's default charge tolerance of 10 fC. We ran copies of that run's deck side by side, changing one option at a time.
+
+| Batch | Options | CPU | Accepted | Rejected | vout_v | ripple_mv | efficiency_pct | vrating_pct |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 1 | as before | 212 s | 35,337 | 11,328 | -2.49213 V | 15.157 mV | 39.326 % | 106.79 % |
+| 1 | device bypass | 172 s | 35,151 | 11,190 | -2.48907 V | 16.102 mV | 39.239 % | 103.06 % |
+| 1 | KLU | 166 s | 35,314 | 11,280 | -2.49213 V | 15.159 mV | 39.326 % | 106.81 % |
+| 2 | KLU | 151 s | 35,314 | 11,280 | -2.49213 V | 15.159 mV | 39.326 % | 106.81 % |
+| 2 | KLU, chgtol 25 fC | 127 s | 28,590 | 8,450 | -2.49214 V | 15.146 mV | 39.307 % | 108.01 % |
+| 2 | KLU, chgtol 50 fC | 110 s | 25,732 | 6,166 | -2.49209 V | 15.157 mV | 39.151 % | 106.83 % |
+| 2 | KLU, chgtol 100 fC | 97 s | 22,514 | 4,680 | -2.49214 V | 15.170 mV | 39.177 % | 113.38 % |
+
+Each batch was seven runs side by side on the eight cores, so the CPU figures compare only within a batch. Raising abstol to 0.1 nA or vntol to 10 uV saved little. Device bypass moved the output by 3 mV and was dropped. At 100 fC the rating figure, a peak, moved by six points.
+
+The regulation and load-step decks now select KLU and a charge tolerance of 50 fC. We checked this against half of both controls, a 25 fC tolerance and a 0.25 ns ceiling, with two `signoff sim` runs of the regulation bench at tt and 100 uA side by side (extracted core):
+
+| Controls | vout_v | ripple_mv | efficiency_pct | vrating_pct |
+| --- | --- | --- | --- | --- |
+| 50 fC, 0.5 ns | -2.4921 V | 15.157 mV | 39.151 % | 106.83 % |
+| 25 fC, 0.25 ns | -2.4921 V | 15.178 mV | 39.277 % | 105.20 % |
+
+Output, ripple and efficiency agree within 0.1 mV, 0.03 mV and 0.13 points. At 1.98 V the start-up path differed between the two runs (1.65 and 2.58 us to the 2 % band), because the comparator's first skips fall on other cycles. The start-up row is judged at the corner's own supply only, where the two runs gave 2.67 and 2.80 us.
+
+The looser tolerance costs accuracy in the supply currents of small blocks, whose spikes the coarser steps sample less well. With KLU and 50 fC, the supply bench at ff_1v98_125 read the comparator at 5.63 uA instead of 4.50 uA and the efficiency 0.4 points lower, so that bench keeps the default tolerance. The other benches keep the default solver too. With KLU, the stability bench's operating point at rest, whose floating pump nodes only gmin holds, gave a rail capacitance of 93.1 pF instead of 34.6 pF at tt and phase margins of 84.2 and 71.4 degrees instead of 89.8 and 79.2, and the core bench read its full-rail output 4 mV higher.
