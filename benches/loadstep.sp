@@ -41,9 +41,9 @@ bload 0 sink i = v(profile) * 0.5 * (1 + tanh((-v(vneg) - 0.2) / 0.03))
 * The output starts from rest. A precharge of VNEG by .ic, with the pump
 * nodes at rest, took ten times the CPU over the first 40 ns.
 
-* SOLVER AND STEP CONTROL
-* The regulation deck's solver and charge tolerance, which were checked on that deck.
-.option klu chgtol=5e-14
+* SOLVER
+* KLU, as on the regulation deck, where it was checked against the default solver.
+.option klu
 
 .control
 set num_threads=1

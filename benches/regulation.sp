@@ -35,11 +35,9 @@ bload 0 sink i = {iload} * 0.5 * (1 + tanh((-v(vneg) - 0.2) / 0.03))
 vsink sink vneg 0
 cready ready 0 10f
 
-* SOLVER AND STEP CONTROL
-* KLU gives this deck the same answers as the default solver in less time. A charge
-* tolerance five times ngspice's default lets the small logic nodes take longer steps,
-* and the averaged figures match a run at half this tolerance and half the step ceiling.
-.option klu chgtol=5e-14
+* SOLVER
+* KLU gives this deck the same answers as the default solver in less time.
+.option klu
 
 .control
 set num_threads=1

@@ -87,6 +87,82 @@ def with_junctions(text, wells, corner_list):
     return "\n".join(lines[:ends[0]] + added + lines[ends[0]:]) + "\n"
 
 
+# PARALLEL DEVICES
+# Magic writes each finger and each capacitor unit as a device of its own. Identical devices
+# on the same nets become one instance with m, which ngspice evaluates once, and mult, which
+# keeps the kit's mismatch spread of the whole group. Shorted capacitor units are left out.
+MERGED_MODELS = re.compile(r"sky130_fd_pr__(nfet|pfet|cap_mim)")
+DIFFUSION = ("ad", "as", "pd", "ps")
+
+
+def device_fields(line):
+    words = line.split()
+    models = [n for n, word in enumerate(words) if MERGED_MODELS.match(word)]
+    if len(models) != 1:
+        return None
+    at = models[0]
+    try:
+        parameters = dict(word.split("=", 1) for word in words[at + 1:])
+    except ValueError:
+        raise ExtractionError(f"unparsed device line: {line}") from None
+    return words[0], words[1:at], words[at], parameters
+
+
+def merge_parallel(text):
+    """Magic's netlist with identical parallel transistors and capacitor units as one instance each."""
+    lines = text.rstrip("\n").split("\n")
+    groups, kept = {}, []
+    for line in lines:
+        fields = device_fields(line) if line[:1] in "Xx" else None
+        if fields is None:
+            kept.append(line)
+            continue
+        name, nodes, model, parameters = fields
+        if "m" in parameters or "mult" in parameters:
+            raise ExtractionError(f"{name} already carries a multiplier")
+        shape = tuple(sorted((k, v) for k, v in parameters.items() if k not in DIFFUSION))
+        if "cap_mim" in model:
+            if len(nodes) != 2:
+                raise ExtractionError(f"{name} has {len(nodes)} terminals")
+            if nodes[0] == nodes[1]:
+                continue
+            key = (model, tuple(nodes), shape)
+            diffusion = None
+        else:
+            if len(nodes) != 4:
+                raise ExtractionError(f"{name} has {len(nodes)} terminals")
+            drain, gate, source, bulk = nodes
+            key = (model, gate, bulk, frozenset((drain, source)), shape)
+            diffusion = [float(parameters.get(k, 0)) for k in DIFFUSION]
+        if key not in groups:
+            groups[key] = []
+            kept.append(key)
+        groups[key].append((line, nodes, parameters, diffusion))
+    return "\n".join(merged_line(groups[item]) if isinstance(item, tuple) else item for item in kept) + "\n"
+
+
+def merged_line(members):
+    line, nodes, parameters, diffusion = members[0]
+    count = len(members)
+    if count == 1:
+        return line
+    if diffusion is not None:
+        # Drain and source swap between fingers, so each finger's areas follow the first's orientation.
+        total = [0.0] * 4
+        for _, other_nodes, _, values in members:
+            area_d, area_s, perimeter_d, perimeter_s = values
+            if other_nodes[0] != nodes[0]:
+                area_d, area_s, perimeter_d, perimeter_s = area_s, area_d, perimeter_s, perimeter_d
+            for n, value in enumerate((area_d, area_s, perimeter_d, perimeter_s)):
+                total[n] += value
+        parameters = dict(parameters)
+        for key, value in zip(DIFFUSION, total):
+            if key in parameters:
+                parameters[key] = f"{value / count:.6g}"
+    words = line.split()[:len(nodes) + 2] + [f"{k}={v}" for k, v in parameters.items()]
+    return " ".join(words + [f"mult={count}", f"m={count}"])
+
+
 def magic_netlist():
     """Magic's own extraction, with the configuration's extracted netlist set aside."""
     if os.path.exists(MAGIC_NETLIST):
@@ -107,7 +183,7 @@ def main(argv=None):
     try:
         text = magic_netlist()
         found = core_wells.wells(args.gds)
-        netlist = with_junctions(text, found["pwells"], corners())
+        netlist = merge_parallel(with_junctions(text, found["pwells"], corners()))
     except (ExtractionError, core_wells.WellError) as error:
         print(f"ragnegrail_core_extracted: {error}", file=sys.stderr)
         return 1

@@ -86,3 +86,60 @@ def test_corners_come_from_the_limits():
 def test_missing_limits_fail(tmp_path):
     with pytest.raises(ExtractionError):
         extracted.corners(tmp_path / "none.toml")
+
+
+# PARALLEL DEVICES
+
+FINGERS = """.subckt ragnegrail_core VDD VSS CLK RUN VRAIL VNEG
+X0 VRAIL c plate1 VRAIL sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=1.16 ps=8.58 w=4 l=0.15
+X1 plate1 c VRAIL VRAIL sky130_fd_pr__pfet_01v8 ad=0.3 pd=2 as=0.5 ps=3 w=4 l=0.15
+X2 VRAIL b plate1 VRAIL sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=1.16 ps=8.58 w=4 l=0.15
+X3 n1 plate1 sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X4 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X5 n1 plate1 sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X6 plate1 n1 sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+C0 plate1 VSS 1e-15
+.ends ragnegrail_core
+"""
+
+
+def merged_devices(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+
+
+def test_fingers_merge_with_their_areas_in_the_first_orientation():
+    devices = merged_devices(extracted.merge_parallel(FINGERS))
+    first = devices["X0"]
+    assert first[1:6] == ["VRAIL", "c", "plate1", "VRAIL", "sky130_fd_pr__pfet_01v8"]
+    values = dict(word.split("=") for word in first[6:])
+    # X1 runs the other way, so its source area joins X0's drain area
+    assert float(values["ad"]) == pytest.approx((0.58 + 0.5) / 2)
+    assert float(values["as"]) == pytest.approx((1.16 + 0.3) / 2)
+    assert float(values["pd"]) == pytest.approx((4.29 + 3) / 2)
+    assert float(values["ps"]) == pytest.approx((8.58 + 2) / 2)
+    assert values["m"] == "2" and values["mult"] == "2" and values["w"] == "4"
+    assert "X1" not in devices
+
+
+def test_other_gate_stays_apart():
+    devices = merged_devices(extracted.merge_parallel(FINGERS))
+    assert devices["X2"] == FINGERS.splitlines()[3].split()
+
+
+def test_capacitor_units_merge_by_plate_and_shorted_units_go():
+    devices = merged_devices(extracted.merge_parallel(FINGERS))
+    assert devices["X3"][-2:] == ["mult=2", "m=2"]
+    assert "X4" not in devices and "X5" not in devices
+    # the top plate comes first, so a unit turned round is another device
+    assert devices["X6"] == ["X6", "plate1", "n1", "sky130_fd_pr__cap_mim_m3_1", "l=30", "w=30"]
+    assert "C0 plate1 VSS 1e-15" in extracted.merge_parallel(FINGERS)
+
+
+def test_device_with_a_multiplier_fails():
+    with pytest.raises(ExtractionError, match="X0 already carries a multiplier"):
+        extracted.merge_parallel(FINGERS.replace("l=0.15\nX1", "l=0.15 m=2\nX1", 1))
+
+
+def test_garbled_device_line_fails():
+    with pytest.raises(ExtractionError, match="unparsed device line"):
+        extracted.merge_parallel(FINGERS.replace("w=4 l=0.15\nX1", "w=4 l0.15\nX1", 1))

@@ -44,7 +44,7 @@ The regulation bench then moved to a 0.5 ns ceiling and a run that ends 0.3 us a
 The averaged figures agree within 0.3 mV and 0.02 points, and the ripple within 0.4 mV. The rating figure, a peak over every terminal pair, moves by two points between the two ceilings, so a margin of a few percent on it is not resolved by the bench.
 
 
-## KLU and a looser charge tolerance on the regulation and load-step decks
+## Solver and charge tolerance of the regulation decks
 
 With the extracted core a regulation run at tt cost 2.73 CPU-minutes, over its budget of 2.5. ngspice's own accounting (`rusage all` after the transient) showed where the time went, on the run at tt and 100 uA:
 
@@ -56,7 +56,7 @@ With the extracted core a regulation run at tt cost 2.73 CPU-minutes, over its b
 | Device load time | 118 s of 171 s |
 | Factor and solve time | 34 s |
 
-The devices' load dominates, and a quarter of the points are rejected. Most steps are set by the small logic nodes of the clock generator and the comparator, whose charge sits far below ngspice's default charge tolerance of 10 fC. We ran copies of that run's deck side by side, changing one option at a time.
+The devices' load dominates, and a quarter of the points are rejected. Most steps are set by the small logic nodes of the clock generator and the comparator, whose charges are judged against ngspice's absolute charge tolerance of 10 fC. We ran copies of that run's deck side by side, changing one option at a time.
 
 | Batch | Options | CPU | Accepted | Rejected | vout_v | ripple_mv | efficiency_pct | vrating_pct |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -70,13 +70,21 @@ The devices' load dominates, and a quarter of the points are rejected. Most step
 
 Each batch was seven runs side by side on the eight cores, so the CPU figures compare only within a batch. Raising abstol to 0.1 nA or vntol to 10 uV saved little. Device bypass moved the output by 3 mV and was dropped. At 100 fC the rating figure, a peak, moved by six points.
 
-The regulation and load-step decks now select KLU and a charge tolerance of 50 fC. We checked this against half of both controls, a 25 fC tolerance and a 0.25 ns ceiling, with two `signoff sim` runs of the regulation bench at tt and 100 uA side by side (extracted core):
+A looser charge tolerance does not hold up, although the regulation run at tt and 100 uA agreed with a run at half of both controls (25 fC and a 0.25 ns ceiling) within 0.1 mV, 0.03 mV and 0.13 points on output, ripple and efficiency:
 
-| Controls | vout_v | ripple_mv | efficiency_pct | vrating_pct |
-| --- | --- | --- | --- | --- |
-| 50 fC, 0.5 ns | -2.4921 V | 15.157 mV | 39.151 % | 106.83 % |
-| 25 fC, 0.25 ns | -2.4921 V | 15.178 mV | 39.277 % | 105.20 % |
+- At tt, 1.98 V and 10 uA, a run at 50 fC let VNEG wander from -2.55 V up to -2.26 V between 3 and 6 us, where the default tolerance holds it at -2.492 V with 2.9 mV of ripple. The light-load loop integrates the error that each step may leave on its high-impedance nodes, and ngspice allows trtol times the tolerance there.
+- A clean-clone CI run with 50 fC on the regulation and load-step decks (commit 8701bcf) took 99.7 CPU-minutes, but the rows settling, overshoots, skipping_ended, loadstep_drift_before and loadstep_skipping_before, met before, failed at ff_1v98_125. The efficiency there read 32.76 % against 33.55 %.
+- The supply bench with it read the comparator at 5.63 uA instead of 4.50 uA at ff_1v98_125.
 
-Output, ripple and efficiency agree within 0.1 mV, 0.03 mV and 0.13 points. At 1.98 V the start-up path differed between the two runs (1.65 and 2.58 us to the 2 % band), because the comparator's first skips fall on other cycles. The start-up row is judged at the corner's own supply only, where the two runs gave 2.67 and 2.80 us.
+So every deck keeps ngspice's default charge tolerance. The regulation and load-step decks select KLU, which gave the same figures as before within 0.01 mV and 0.002 points. The other decks keep the default solver. With KLU, the stability bench's operating point at rest, whose floating pump nodes only gmin holds, gave a rail capacitance of 93.1 pF instead of 34.6 pF at tt and phase margins of 84.2 and 71.4 degrees instead of 89.8 and 79.2, and the core bench read its full-rail output 4 mV higher.
 
-The looser tolerance costs accuracy in the supply currents of small blocks, whose spikes the coarser steps sample less well. With KLU and 50 fC, the supply bench at ff_1v98_125 read the comparator at 5.63 uA instead of 4.50 uA and the efficiency 0.4 points lower, so that bench keeps the default tolerance. The other benches keep the default solver too. With KLU, the stability bench's operating point at rest, whose floating pump nodes only gmin holds, gave a rail capacitance of 93.1 pF instead of 34.6 pF at tt and phase margins of 84.2 and 71.4 degrees instead of 89.8 and 79.2, and the core bench read its full-rail output 4 mV higher.
+## Parallel devices merged in the extracted core
+
+Magic writes each finger and each capacitor unit as a device of its own, so the extracted core held 194 transistors and 131 MIM units where the schematic has far fewer instances. layout/ragnegrail_core_extracted.py now merges identical devices on the same nets into one instance with m and the kit's mult, and leaves out the shorted dummy units. The core then holds 141 transistors and 6 capacitor instances. Two `signoff sim` runs of the regulation bench at tt and 100 uA (both supplies, KLU, four runs side by side) compare the two netlists:
+
+| Extracted core | CPU per run | vout_v | ripple_mv | efficiency_pct | vrating_pct |
+| --- | --- | --- | --- | --- | --- |
+| one device a finger | 165 s | -2.492132 V | 15.159 mV | 39.3262 % | 106.809 % |
+| parallel devices merged | 132 s | -2.492132 V | 15.155 mV | 39.3249 % | 106.809 % |
+
+Each merged group keeps the kit's mismatch spread of the whole group through mult, but a mismatch sample now draws one threshold offset for the group where it drew one a finger, so single samples differ from earlier runs.
