@@ -315,3 +315,15 @@ named in the notes that each case cites.
        supply.
      - No row. Recorded in the note on the clock generator timing on the
        extracted core.
+   * - D4
+     - ss_1v62_m40, stability bench. The rail capacitance comes from an .ac
+       at the operating point with RUN low, where the clock generator's
+       latches and the plates may settle either way. Merging the extracted
+       core's parallel devices changed it from 30.8 to 78.8 pF, and the
+       phase margins from 84.8 and 74.1 to 78.3 and 66.1 degrees. With KLU
+       it read 93.1 pF instead of 34.6 pF at tt.
+     - moderate
+     - Not fixed. The bench should set the latch state, or take the rail
+       admittance in both plate states and keep the worse.
+     - Rows phase_margin_10u and phase_margin_100u, met at both values.
+       Listed in signoff/pending.

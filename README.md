@@ -36,29 +36,29 @@ The core is drawn, and every bench runs the netlist extracted from its layout, w
 
 ## Results
 
-The figures below come from one clean-clone run of .ci/run with an empty HOME (the whole `signoff run` on both configurations) of commit 091a6e6. Since then only documents, comments and the pending list have changed. It ended SIGNOFF OPEN on signoff/ragnegrail.toml and SIGNOFF PASS on signoff/ragnegrail_core.toml, with exit 0. Every bench that holds the pump core ran the netlist extracted from its layout, so a figure marked "extracted" comes from the drawn core inside the regulator, whose other blocks are schematics with estimated wire loads. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
+The figures below come from one clean-clone run of .ci/run with an empty HOME (the whole `signoff run` on both configurations) of commit ed515e0. It ended SIGNOFF OPEN on signoff/ragnegrail.toml and SIGNOFF PASS on signoff/ragnegrail_core.toml, with exit 0. Every bench that holds the pump core ran the netlist extracted from its layout, so a figure marked "extracted" comes from the drawn core inside the regulator, whose other blocks are schematics with estimated wire loads. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 | --- | --- | --- | --- | --- | --- |
 | vout_tt | -2.575 to -2.425 V | -2.492 V | tt, 100 uA | extracted | met |
 | vout | -2.575 to -2.425 V | -2.4879 to -2.5056 V | every corner, 10 and 100 uA | extracted | met |
-| vout_mismatch | -2.575 to -2.425 V | -2.484 to -2.501 V | tt, 8 samples, 10 and 100 uA | extracted | met |
+| vout_mismatch | -2.575 to -2.425 V | -2.484 to -2.506 V | tt, 8 samples, 10 and 100 uA | extracted | met |
 | ripple | 40 mV | 19.4 mV | ss_1v62_m40, 100 uA | extracted | met |
-| ripple_mismatch (own) | 40 mV | 16.0 mV | tt, 100 uA, sample 5 | extracted | met |
+| ripple_mismatch (own) | 40 mV | 16.8 mV | tt, 100 uA, sample 6 | extracted | met |
 | efficiency | 35 % | 33.55 % | ff_1v98_125, 100 uA | extracted | open |
 | efficiency_tt_stretch | 45 % | 39.3 % | tt, 100 uA | extracted | stretch, missed |
 | startup | 5 us | 3.94 us | ss_1v62_m40, 100 uA | extracted | met |
 | settling | 2 us | 1.48 us | ff_1v98_125 | extracted | met |
 | overshoots | 1 | 1 | ff_1v98_125 | extracted | met |
-| loadstep_drift_before (own) | 5 mV | 0.87 mV | ss_1v62_m40 | extracted | met |
+| loadstep_drift_before (own) | 5 mV | 0.88 mV | ss_1v62_m40 | extracted | met |
 | loadstep_skipping_before (own) | 0.02 | 0.0002 | ff_1v98_125 | extracted | met |
 | stress | 5.5 V | 5.24 V | ss_1v62_m40, 1.98 V, 100 uA | extracted | met |
 | vrating (own) | 100 % | 108.3 to 119.8 % | ss_1v62_m40, 1.98 V, no load | extracted | open |
 | noload_current | 300 uA | 136 uA | tt | extracted | met |
 | pump_headroom | -2.5 V | -2.861 V | ss_1v62_m40, 100 uA | extracted | met |
-| phase_margin_10u | 55 deg | 84.8 deg | ss_1v62_m40 | extracted, averaged | met |
-| phase_margin_100u | 55 deg | 74.1 deg | ss_1v62_m40 | extracted, averaged | met |
-| vout_drift (own) | 5 mV | 1.20 mV | ss_1v62_m40, 100 uA | extracted | met |
+| phase_margin_10u | 55 deg | 78.3 deg | ss_1v62_m40 | extracted, averaged | met |
+| phase_margin_100u | 55 deg | 66.1 deg | ss_1v62_m40 | extracted, averaged | met |
+| vout_drift (own) | 5 mV | 1.21 mV | ss_1v62_m40, 100 uA | extracted | met |
 | vneg_before_enable (own) | 0.3 V | 0.0004 V | ff_1v98_125 | extracted | met |
 | skipping_ended (own) | 0.02 | 0.0002 | ff_1v98_125, 10 uA | extracted | met |
 | supply_split (own) | 358 uA | 374.8 uA | ff_1v98_125, 100 uA | extracted | open |
@@ -72,7 +72,7 @@ The figures below come from one clean-clone run of .ci/run with an empty HOME (t
 | core_area | | 198,452 um2 | drawn core | layout | stretch |
 | model_agreement, ctrl and flow rows | | not built yet | | | open |
 
-The stability bench fits the pump's two-port to a transient of the extracted core and closes the small-signal loop with that averaged model ("extracted, averaged"). The trip bench holds the divider and the comparator without the core, so its figures come from the schematic alone.
+The stability bench fits the pump's two-port to a transient of the extracted core and closes the small-signal loop with that averaged model ("extracted, averaged"). Its rail capacitance comes from an .ac at rest, where the clock generator's latches may settle either way. At ss_1v62_m40 that run read 78.8 pF where the run of commit 091a6e6 read 30.8 pF, so the phase margins there fell from 84.8 and 74.1 degrees (design review case D4). The trip bench holds the divider and the comparator without the core, so its figures come from the schematic alone.
 
 The planted fault tests/faults/mt1_bulk_on_input.patch (MT1's p-well on its input-side node, drawn in the layout and the schematic alike) fails pump_headroom in that run, with -2.258 V at ss_1v62_m40. The planted layout fault tests/faults/missing_deep_nwell.patch (the switch block without its deep n-well) fails lvs of signoff/ragnegrail_core.toml.
 
@@ -97,19 +97,21 @@ The project needs `signoff`, the team's sign-off command. `make test` runs `sign
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs eight at a time on this machine's eight cores. The whole clean-clone .ci/run, with the extracted core in every bench that holds the core, took 131.7 CPU-minutes (user and system time of the run and its children) and 18.8 minutes of wall time for commit 8818086, pytest, layout, DRC, LVS and extraction included, with nothing else on the machine. For commit 091a6e6 it took 141.0 CPU-minutes and 19.9 minutes, with five other simulations of ours sharing the machine for its first minutes. For commit ff4d4f5, which changed only comments, documents and the pending list since, it took 130.7 CPU-minutes and 18.3 minutes with nothing else running, and gave the same verdicts and rows. That is over the budget of 120 CPU-minutes, and a regulation run at tt is over its 2.5 CPU-minutes, so both stand in signoff/pending. signoff's run folders do not show a run's own CPU time, so the figures per run below come from single `signoff sim` invocations of commit 8818086 with `--samples 0`, run while nothing else but the other invocations of this table shared the machine (user time, signoff's own work included).
+Each ngspice run uses one thread, and signoff runs eight at a time on this machine's eight cores. The whole clean-clone .ci/run of commit ed515e0 took 95.9 CPU-minutes (user and system time of the run and its children) and 13.7 minutes of wall time, with pytest, layout, DRC, LVS and extraction included and nothing else on the machine. The budget is 120 CPU-minutes.
 
-| Bench | Runs in CI | CPU per run | Measured |
+signoff's run folders do not show a run's own CPU time. Each ngspice run is single-threaded and had a core of its own, so the table gives each run's wall time in that CI run, from the first to the last file of its folder, as its CPU time under CI's load.
+
+| Bench | Runs in CI | CPU per run, mean | Longest run |
 | --- | --- | --- | --- |
-| regulation | 29 | 2.73 min | tt, 100 uA, alone |
-| loadstep | 3 | 3.9 min | tt |
-| supply | 1 | 2.7 min | ff_1v98_125 |
-| stability | 3 | 2.2 min | tt |
-| trip | 3, and 8 samples | 0.72 min | tt |
-| clkgen | 6 | 1.1 min | tt, both supplies, halved |
-| core | 3, and 3 more for the planted fault | 1.0 min | tt |
+| regulation | 29 | 2.07 min | 2.23 min |
+| loadstep | 3 | 2.67 min | 2.72 min |
+| supply | 1 | 2.47 min | 2.47 min |
+| stability | 3 | 1.73 min | 1.76 min |
+| trip | 3, and 8 samples | 0.72 min | 0.78 min |
+| clkgen | 6 | 0.79 min | 0.82 min |
+| core | 3, and 3 more for the planted fault | 0.72 min | 0.75 min |
 
-With the schematic core a regulation run cost 2.3 CPU-minutes and the whole run 105.6 to 111 CPU-minutes. The extracted core's wiring capacitors account for the rise.
+A regulation run at tt and 100 uA took 2.13 minutes, within its budget of 2.5. The run of commit ff4d4f5 took 130.7 CPU-minutes and its regulation run at tt 2.73. Two changes brought the cost down (note on the transient step). The regulation and load-step decks select the KLU solver, and the extracted core has its parallel fingers and capacitor units merged into one instance each. Both left the figures of a regulation run at tt unchanged within 0.01 mV. A looser charge tolerance was tried as well and taken out, because it broke the light-load rows at ff_1v98_125.
 
 ## Documents
 
