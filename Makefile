@@ -14,6 +14,7 @@ CORNER_NAME := $(CORNER_NAME_$(CORNER))
 AT := --at iload=$(ILOAD)$(if $(VDD), --at vdd=$(VDD))$(if $(T), --at temp=$(T))
 
 include mk/ctrl.mk
+include mk/flow.mk
 
 .PHONY: all sim corners mismatch crossings test pytest signoff pending clean \
         layout extracted layout-picture drc lvs pex model datasheet sweep-load
