@@ -13,13 +13,14 @@ CORNER_NAME_ff := ff_1v98_125
 CORNER_NAME := $(CORNER_NAME_$(CORNER))
 AT := --at iload=$(ILOAD)$(if $(VDD), --at vdd=$(VDD))$(if $(T), --at temp=$(T))
 
+# A bare make runs the tests, so all comes before the included targets.
+all: test
+
 include mk/ctrl.mk
 include mk/flow.mk
 
 .PHONY: all sim corners mismatch crossings test pytest signoff pending clean \
         layout extracted layout-picture drc lvs pex model datasheet sweep-load
-
-all: test
 
 # SIMULATION
 sim: $(CTRL_VVP) extracted
