@@ -7,6 +7,7 @@ PYTHON_EXE ?= python3
 # Simulation point: CORNER is tt, ss or ff; VDD and T default to the corner's own.
 CORNER ?= tt
 ILOAD ?= 100u
+SWEEP_JOBS ?= 5
 CORNER_NAME_tt := tt
 CORNER_NAME_ss := ss_1v62_m40
 CORNER_NAME_ff := ff_1v98_125
@@ -83,8 +84,9 @@ model:
 datasheet:
 	@echo "make datasheet: the datasheet is not written yet" >&2; exit 1
 
-sweep-load:
-	@echo "make sweep-load: the load sweep is not written yet" >&2; exit 1
+# The whole regulator at five loads and every corner, recorded in doc/sweep-load.rst, outside CI.
+sweep-load: $(CTRL_VVP) extracted
+	$(PYTHON) scripts/sweep_load.py --jobs $(SWEEP_JOBS)
 
 clean:
 	rm -rf build
