@@ -8,6 +8,8 @@ PYTHON_EXE ?= python3
 CORNER ?= tt
 ILOAD ?= 100u
 SWEEP_JOBS ?= 5
+JOBS ?= 8
+CORNER_BENCHES := regulation loadstep core stability supply trip clkgen
 CORNER_NAME_tt := tt
 CORNER_NAME_ss := ss_1v62_m40
 CORNER_NAME_ff := ff_1v98_125
@@ -28,13 +30,19 @@ sim: $(CTRL_VVP) extracted
 	@test -n "$(CORNER_NAME)" || { echo "CORNER must be tt, ss or ff" >&2; exit 2; }
 	signoff sim $(CONFIG) regulation --corner $(CORNER_NAME) $(AT) --samples 0 -j 1
 
+# Every bench at every corner of the sign-off, with no mismatch. Each bench runs to the end, and
+# the target fails if any of them missed a row or could not run.
 corners: $(CTRL_VVP) extracted
-	for corner in tt ss_1v62_m40 ff_1v98_125; do \
-	  signoff sim $(CONFIG) regulation --corner $$corner --at iload=10u,100u --samples 0 -j 2 || exit 1; \
-	done
+	@status=0; for bench in $(CORNER_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --samples 0 -j $(JOBS) || status=1; \
+	done; exit $$status
 
+# The sign-off's fixed-seed mismatch samples of the benches that have them.
 mismatch: $(CTRL_VVP) extracted
-	signoff sim $(CONFIG) regulation --corner tt --at iload=10u,100u --samples 8 -j 8
+	@status=0; \
+	signoff sim $(CONFIG) regulation --corner tt --at iload=10u,100u --at vdd=1.8 --samples 8 -j $(JOBS) || status=1; \
+	signoff sim $(CONFIG) trip --corner tt --samples 8 -j $(JOBS) || status=1; \
+	exit $$status
 
 # Block benches at the crossings of the ranges, run once outside CI and kept in doc/crossings.rst.
 crossings: $(CTRL_VVP) extracted
