@@ -14,7 +14,11 @@ CORNER_NAME_tt := tt
 CORNER_NAME_ss := ss_1v62_m40
 CORNER_NAME_ff := ff_1v98_125
 CORNER_NAME := $(CORNER_NAME_$(CORNER))
-AT := --at iload=$(ILOAD)$(if $(VDD), --at vdd=$(VDD))$(if $(T), --at temp=$(T))
+CORNER_VDD_tt := 1.8
+CORNER_VDD_ss := 1.62
+CORNER_VDD_ff := 1.98
+VDD ?= $(CORNER_VDD_$(CORNER))
+AT := --at iload=$(ILOAD) --at vdd=$(VDD)$(if $(T), --at temp=$(T))
 
 # A bare make runs the tests, so all comes before the included targets.
 all: test
