@@ -89,12 +89,18 @@ pex: extracted
 	signoff run $(CORE_CONFIG) --only pex
 	signoff sim $(CORE_CONFIG) core --corner tt
 
-# STEPS STILL TO COME
-model:
-	@echo "make model: the behavioural model is not written yet" >&2; exit 1
+# MODEL AND DATASHEET
+# The model and its agreement at every corner, each in a folder of its own, then side by side.
+model: $(CTRL_VVP) extracted
+	signoff sim $(CONFIG) model --samples 0 -j 3 --out build/signoff/model
+	signoff sim $(CONFIG) agreement --samples 0 -j 3 --out build/signoff/agreement
+	$(PYTHON) scripts/model_table.py build/signoff/model/spec build/signoff/agreement/spec
 
+# The datasheet reads the last sign-off of both configurations, so it runs one if there is none.
 datasheet:
-	@echo "make datasheet: the datasheet is not written yet" >&2; exit 1
+	@test -f build/signoff/ragnegrail/spec/values.csv -a -f build/signoff/ragnegrail_core/spec/values.csv \
+	  || $(MAKE) --no-print-directory signoff
+	$(PYTHON) scripts/datasheet.py
 
 # The whole regulator at five loads and every corner, recorded in doc/sweep-load.rst, outside CI.
 sweep-load: $(CTRL_VVP) extracted

@@ -1,7 +1,4 @@
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 import measure  # noqa: E402
+from spice_run import SpiceError, environment, read_columns, read_echoed, run_ngspice  # noqa: E402
 
 CLOCK_PERIOD = 50e-9
 LOADS = (("10u", 10e-6), ("100u", 100e-6))
@@ -34,7 +32,7 @@ OUTPUT_RESISTANCE = 100.0
 BOUNDS = {"a": (0.3, 1.5), "rout": (100.0, 100e3), "g0": (-2e-3, 2e-3)}
 
 
-class StabilityError(RuntimeError):
+class StabilityError(SpiceError):
     pass
 
 
@@ -147,73 +145,6 @@ def worst_margin(results):
         raise StabilityError("no loop result to compare")
     name = min(results, key=lambda key: results[key])
     return name, results[name]
-
-
-# NGSPICE
-
-ERROR_PATTERN = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|doAnalyses|singular matrix"
-                           r"|timestep too small|no such vector|failed", re.IGNORECASE | re.MULTILINE)
-OPERATING_POINT_SEARCH = re.compile(r"^Warning: (dynamic gmin stepping failed|singular matrix)",
-                                    re.IGNORECASE)
-
-
-def run_ngspice(deck, folder, name):
-    deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    deck_path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "-o", log_path.name, deck_path.name],
-                            cwd=folder, capture_output=True, text=True)
-    log = log_path.read_text() if log_path.exists() else ""
-    if result.returncode != 0:
-        raise StabilityError(f"ngspice failed on {deck_path.name} (exit {result.returncode}), see {log_path}")
-    found = log_error(log)
-    if found:
-        raise StabilityError(f"ngspice reported '{found}' in {log_path}")
-    return log
-
-
-def log_error(log):
-    """The first error in an ngspice log, or None.
-
-    A failed gmin step and its singular-matrix warning are part of the
-    operating point search, and count only when no later stepping completed."""
-    searched = "stepping completed" in log
-    for line in log.splitlines():
-        if searched and OPERATING_POINT_SEARCH.search(line):
-            continue
-        found = ERROR_PATTERN.search(line)
-        if found:
-            return found.group(0).strip()
-    return None
-
-
-def read_echoed(log, names):
-    values = {}
-    for name in names:
-        matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-        if len(matches) != 1:
-            raise StabilityError(f"{name} is printed {len(matches)} times, expected once")
-        try:
-            value = float(matches[0])
-        except ValueError as error:
-            raise StabilityError(f"{name} is not a number: {matches[0]}") from error
-        if not math.isfinite(value):
-            raise StabilityError(f"{name} is not finite")
-        values[name] = value
-    return values
-
-
-def read_columns(path, names):
-    """Columns of a wrdata file whose first column is the scale."""
-    try:
-        table = measure.read_table(path)
-        measure.require_columns(path, table, names)
-    except measure.MeasurementError as error:
-        raise StabilityError(str(error)) from error
-    columns = {name: table[name.lower()] for name in names}
-    if not all(np.all(np.isfinite(column)) for column in table.values()):
-        raise StabilityError(f"{path} holds NaN or infinite values")
-    return columns
 
 
 # PUMP TWO-PORT
@@ -445,20 +376,6 @@ def loop_result(folder, log):
 
 # MAIN
 
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise StabilityError(f"{', '.join(missing)} not set")
-    return {
-        "folder": Path(os.environ["SIGNOFF_DIR"]),
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "vref": float(os.environ["SIGNOFF_VREF"]),
-    }
-
-
 def loop_at(env, name, load, levels):
     model = two_port_at(load_total(load, env["vref"]), levels)
     check_pass_current(name, model)
@@ -488,7 +405,7 @@ def main():
         if not 1e-12 < env["rail_capacitance"] < 1e-9:
             raise StabilityError(f"rail capacitance {env['rail_capacitance']:.4g} F is implausible")
         levels = pump_levels(env["folder"] / "pump.dat")
-    except (StabilityError, measure.MeasurementError) as error:
+    except (SpiceError, measure.MeasurementError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
     for k in range(len(levels["rail_voltage"])):
@@ -502,7 +419,7 @@ def main():
     for name, load in LOADS:
         try:
             figures.update(loop_at(env, name, load, levels))
-        except (StabilityError, measure.MeasurementError) as error:
+        except (SpiceError, measure.MeasurementError) as error:
             print(f"stability: {error}", file=sys.stderr)
             failed = True
     if not failed:

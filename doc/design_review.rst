@@ -89,6 +89,9 @@ Findings on the plan
      - A regulation run below 2 CPU-minutes, faults aimed at short rows.
        KLU and merged parallel devices in the extracted core brought a
        regulation run to 2.1 CPU-minutes and the whole run within 120.
+       The model takes its parameters from .dc, .ac and one transient of
+       six clock periods, about 10 CPU-seconds a sample, and its planted
+       fault fails the model's own row.
      - CPU time per bench in the README.
 
 Cases of the second reading

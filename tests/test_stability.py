@@ -1,5 +1,4 @@
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -11,7 +10,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import stability  # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
 
 
 def frequencies(start=1e2, stop=1e9, points=2001):
@@ -231,52 +229,6 @@ def test_staircases_hold_still_in_every_window():
     assert len(rail.split()) == 2 + 4 * (len(stability.RAIL_LEVELS) - 1)
 
 
-# NGSPICE OUTPUT
-
-def test_read_columns_of_a_loop_file():
-    columns = stability.read_columns(CASES / "stability_loop_good.dat", ["frequency", "loop_re", "loop_im"])
-    assert columns["frequency"][0] == pytest.approx(1e3)
-    assert columns["loop_re"][0] == pytest.approx(-250.0)
-    assert columns["loop_im"][-1] == pytest.approx(-0.125)
-
-
-@pytest.mark.parametrize("name", ["stability_loop_garbled.dat", "stability_loop_short_line.dat",
-                                  "stability_loop_no_column.dat", "stability_loop_nan.dat",
-                                  "stability_loop_missing.dat"])
-def test_read_columns_of_a_bad_file_fails(name):
-    with pytest.raises(stability.StabilityError):
-        stability.read_columns(CASES / name, ["frequency", "loop_re", "loop_im"])
-
-
-def test_read_echoed():
-    log = "vneg_op = -2.5012\nvrail_op = 1.3378\n"
-    assert stability.read_echoed(log, ["vneg_op", "vrail_op"]) == {"vneg_op": -2.5012, "vrail_op": 1.3378}
-
-
-@pytest.mark.parametrize("log", ["", "vneg_op = \n", "vneg_op = abc\n", "vneg_op = nan\n",
-                                 "vneg_op = -2.5\nvneg_op = -2.4\n"])
-def test_read_echoed_of_a_bad_log_fails(log):
-    with pytest.raises(stability.StabilityError):
-        stability.read_echoed(log, ["vneg_op"])
-
-
-def test_ngspice_error_fails(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    deck = "deck with a missing subcircuit\nx1 a 0 nosuchcell\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
-    with pytest.raises(stability.StabilityError):
-        stability.run_ngspice(deck, tmp_path, "broken")
-
-
-def test_ngspice_clean_run(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    deck = ("divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 1k\n.control\nset num_threads=1\nop\n"
-            "let half = v(b)\necho \"half = $&half\"\n.endc\n.end\n")
-    log = stability.run_ngspice(deck, tmp_path, "divider")
-    assert stability.read_echoed(log, ["half"])["half"] == pytest.approx(1.0)
-
-
 def test_missing_environment_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF"):
         monkeypatch.delenv(name, raising=False)
@@ -284,26 +236,7 @@ def test_missing_environment_fails(monkeypatch, capsys):
     assert "not set" in capsys.readouterr().err
 
 
-# NGSPICE LOG
-
-def test_a_completed_gmin_search_is_no_error():
-    log = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x.t1\n"
-           "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
-           "Note: True gmin stepping completed\n")
-    assert stability.log_error(log) is None
-
-
-def test_a_failed_gmin_search_is_an_error():
-    log = "Warning: Dynamic gmin stepping failed\nError: no convergence in operating point\n"
-    assert stability.log_error(log) is not None
-    assert stability.log_error("Warning: Dynamic gmin stepping failed\n") is not None
-
-
-def test_an_error_after_a_completed_search_still_counts():
-    log = ("Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n"
-           "Error: measure  pm  failed\n")
-    assert stability.log_error(log) == "Error"
-
+# OPERATING POINT BRACKET
 
 def test_bracket_ignores_disorder_below_the_operating_point():
     # the first levels run while the pump charges from rest
