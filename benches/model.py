@@ -27,19 +27,27 @@ NOISE_NOTE = ("model: noise_estimate_uv_rms and noise_estimate_10k_nv_rthz are e
 # BLOCK RUNS
 
 def pump_from(core, switches, transient, vdd):
-    """Pump parameters; without a transient, the phases are taken as half a period each."""
+    """Pump parameters.
+
+    Without a transient, the phases are taken as half a period each, and the
+    rail current beyond the pumped charge as the bottom plates' alone.
+    """
     rails, gates, resistance = switches
+    frequency = 1 / blocks.CLOCK_PERIOD
+    bottom_plate = tuple(b / c for b, c in zip(core["bottom_plate"], core["flying"]))
+    bottom_plates_at_1v = frequency * sum(ratio * c for ratio, c in zip(bottom_plate, core["flying"]))
     return model.Pump(
-        frequency=1 / blocks.CLOCK_PERIOD,
+        frequency=frequency,
         flying=core["flying"],
         swing_ratio=core["swing_ratio"],
+        bottom_plate=bottom_plate,
         switch_gate=gates,
         switch=tuple(resistance[name] for name in ("mt1", "mt2", "mt3")),
         driver_rail=rails,
         driver_up=(resistance["plate1_up"], resistance["plate2_up"]),
         driver_down=(resistance["plate1_down"], resistance["plate2_down"]),
         duty=transient["duty"] if transient else (0.5, 0.5),
-        self_rail=transient["self_rail"] if transient else 0.0,
+        self_rail=transient["self_rail"] if transient else bottom_plates_at_1v,
         self_rail_at=transient["rail"] if transient else 1.0,
         core_supply=transient["core_supply"] if transient else 0.0,
         supply_at=vdd,
@@ -151,7 +159,7 @@ def figures(env):
     for k in (1, 2):
         values[f"c{k}_pf"] = 1e12 * core["flying"][k - 1]
         values[f"swing_ratio{k}"] = core["swing_ratio"][k - 1]
-        values[f"bottom_plate_ratio{k}"] = core["bottom_plate"][k - 1] / core["flying"][k - 1]
+        values[f"bottom_plate_ratio{k}"] = pump.bottom_plate[k - 1]
         values[f"duty{k}"] = pump.duty[k - 1]
     values["rail_capacitance_pf"] = 1e12 * core["rail_capacitance"]
     for k, resistance in enumerate(pump.switch, 1):
@@ -159,6 +167,7 @@ def figures(env):
     for side, tables in (("up", pump.driver_up), ("down", pump.driver_down)):
         values[f"driver_{side}_ohm"] = model.table(main["rail"], pump.driver_rail, tables[0], "driver")
     values["self_rail_ua"] = 1e6 * pump.self_rail
+    values["bottom_plate_ua"] = 1e6 * model.bottom_plate_current(pump, main["rail"])
     values["tap_noise_ratio"] = extra["tap_noise_ratio"]
 
     # the pump's own transient against its equations, at the transient's port voltages

@@ -18,6 +18,7 @@ class Pump:
     frequency: float
     flying: tuple            # C1, C2
     swing_ratio: tuple       # share of each plate's swing that reaches its pump node
+    bottom_plate: tuple      # bottom-plate capacitance of C1 and C2 over their own
     switch_gate: np.ndarray  # MT gate drive (VDD) of the switch tables
     switch: tuple            # MT1, MT2, MT3 resistance against switch_gate
     driver_rail: np.ndarray  # rail of the driver tables
@@ -85,7 +86,12 @@ def table(x, table_x, table_y, name):
 # PUMP
 
 def open_circuit_output(pump, rail):
-    """Each stage lowers its pump node by its share of the rail swing."""
+    """Each stage lowers its pump node by its share of the rail swing.
+
+    The bottom plates face the drivers, so their parasitic costs rail current
+    rather than swing. The share is what the pump node's own stray capacitance
+    leaves of the plate's swing.
+    """
     return -sum(pump.swing_ratio) * rail
 
 
@@ -138,13 +144,22 @@ def rail_for_current(pump, current, output, vdd, iterations=60):
     return (low + high) / 2
 
 
-def rail_current(pump, current, rail):
-    """Each flying capacitor takes the output charge from the rail once a period.
+def bottom_plate_current(pump, rail):
+    """Each bottom plate is charged from the rail once a period."""
+    return pump.frequency * rail * sum(ratio * c for ratio, c in zip(pump.bottom_plate, pump.flying))
 
-    The rest (driver chains, plate parasitics, returned gate charge) is charge
-    swung by the rail, so it is scaled with the rail from its measured point.
+
+def rail_current(pump, current, rail):
+    """Each flying capacitor takes the output charge from the rail once a period, each bottom plate its own.
+
+    The rest (driver chains, wiring, returned gate charge) is charge swung by
+    the rail, so it is scaled with the rail from its measured point.
     """
-    return 2 * current + pump.self_rail * rail / pump.self_rail_at
+    rest = pump.self_rail - bottom_plate_current(pump, pump.self_rail_at)
+    if rest < 0:
+        raise ModelError(f"the rail current beyond the pumped charge, {pump.self_rail * 1e6:.4g} uA, "
+                         f"is less than the bottom plates take")
+    return 2 * current + bottom_plate_current(pump, rail) + rest * rail / pump.self_rail_at
 
 
 def core_supply(pump, vdd):

@@ -3,6 +3,7 @@ import csv
 import io
 import os
 import re
+import subprocess
 import sys
 import tomllib
 
@@ -265,11 +266,16 @@ def model_beside(spec_dir, corners, values):
     for corner in corners:
         model = printed_figures(os.path.join(spec_dir, "model", corner, "command.log"))
         agreement = printed_figures(os.path.join(spec_dir, "agreement", corner, "command.log"))
-        transistor = lambda row: values.get((row, f"{corner} iload=100u"), "")
+        def transistor(row, digits):
+            value = values.get((row, f"{corner} iload=100u"))
+            if value is None:
+                raise DatasheetError(f"the sign-off run has no {row} at {corner} and 100 uA")
+            return f"{float(value):.{digits}f}"
+
         rows.append([corner,
-                     f"{model['vout_v']:.4f}", transistor("vout"),
-                     f"{model['ripple_mv']:.1f}", transistor("ripple"),
-                     f"{model['efficiency_pct']:.1f}", transistor("efficiency"),
+                     f"{model['vout_v']:.4f}", transistor("vout", 4),
+                     f"{model['ripple_mv']:.1f}", transistor("ripple", 1),
+                     f"{model['efficiency_pct']:.1f}", transistor("efficiency", 1),
                      f"{agreement['vout_error_mv']:.1f}",
                      f"{model['noise_estimate_uv_rms']:.0f}"])
     return rows
@@ -285,7 +291,7 @@ def read_values(spec_dir):
 
 # DOCUMENT
 
-def document(spec_rows, beside, sweep, plots):
+def document(commit, spec_rows, beside, sweep, plots):
     lines = ["ragnegrail datasheet", "====================", "",
              "ragnegrail is a regulated -2.50 V rail for the SKY130 microcontroller. It delivers 10 to 100 uA "
              "into a 200 pF load from a 1.62 to 1.98 V supply over -40 to 125 C. A two-stage Dickson negative "
@@ -293,8 +299,9 @@ def document(spec_rows, beside, sweep, plots):
              "from a rail that a PMOS pass device sets. A PMOS-input Miller amplifier holds the tap of a "
              "res_xhigh_po divider from the 1.2 V reference at ground, and a clocked comparator skips pump "
              "cycles below -2.63 V.", "",
-             "This file is written by ``make datasheet`` (scripts/datasheet.py) from the last ``signoff run`` "
-             "of both configurations, the load sweep (doc/sweep-load.rst) and the model bench. Figures marked "
+             "This file is written by ``make datasheet`` (scripts/datasheet.py) from the ``signoff run`` of both "
+             f"configurations at commit {commit}, the load sweep (doc/sweep-load.rst) and the model bench of "
+             "that run. Figures marked "
              "extracted come from the drawn pump core as extracted, inside a regulator whose other blocks are "
              "schematics with estimated wire loads.", "",
              "Pins", "----", "",
@@ -325,14 +332,23 @@ def document(spec_rows, beside, sweep, plots):
     return "\n".join(lines) + "\n"
 
 
+def checkout_commit():
+    done = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        raise DatasheetError("cannot tell the checkout's commit; give --commit")
+    return done.stdout.strip()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet from the last sign-off run and the load sweep")
     parser.add_argument("--output", default=OUTPUT)
+    parser.add_argument("--commit", help="commit of the sign-off run, by default the checkout's")
     args = parser.parse_args(argv)
     corners = ("tt", "ss_1v62_m40", "ff_1v98_125")
     spec_dirs = {config: SPEC.format(config=config) for config in CONFIGS}
     spec_dir = spec_dirs["ragnegrail"]
     try:
+        commit = args.commit or checkout_commit()
         spec_rows = specification_rows(spec_dirs)
         values = read_values(spec_dir)
         beside = model_beside(spec_dir, corners, values)
@@ -355,7 +371,7 @@ def main(argv=None):
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     with open(args.output, "w") as handle:
-        handle.write(document(spec_rows, beside, sweep, plots))
+        handle.write(document(commit, spec_rows, beside, sweep, plots))
     print(f"wrote {os.path.relpath(args.output, ROOT)}")
     return 0
 

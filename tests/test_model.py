@@ -27,9 +27,9 @@ def flat(value, size=2):
 
 
 def pump(switch=100.0, up=50.0, down=40.0, duty=(0.45, 0.45), flying=(70e-12, 70e-12),
-         swing=(1.0, 1.0), self_rail=0.0):
+         swing=(1.0, 1.0), self_rail=0.0, bottom_plate=(0.0, 0.0)):
     return model.Pump(
-        frequency=1 / PERIOD, flying=flying, swing_ratio=swing,
+        frequency=1 / PERIOD, flying=flying, swing_ratio=swing, bottom_plate=bottom_plate,
         switch_gate=GATES, switch=(flat(switch), flat(switch), flat(switch)),
         driver_rail=RAILS, driver_up=(flat(up), flat(up)), driver_down=(flat(down), flat(down)),
         duty=duty, self_rail=self_rail, self_rail_at=1.3, core_supply=40e-6, supply_at=1.8)
@@ -116,6 +116,18 @@ def test_rail_for_current_out_of_reach_fails():
 def test_rail_current_takes_the_output_charge_twice():
     assert model.rail_current(pump(), 100e-6, 1.3) == pytest.approx(200e-6)
     assert model.rail_current(pump(self_rail=50e-6), 100e-6, 2.6) == pytest.approx(300e-6)
+
+
+def test_bottom_plates_take_their_charge_from_the_rail():
+    p = pump(bottom_plate=(0.1, 0.05), self_rail=20e-6)
+    # 20 MHz x 1.3 V x (7 + 3.5) pF
+    assert model.bottom_plate_current(p, 1.3) == pytest.approx(273e-6)
+    with pytest.raises(model.ModelError):
+        model.rail_current(p, 100e-6, 1.3)
+    p = pump(bottom_plate=(0.01, 0.01), self_rail=50e-6)
+    bottom = 20e6 * 1.3 * 1.4e-12
+    assert model.rail_current(p, 100e-6, 1.3) == pytest.approx(250e-6)
+    assert model.rail_current(p, 100e-6, 2.6) == pytest.approx(200e-6 + 2 * bottom + 2 * (50e-6 - bottom))
 
 
 def test_table_outside_its_range_fails():

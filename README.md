@@ -36,16 +36,16 @@ The core is drawn, and every bench runs the netlist extracted from its layout, w
 
 ## Results
 
-The figures below come from one clean-clone run of .ci/run with an empty HOME (the whole `signoff run` on both configurations) of commit ed515e0. It ended SIGNOFF OPEN on signoff/ragnegrail.toml and SIGNOFF PASS on signoff/ragnegrail_core.toml, with exit 0. Every bench that holds the pump core ran the netlist extracted from its layout, so a figure marked "extracted" comes from the drawn core inside the regulator, whose other blocks are schematics with estimated wire loads. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
+The figures below come from one clean-clone run of .ci/run with an empty HOME (the whole `signoff run` on both configurations) of commit 34ccc8f. It ended SIGNOFF OPEN on signoff/ragnegrail.toml and SIGNOFF PASS on signoff/ragnegrail_core.toml, with exit 0. Every bench that holds the pump core ran the netlist extracted from its layout, so a figure marked "extracted" comes from the drawn core inside the regulator, whose other blocks are schematics with estimated wire loads. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 | --- | --- | --- | --- | --- | --- |
 | vout_tt | -2.575 to -2.425 V | -2.492 V | tt, 100 uA | extracted | met |
 | vout | -2.575 to -2.425 V | -2.4879 to -2.5056 V | every corner, 10 and 100 uA | extracted | met |
-| vout_mismatch | -2.575 to -2.425 V | -2.484 to -2.506 V | tt, 8 samples, 10 and 100 uA | extracted | met |
+| vout_mismatch | -2.575 to -2.425 V | -2.4838 to -2.5055 V | tt, 8 samples, 10 and 100 uA | extracted | met |
 | ripple | 40 mV | 19.4 mV | ss_1v62_m40, 100 uA | extracted | met |
 | ripple_mismatch (own) | 40 mV | 16.8 mV | tt, 100 uA, sample 6 | extracted | met |
-| efficiency | 35 % | 33.55 % | ff_1v98_125, 100 uA | extracted | open |
+| efficiency | 35 % | 33.54 % | ff_1v98_125, 100 uA | extracted | open |
 | efficiency_tt_stretch | 45 % | 39.3 % | tt, 100 uA | extracted | stretch, missed |
 | startup | 5 us | 3.94 us | ss_1v62_m40, 100 uA | extracted | met |
 | settling | 2 us | 1.48 us | ff_1v98_125 | extracted | met |
@@ -70,11 +70,20 @@ The figures below come from one clean-clone run of .ci/run with an empty HOME (t
 | clkgen_overshoot_high, _low (own) | 10 mV | 172.1 mV, 93.8 mV | ss_1v62_m40, 1.98 V | extracted | open |
 | ragnegrail_core: drc, lvs, pex, pump_headroom, fault | | pass | every corner | extracted | met |
 | core_area | | 198,452 um2 | drawn core | layout | stretch |
-| model_agreement, ctrl and flow rows | | not built yet | | | open |
+| model_agreement | 30 mV | 2.09 mV | ss_1v62_m40, 100 uA | model against extracted | met |
+| model_vout (own) | -2.575 to -2.425 V | -2.4899 to -2.5047 V | every corner, 100 uA | model | met |
+| model_3sigma_stretch | -2.54 to -2.46 V | -2.5119 to -2.4733 V | tt, 30 samples, mean and 3 sigma | model | stretch, met |
+| ctrl_bench | 0 | 0 failures | directed and seeded cases | RTL, Verilator | met |
+| ctrl_reset | 0 | 0 unknown outputs | after reset | RTL, Icarus | met |
+| flow_violations | 0 | 0 | stock flow on sky130hd | routed control logic | met |
+| setup_slack_slow, hold_slack_slow | 0 ns | 3.776 ns, 0.6135 ns | ss_n40C_1v60, 5 % derate | routed control logic | met |
+| setup_slack_fast, hold_slack_fast | 0 ns | 4.6277 ns, 0.1462 ns | ff_n40C_1v95, 5 % derate | routed control logic | met |
 
 The stability bench fits the pump's two-port to a transient of the extracted core and closes the small-signal loop with that averaged model ("extracted, averaged"). Its rail capacitance comes from an .ac at rest, where the clock generator's latches may settle either way. At ss_1v62_m40 that run read 78.8 pF where the run of commit 091a6e6 read 30.8 pF, so the phase margins there fell from 84.8 and 74.1 degrees (design review case D4). The trip bench holds the divider and the comparator without the core, so its figures come from the schematic alone.
 
-The planted fault tests/faults/mt1_bulk_on_input.patch (MT1's p-well on its input-side node, drawn in the layout and the schematic alike) fails pump_headroom in that run, with -2.258 V at ss_1v62_m40. The planted layout fault tests/faults/missing_deep_nwell.patch (the switch block without its deep n-well) fails lvs of signoff/ragnegrail_core.toml.
+The model (doc/notes/model.md) takes its parameters from block runs at the corner. The agreement bench runs it beside the whole regulator at 100 uA, whose output it matches within 0.39, 2.09 and 0.92 mV at tt, ss_1v62_m40 and ff_1v98_125. doc/datasheet.rst, written by `make datasheet` from the same run, puts the model's ripple, efficiency and noise estimate beside the transistors' and plots both against load. The control logic's bench, reset test and flow are described in doc/notes/ctrl-flow.md and run from the RTL.
+
+Four planted faults are caught in that run. tests/faults/mt1_bulk_on_input.patch (MT1's p-well on its input-side node, drawn in the layout and the schematic alike) fails pump_headroom. tests/faults/missing_deep_nwell.patch (the switch block without its deep n-well) fails lvs of signoff/ragnegrail_core.toml. tests/faults/ctrl_run_from_present_state.patch (run registered from its own present state) fails ctrl_bench. tests/faults/divider_unit_in_top_string.patch (a divider unit moved from the bottom string to the top one) fails model_vout.
 
 doc/crossings.rst records the block benches at the crossings of the ranges, run with `make crossings` on the extracted core and the fourth clock generator. Every crossing holds the pump headroom, skip trip, phase margin and clock generator function rows.
 
@@ -82,39 +91,51 @@ doc/crossings.rst records the block benches at the crossings of the ranges, run 
 
     make sim                              # whole pump regulated at 100 uA, typical corner
     make sim CORNER=ss VDD=1.62 T=-40     # any corner, supply and temperature
-    make corners                          # regulation at every corner, 10 and 100 uA
-    make mismatch                         # 8 mismatch samples at tt
+    make corners                          # every transistor bench at every corner
+    make mismatch                         # the sign-off's 8 mismatch samples of the regulation and trip benches
     make crossings                        # block benches at the crossings of the ranges, outside CI
+    make model                            # the model at every corner beside the transistors' output
+    make sweep-load                       # whole regulator at 10 to 100 uA and every corner, into doc/sweep-load.rst
+    make datasheet                        # doc/datasheet.rst and its plots from the last sign-off run
+    make ctrl                             # control logic bench (Verilator) and reset test (Icarus)
+    make flow                             # control logic through the stock OpenROAD flow on sky130hd
     make test                             # pytest, then signoff on every configuration, then the open items
 
-`make layout` draws the pump core into build/layout/ragnegrail_core.gds, and `make layout-picture` redraws doc/ragnegrail_core_layout.png from it (see doc/notes/core-layout.md). `make drc`, `make lvs` and `make pex` run those checks of signoff/ragnegrail_core.toml on it, and `make pex` also runs the core bench at tt on the extracted core. The core is drawn in full and passes drc and lvs (doc/notes/core-layout.md), and `make extracted` writes the netlist that the benches run. `model`, `datasheet` and `sweep-load` stop with a message until those steps exist.
+`make layout` draws the pump core into build/layout/ragnegrail_core.gds, and `make layout-picture` redraws doc/ragnegrail_core_layout.png from it (see doc/notes/core-layout.md). `make drc`, `make lvs` and `make pex` run those checks of signoff/ragnegrail_core.toml on it, and `make pex` also runs the core bench at tt on the extracted core. `make extracted` writes the netlist that every transistor bench runs.
+
+The model (model/ragnegrail_model.py, doc/notes/model.md) takes its parameters from short block runs at the corner and sample of its bench. `make model` runs the model and agreement benches at the three corners and prints the model's figures beside the output of the whole regulator from the same agreement runs. `make datasheet` runs `make test`'s sign-off first if build/signoff holds none.
 
 ## Sign-off
 
 The project needs `signoff`, the team's sign-off command. `make test` runs `signoff run` on each configuration in signoff/ and prints signoff/pending, the list of everything not built or not met yet, each with its figure and reason. Only a last line of SIGNOFF PASS is signed off. Until the list is empty, `signoff run` ends in SIGNOFF OPEN or SIGNOFF FAIL, and this design is not signed off.
 
-.ci/run installs what CI needs (make, patch, pytest, numpy), checks for ngspice, Icarus, KLayout with its Python module, Magic and Netgen, builds the control logic from source and runs `make test`.
+.ci/run installs what CI needs (make, patch, g++, perl, GNU time, pytest, numpy and PyYAML), checks for ngspice, Icarus, Verilator, KLayout with its Python module, Magic, Netgen, OpenROAD, Yosys and OpenROAD-flow-scripts, and runs `make test`. The control logic, its Verilator bench and its reset test are built from source on every run.
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs eight at a time on this machine's eight cores. The whole clean-clone .ci/run of commit ed515e0 took 95.9 CPU-minutes (user and system time of the run and its children) and 13.7 minutes of wall time, with pytest, layout, DRC, LVS and extraction included and nothing else on the machine. The budget is 120 CPU-minutes.
+Each ngspice run uses one thread, and signoff runs eight at a time on this machine's eight cores. The whole clean-clone .ci/run of commit 34ccc8f took 99.9 CPU-minutes (user and system time of the run and its children) and 14.5 minutes of wall time, with pytest, layout, DRC, LVS, extraction, the control logic's flow and the four planted faults included and nothing else on the machine. The budget is 120 CPU-minutes.
 
-signoff's run folders do not show a run's own CPU time. Each ngspice run is single-threaded and had a core of its own, so the table gives each run's wall time in that CI run, from the first to the last file of its folder, as its CPU time under CI's load.
+signoff's run folders do not show a run's own CPU time. Each run is single-threaded and had a core of its own, so the table gives each run's wall time in that CI run, from the first to the last file of its folder, as its CPU time under CI's load. For the command benches the span starts when signoff writes the run's netlist, just before the command starts.
 
 | Bench | Runs in CI | CPU per run, mean | Longest run |
 | --- | --- | --- | --- |
-| regulation | 29 | 2.07 min | 2.23 min |
-| loadstep | 3 | 2.67 min | 2.72 min |
-| supply | 1 | 2.47 min | 2.47 min |
-| stability | 3 | 1.73 min | 1.76 min |
-| trip | 3, and 8 samples | 0.72 min | 0.78 min |
-| clkgen | 6 | 0.79 min | 0.82 min |
-| core | 3, and 3 more for the planted fault | 0.72 min | 0.75 min |
+| regulation | 29 | 1.92 min | 2.07 min |
+| loadstep | 3 | 2.48 min | 2.53 min |
+| supply | 1 | 2.20 min | 2.20 min |
+| stability | 3 | 1.50 min | 1.52 min |
+| agreement | 3 | 1.99 min | 2.06 min |
+| trip | 3, and 8 samples | 0.67 min | 0.69 min |
+| clkgen | 6 | 0.72 min | 0.74 min |
+| core | 3, and 3 more for the planted fault | 0.65 min | 0.66 min |
+| model | 3, 30 samples, and 3 more for the planted fault | 0.12 min | 0.15 min |
+| ctrl | 1, and 1 more for the planted fault | 0.15 min | 0.15 min |
+| flow | 1 | 1.16 min | 1.16 min |
 
-A regulation run at tt and 100 uA took 2.13 minutes, within its budget of 2.5. The run of commit ff4d4f5 took 130.7 CPU-minutes and its regulation run at tt 2.73. Two changes brought the cost down (note on the transient step). The regulation and load-step decks select the KLU solver, and the extracted core has its parallel fingers and capacitor units merged into one instance each. Both left the figures of a regulation run at tt unchanged within 0.01 mV. A looser charge tolerance was tried as well and taken out, because it broke the light-load rows at ff_1v98_125.
+A regulation run at tt and 100 uA took 2.01 minutes, within its budget of 2.5. The run of commit ff4d4f5 took 130.7 CPU-minutes and its regulation run at tt 2.73. Two changes brought the cost down (note on the transient step). The regulation and load-step decks select the KLU solver, and the extracted core has its parallel fingers and capacitor units merged into one instance each. Both left the figures of a regulation run at tt unchanged within 0.01 mV. A looser charge tolerance was tried as well and taken out, because it broke the light-load rows at ff_1v98_125.
 
 ## Documents
 
 - doc/design_review.rst keeps the findings on the plan and the row or run that covers each.
 - doc/notes/ holds one short note per design failure met, with its cause and fix, and doc/notes/core-layout.md describes the drawn core.
 - doc/crossings.rst keeps the block benches at the crossings of the ranges.
+- doc/datasheet.rst is the datasheet, and doc/sweep-load.rst the load sweep at every corner.
