@@ -179,6 +179,54 @@ def staircases():
     return " ".join(rail), " ".join(output)
 
 
+def rail_deck(header, netlist, vdd):
+    """The rail's own capacitance, with the core's commands held at rest by sources.
+
+    At an operating point the clock generator's latches may settle with a plate
+    high and its switches on, and C1 or C2 then reads as a rail capacitor. In
+    operation a flying capacitor takes its charge once a period, which the
+    two-port's conductances already hold, so both plates are held low and
+    every switch off.
+    """
+    return f"""ragnegrail pump rail capacitance at rest
+
+.include {header}
+.include {netlist}
+
+vvdd vdd 0 {vdd}
+vclk clk 0 0
+vrun run 0 0
+vrail_source rail_source 0 dc {RAIL_LEVELS[0]} ac 1
+rrail rail_source vrail {RAIL_RESISTANCE:g}
+vneg_source vneg 0 {OUTPUT_LEVEL}
+xcore vdd 0 clk run vrail vneg ragnegrail_core
+
+* COMMANDS AT REST
+vs1 xcore.s1 0 {vdd}
+vs2 xcore.s2 0 {vdd}
+vp1 xcore.p1 0 0
+vp2 xcore.p2 0 0
+
+* The pump nodes float with every switch off, so they are biased where they sit in regulation.
+rnode1 xcore.n1 node1_bias 1g
+vnode1 node1_bias 0 {OUTPUT_LEVEL / 2}
+rnode2 xcore.n2 node2_bias 1g
+vnode2 node2_bias 0 {OUTPUT_LEVEL}
+
+.control
+set num_threads=1
+op
+let plate_high = max(v(xcore.plate1), v(xcore.plate2))
+echo "plate_high = $&plate_high"
+ac lin 1 1meg 1meg
+let rail_capacitance = imag(-i(vrail_source) / v(vrail)) / (2 * pi * 1e6)
+echo "rail_capacitance = $&rail_capacitance"
+.endc
+
+.end
+"""
+
+
 def pump_deck(header, netlist, vdd):
     stop = level_windows()[-1][1]
     rail, output = staircases()
@@ -199,7 +247,7 @@ rrun run_source run 500
 * Both ports are fed through resistors. An ideal source straight on a pump
 * node makes gear chatter by hundreds of microamperes, which corrupts the
 * cycle averages. The fits use the port voltages, not the source settings.
-vrail_source rail_source 0 dc {RAIL_LEVELS[0]} ac 1 pwl({rail})
+vrail_source rail_source 0 pwl({rail})
 rrail rail_source vrail {RAIL_RESISTANCE:g}
 vneg_source neg_source 0 pwl({output})
 rneg neg_source vneg {OUTPUT_RESISTANCE:g}
@@ -212,9 +260,6 @@ xcore vdd 0 clk run vrail vneg ragnegrail_core
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac lin 1 1meg 1meg
-let rail_capacitance = imag(-i(vrail_source) / v(vrail)) / (2 * pi * 1e6)
-echo "rail_capacitance = $&rail_capacitance"
 save v(vrail) v(vneg) i(vrail_source) i(vneg_source)
 tran 0.1n {stop:.6g}
 let rail_current = -i(vrail_source)
@@ -400,10 +445,14 @@ def loop_at(env, name, load, levels):
 def main():
     try:
         env = environment()
-        log = run_ngspice(pump_deck(env["header"], env["netlist"], env["vdd"]), env["folder"], "pump")
-        env["rail_capacitance"] = read_echoed(log, ["rail_capacitance"])["rail_capacitance"]
+        log = run_ngspice(rail_deck(env["header"], env["netlist"], env["vdd"]), env["folder"], "rail")
+        rest = read_echoed(log, ["plate_high", "rail_capacitance"])
+        if rest["plate_high"] > 0.1:
+            raise StabilityError(f"a plate sits at {rest['plate_high']:.3g} V with its command held low")
+        env["rail_capacitance"] = rest["rail_capacitance"]
         if not 1e-12 < env["rail_capacitance"] < 1e-9:
             raise StabilityError(f"rail capacitance {env['rail_capacitance']:.4g} F is implausible")
+        run_ngspice(pump_deck(env["header"], env["netlist"], env["vdd"]), env["folder"], "pump")
         levels = pump_levels(env["folder"] / "pump.dat")
     except (SpiceError, measure.MeasurementError) as error:
         print(f"stability: {error}", file=sys.stderr)

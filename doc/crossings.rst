@@ -102,6 +102,10 @@ The first run on the fourth generator, one commit earlier, found two misses
 of the clock generator's function rows. At ss_1v62_m40_res_low S2 led the
 plates by 0.64 ns, and at ss_1v98_125 the last plate came 0.699 ns before S1
 turned on, both against 0.7 ns. Longer plate resistors and chain stages
-mended both (note on the clock generator timing on the extracted core). No
-row in CI runs at these crossings, so the case stands on the pending list as
-crossings-clkgen. The whole regulator was not run at these corners.
+mended both (note on the clock generator timing on the extracted core). The
+ss_1v98_125 crossing is now held in CI by four rows of our own that run the
+clock generator bench at ss_1v62_m40 with 1.98 V and 125 C. The resistor and
+capacitor models of ss_1v62_m40_res_low can only come from a corner of the
+configuration, which every row would then run at, so that case stands on the
+pending list as crossings-clkgen. The whole regulator was not run at these
+corners.

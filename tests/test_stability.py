@@ -250,3 +250,13 @@ def test_bracket_with_a_dip_above_the_operating_point_fails():
     currents = (10e-6, 30e-6, 60e-6, 50e-6, 90e-6)
     with pytest.raises(stability.StabilityError, match="does not rise"):
         stability.bracket(tuple(range(5)), currents, 20e-6)
+
+
+# RAIL CAPACITANCE
+
+def test_rail_deck_holds_the_commands_at_rest():
+    deck = stability.rail_deck("header.spice", "netlist.spice", 1.8)
+    for line in ("vs1 xcore.s1 0 1.8", "vs2 xcore.s2 0 1.8", "vp1 xcore.p1 0 0", "vp2 xcore.p2 0 0"):
+        assert line in deck
+    assert "ac 1\n" in deck
+    assert "ac 1" not in stability.pump_deck("header.spice", "netlist.spice", 1.8)
