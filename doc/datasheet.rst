@@ -3,7 +3,7 @@ ragnegrail datasheet
 
 ragnegrail is a regulated -2.50 V rail for the SKY130 microcontroller. It delivers 10 to 100 uA into a 200 pF load from a 1.62 to 1.98 V supply over -40 to 125 C. A two-stage Dickson negative pump on cap_mim_m3_1, with its three nfet_g5v0d10v5 transfer switches in isolated p-wells, runs from a rail that a PMOS pass device sets. A PMOS-input Miller amplifier holds the tap of a res_xhigh_po divider from the 1.2 V reference at ground, and a clocked comparator skips pump cycles below -2.63 V.
 
-This file is written by ``make datasheet`` (scripts/datasheet.py) from the ``signoff run`` of both configurations at commit 34ccc8f, the load sweep (doc/sweep-load.rst) and the model bench of that run. Figures marked extracted come from the drawn pump core as extracted, inside a regulator whose other blocks are schematics with estimated wire loads.
+This file is written by ``make datasheet`` (scripts/datasheet.py) from the ``signoff run`` of both configurations at commit ed3cbe7, the load sweep (doc/sweep-load.rst) and the model bench of that run. Figures marked extracted come from the drawn pump core as extracted, inside a regulator whose other blocks are schematics with estimated wire loads.
 
 Pins
 ----
@@ -185,14 +185,14 @@ Every row of the sign-off, with its limit and its worst figure over the corners 
    * - phase_margin_10u
      - Loop phase margin at 10 uA, averaged pump
      - at least 55 deg
-     - 78.275 deg
+     - 84.761 deg
      - ss_1v62_m40
      - extracted core, other blocks schematic
      - met
    * - phase_margin_100u
      - Loop phase margin at 100 uA, averaged pump
      - at least 55 deg
-     - 66.053 deg
+     - 74.141 deg
      - ss_1v62_m40
      - extracted core, other blocks schematic
      - met
@@ -420,6 +420,34 @@ Every row of the sign-off, with its limit and its worst figure over the corners 
      - ss_1v62_m40 vdd=1.98
      - extracted core, other blocks schematic
      - missed
+   * - clkgen_s1_before_plates_slow_hot
+     - S1 rising (MT1, MT3 off) to the first plate edge of phase 1 to 2, ss at 125 C and 1.98 V
+     - at least 0.7 ns
+     - 0.85473 ns
+     - ss_1v62_m40 temp=125 vdd=1.98
+     - extracted core, other blocks schematic
+     - met
+   * - clkgen_plates_before_s2_slow_hot
+     - Last plate edge of phase 1 to 2 to S2 falling (MT2 on), ss at 125 C and 1.98 V
+     - at least 0.7 ns
+     - 0.96726 ns
+     - ss_1v62_m40 temp=125 vdd=1.98
+     - extracted core, other blocks schematic
+     - met
+   * - clkgen_s2_before_plates_slow_hot
+     - S2 rising (MT2 off) to the first plate edge of phase 2 to 1, ss at 125 C and 1.98 V
+     - at least 0.7 ns
+     - 0.82386 ns
+     - ss_1v62_m40 temp=125 vdd=1.98
+     - extracted core, other blocks schematic
+     - met
+   * - clkgen_plates_before_s1_slow_hot
+     - Last plate edge of phase 2 to 1 to S1 falling (MT1, MT3 on), ss at 125 C and 1.98 V
+     - at least 0.7 ns
+     - 0.77838 ns
+     - ss_1v62_m40 temp=125 vdd=1.98
+     - extracted core, other blocks schematic
+     - met
    * - model_vout
      - Model's output at 100 uA
      - at least -2.575, at most -2.425 V

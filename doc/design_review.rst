@@ -335,8 +335,10 @@ named in the notes that each case cites.
        stops if a plate is not low. A plate held high with its switches on
        counts C1 or C2 as a rail capacitor, while in operation the flying
        capacitor takes its charge once a period, which the fitted two-port
-       already holds as conductance. The rail reads 34.6, 30.8 and 38.5 pF
-       at tt, ss_1v62_m40 and ff_1v98_125. With the 78.8 pF of a plate held
+       already holds as conductance. In the clean-clone run of ed3cbe7 the
+       rail reads 34.6, 30.8 and 38.5 pF at tt, ss_1v62_m40 and
+       ff_1v98_125, and the margins at ss_1v62_m40 are 84.8 and 74.1
+       degrees. With the 78.8 pF of a plate held
        high the margins at ss_1v62_m40 would be 78.3 and 66.1 degrees, which
        also meet the rows.
      - Rows phase_margin_10u and phase_margin_100u.

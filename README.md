@@ -36,7 +36,7 @@ The core is drawn, and every bench runs the netlist extracted from its layout, w
 
 ## Results
 
-The figures below come from one clean-clone run of .ci/run with an empty HOME (the whole `signoff run` on both configurations) of commit 34ccc8f. It ended SIGNOFF OPEN on signoff/ragnegrail.toml and SIGNOFF PASS on signoff/ragnegrail_core.toml, with exit 0. Every bench that holds the pump core ran the netlist extracted from its layout, so a figure marked "extracted" comes from the drawn core inside the regulator, whose other blocks are schematics with estimated wire loads. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
+The figures below come from one clean-clone run of .ci/run with an empty HOME (the whole `signoff run` on both configurations) of commit ed3cbe7. It ended SIGNOFF OPEN on signoff/ragnegrail.toml and SIGNOFF PASS on signoff/ragnegrail_core.toml, with exit 0. Every bench that holds the pump core ran the netlist extracted from its layout, so a figure marked "extracted" comes from the drawn core inside the regulator, whose other blocks are schematics with estimated wire loads. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -56,8 +56,8 @@ The figures below come from one clean-clone run of .ci/run with an empty HOME (t
 | vrating (own) | 100 % | 108.3 to 119.8 % | ss_1v62_m40, 1.98 V, no load | extracted | open |
 | noload_current | 300 uA | 136 uA | tt | extracted | met |
 | pump_headroom | -2.5 V | -2.861 V | ss_1v62_m40, 100 uA | extracted | met |
-| phase_margin_10u | 55 deg | 78.3 deg | ss_1v62_m40 | extracted, averaged | met |
-| phase_margin_100u | 55 deg | 66.1 deg | ss_1v62_m40 | extracted, averaged | met |
+| phase_margin_10u | 55 deg | 84.8 deg | ss_1v62_m40 | extracted, averaged | met |
+| phase_margin_100u | 55 deg | 74.1 deg | ss_1v62_m40 | extracted, averaged | met |
 | vout_drift (own) | 5 mV | 1.21 mV | ss_1v62_m40, 100 uA | extracted | met |
 | vneg_before_enable (own) | 0.3 V | 0.0004 V | ff_1v98_125 | extracted | met |
 | skipping_ended (own) | 0.02 | 0.0002 | ff_1v98_125, 10 uA | extracted | met |
@@ -66,6 +66,7 @@ The figures below come from one clean-clone run of .ci/run with an empty HOME (t
 | skip_trip_mismatch (own) | -2.70 to -2.585 V | -2.605 to -2.680 V | tt, 8 samples | schematic | met |
 | clkgen dead time (own) | 1.5 to 4 ns | 2.50 to 3.68 ns | ff_1v98_125, ss_1v62_m40 | extracted | met |
 | clkgen switch and plate edge order (own, four rows) | 0.7 ns | 0.769 ns | ff_1v98_125, S2 before the plates | extracted | met |
+| clkgen edge order at the slow and hot crossing (own, four rows) | 0.7 ns | 0.778 ns | ss_1v62_m40 at 1.98 V and 125 C, last plate before S1 | extracted | met |
 | clkgen pulses and runts (own, three rows) | 20 ns, 0 | 21.0 ns, 0 | ss_1v62_m40 | extracted | met |
 | clkgen_overshoot_high, _low (own) | 10 mV | 172.1 mV, 93.8 mV | ss_1v62_m40, 1.98 V | extracted | open |
 | ragnegrail_core: drc, lvs, pex, pump_headroom, fault | | pass | every corner | extracted | met |
@@ -79,7 +80,7 @@ The figures below come from one clean-clone run of .ci/run with an empty HOME (t
 | setup_slack_slow, hold_slack_slow | 0 ns | 3.776 ns, 0.6135 ns | ss_n40C_1v60, 5 % derate | routed control logic | met |
 | setup_slack_fast, hold_slack_fast | 0 ns | 4.6277 ns, 0.1462 ns | ff_n40C_1v95, 5 % derate | routed control logic | met |
 
-The stability bench fits the pump's two-port to a transient of the extracted core and closes the small-signal loop with that averaged model ("extracted, averaged"). Its rail capacitance comes from an .ac at rest, where the clock generator's latches may settle either way. At ss_1v62_m40 that run read 78.8 pF where the run of commit 091a6e6 read 30.8 pF, so the phase margins there fell from 84.8 and 74.1 degrees (design review case D4). The trip bench holds the divider and the comparator without the core, so its figures come from the schematic alone.
+The stability bench fits the pump's two-port to a transient of the extracted core and closes the small-signal loop with that averaged model ("extracted, averaged"). Its rail capacitance comes from an .ac of the core with its commands held at rest by sources, both plates low and every switch off: 34.6, 30.8 and 38.5 pF at tt, ss_1v62_m40 and ff_1v98_125. Before, the .ac ran at an operating point where the clock generator's latches could leave a plate high, and one such run read 78.8 pF at ss_1v62_m40 with margins of 78.3 and 66.1 degrees (design review case D4). The trip bench holds the divider and the comparator without the core, so its figures come from the schematic alone.
 
 The model (doc/notes/model.md) takes its parameters from block runs at the corner. The agreement bench runs it beside the whole regulator at 100 uA, whose output it matches within 0.39, 2.09 and 0.92 mV at tt, ss_1v62_m40 and ff_1v98_125. doc/datasheet.rst, written by `make datasheet` from the same run, puts the model's ripple, efficiency and noise estimate beside the transistors' and plots both against load. The control logic's bench, reset test and flow are described in doc/notes/ctrl-flow.md and run from the RTL.
 
@@ -113,25 +114,25 @@ The project needs `signoff`, the team's sign-off command. `make test` runs `sign
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs eight at a time on this machine's eight cores. The whole clean-clone .ci/run of commit 34ccc8f took 99.9 CPU-minutes (user and system time of the run and its children) and 14.5 minutes of wall time, with pytest, layout, DRC, LVS, extraction, the control logic's flow and the four planted faults included and nothing else on the machine. The budget is 120 CPU-minutes.
+Each ngspice run uses one thread, and signoff runs eight at a time on this machine's eight cores. The whole clean-clone .ci/run of commit ed3cbe7 took 98.2 CPU-minutes (user and system time of the run and its children) and 14.2 minutes of wall time, with pytest, layout, DRC, LVS, extraction, the control logic's flow and the four planted faults included and nothing else on the machine. The budget is 120 CPU-minutes.
 
 signoff's run folders do not show a run's own CPU time. Each run is single-threaded and had a core of its own, so the table gives each run's wall time in that CI run, from the first to the last file of its folder, as its CPU time under CI's load. For the command benches the span starts when signoff writes the run's netlist, just before the command starts.
 
 | Bench | Runs in CI | CPU per run, mean | Longest run |
 | --- | --- | --- | --- |
-| regulation | 29 | 1.92 min | 2.07 min |
-| loadstep | 3 | 2.48 min | 2.53 min |
-| supply | 1 | 2.20 min | 2.20 min |
-| stability | 3 | 1.50 min | 1.52 min |
-| agreement | 3 | 1.99 min | 2.06 min |
-| trip | 3, and 8 samples | 0.67 min | 0.69 min |
-| clkgen | 6 | 0.72 min | 0.74 min |
-| core | 3, and 3 more for the planted fault | 0.65 min | 0.66 min |
-| model | 3, 30 samples, and 3 more for the planted fault | 0.12 min | 0.15 min |
-| ctrl | 1, and 1 more for the planted fault | 0.15 min | 0.15 min |
-| flow | 1 | 1.16 min | 1.16 min |
+| regulation | 29 | 1.89 min | 2.08 min |
+| loadstep | 3 | 2.52 min | 2.53 min |
+| supply | 1 | 2.05 min | 2.05 min |
+| stability | 3 | 1.43 min | 1.44 min |
+| agreement | 3 | 1.83 min | 1.86 min |
+| trip | 3, and 8 samples | 0.63 min | 0.66 min |
+| clkgen | 7 | 0.70 min | 0.71 min |
+| core | 3, and 3 more for the planted fault | 0.63 min | 0.65 min |
+| model | 3, 30 samples, and 3 more for the planted fault | 0.11 min | 0.12 min |
+| ctrl | 1, and 1 more for the planted fault | 0.14 min | 0.14 min |
+| flow | 1 | 1.09 min | 1.09 min |
 
-A regulation run at tt and 100 uA took 2.01 minutes, within its budget of 2.5. The run of commit ff4d4f5 took 130.7 CPU-minutes and its regulation run at tt 2.73. Two changes brought the cost down (note on the transient step). The regulation and load-step decks select the KLU solver, and the extracted core has its parallel fingers and capacitor units merged into one instance each. Both left the figures of a regulation run at tt unchanged within 0.01 mV. A looser charge tolerance was tried as well and taken out, because it broke the light-load rows at ff_1v98_125.
+A regulation run at tt and 100 uA took 1.85 minutes, within its budget of 2.5. The run of commit ff4d4f5 took 130.7 CPU-minutes and its regulation run at tt 2.73. Two changes brought the cost down (note on the transient step). The regulation and load-step decks select the KLU solver, and the extracted core has its parallel fingers and capacitor units merged into one instance each. Both left the figures of a regulation run at tt unchanged within 0.01 mV. A looser charge tolerance was tried as well and taken out, because it broke the light-load rows at ff_1v98_125.
 
 ## Documents
 

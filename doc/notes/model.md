@@ -35,7 +35,7 @@ The switch and driver runs take copies of the core's own transistors from the ne
 
 ## Figures
 
-The clean-clone CI run of commit 34ccc8f gave these figures from its model and agreement benches, on the extracted core with no mismatch.
+The clean-clone CI run of commit ed3cbe7 gave these figures from its model and agreement benches, on the extracted core with no mismatch.
 
 | Figure | tt | ss_1v62_m40 | ff_1v98_125 |
 | --- | --- | --- | --- |
@@ -61,7 +61,7 @@ The kit's poly resistors make no thermal noise in .noise, because their body is 
 
 ## Planted fault
 
-tests/faults/divider_unit_in_top_string.patch moves one unit of the divider's bottom string into its top string. In the fault check of the clean-clone CI run of commit 34ccc8f, the model then regulates at -2.207 to -2.220 V over the three corners, and the fault fails the row model_vout of our own.
+tests/faults/divider_unit_in_top_string.patch moves one unit of the divider's bottom string into its top string. In the fault check of the clean-clone CI run of commit ed3cbe7, the model then regulates at -2.207 to -2.220 V over the three corners, and the fault fails the row model_vout of our own.
 
 ## Failures met
 
