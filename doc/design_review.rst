@@ -338,7 +338,6 @@ named in the notes that each case cites.
        already holds as conductance. In the clean-clone run of ed3cbe7 the
        rail reads 34.6, 30.8 and 38.5 pF at tt, ss_1v62_m40 and
        ff_1v98_125, and the margins at ss_1v62_m40 are 84.8 and 74.1
-       degrees. With the 78.8 pF of a plate held
-       high the margins at ss_1v62_m40 would be 78.3 and 66.1 degrees, which
-       also meet the rows.
+       degrees. The run of ed515e0, with the 78.8 pF of a plate left high,
+       gave 78.3 and 66.1 degrees there, which also meet the rows.
      - Rows phase_margin_10u and phase_margin_100u.
