@@ -271,9 +271,12 @@ below names the run that covers it now.
        drives the boost. It cost about 0.4 us of start-up.
      - moderate
      - Not fixed. The boost takes SKIP straight from the comparator, so
-       masking SKIP in the control logic alone would not reach it. Gating
-       the boost until the comparator's bias is up changes the amplifier
-       and the control logic together, and is not done.
+       masking SKIP in the control logic alone would not reach it. One
+       attempt held SKIP low for a fixed 1.4 to 1.5 us after enable inside
+       the comparator. Without the false skip the pump crossed the trip
+       point at 1.18 us at ss_1v62_m40 with no load and 1.98 V, before the
+       hold ended, and VNEG reached -3.12 V. It was not kept (note on the
+       skip reported after enable).
      - Listed in signoff/pending.
 
 Cases met when the core was drawn
