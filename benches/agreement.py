@@ -19,6 +19,7 @@ import ragnegrail_model as model  # noqa: E402
 
 REGULATION_DECK = ROOT / "benches" / "regulation.sp"
 CONTROL_IMAGE = ROOT / "build" / "ctrl" / "ragnegrail_ctrl.vvp"
+CONTROL_IMAGE_NAMED = "$ROOT/build/ctrl/ragnegrail_ctrl.vvp"
 LOAD = "100u"
 WINDOW = ("6u", "7u")
 
@@ -48,12 +49,11 @@ def own_cells():
     top = [line for line in (ROOT / "spice" / "ragnegrail.sp").read_text().splitlines()
            if not line.startswith(".include")]
     logic = (ROOT / "spice" / "ragnegrail_ctrl_cosim.sp").read_text()
-    if "$ROOT/" not in logic:
-        raise AgreementError("the control logic's cell no longer names its image under $ROOT")
+    if CONTROL_IMAGE_NAMED not in logic:
+        raise AgreementError(f"the control logic's cell no longer names its image as {CONTROL_IMAGE_NAMED}")
     if not CONTROL_IMAGE.is_file():
         raise AgreementError(f"{CONTROL_IMAGE} is missing; run make ctrl-vvp")
-    image = str(CONTROL_IMAGE)
-    return logic.replace("$ROOT/build/ctrl/ragnegrail_ctrl.vvp", image) + "\n" + "\n".join(top)
+    return logic.replace(CONTROL_IMAGE_NAMED, str(CONTROL_IMAGE)) + "\n" + "\n".join(top)
 
 
 def transistor_deck(env, text):

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import sys
@@ -33,25 +34,25 @@ def pump_from(core, switches, transient, vdd):
     rail current beyond the pumped charge as the bottom plates' alone.
     """
     rails, gates, resistance = switches
-    frequency = 1 / blocks.CLOCK_PERIOD
-    bottom_plate = tuple(b / c for b, c in zip(core["bottom_plate"], core["flying"]))
-    bottom_plates_at_1v = frequency * sum(ratio * c for ratio, c in zip(bottom_plate, core["flying"]))
-    return model.Pump(
-        frequency=frequency,
+    pump = model.Pump(
+        frequency=1 / blocks.CLOCK_PERIOD,
         flying=core["flying"],
         swing_ratio=core["swing_ratio"],
-        bottom_plate=bottom_plate,
+        bottom_plate=tuple(b / c for b, c in zip(core["bottom_plate"], core["flying"])),
         switch_gate=gates,
         switch=tuple(resistance[name] for name in ("mt1", "mt2", "mt3")),
         driver_rail=rails,
         driver_up=(resistance["plate1_up"], resistance["plate2_up"]),
         driver_down=(resistance["plate1_down"], resistance["plate2_down"]),
         duty=transient["duty"] if transient else (0.5, 0.5),
-        self_rail=transient["self_rail"] if transient else bottom_plates_at_1v,
+        self_rail=transient["self_rail"] if transient else 0.0,
         self_rail_at=transient["rail"] if transient else 1.0,
         core_supply=transient["core_supply"] if transient else 0.0,
         supply_at=vdd,
     )
+    if transient:
+        return pump
+    return dataclasses.replace(pump, self_rail=model.bottom_plate_current(pump, pump.self_rail_at))
 
 
 def ideal_amplifier(vdd):
@@ -107,8 +108,8 @@ def build(env):
     if blocks.poly_noise_missing(noise_ratio):
         top, bottom = model.divider_strings(divider)
         shadows = [("divider_top", "xdivider.top", "tap", top), ("divider_bottom", "tap", "vneg", bottom)]
-        shadows += [(name, blocks.amplifier_net(first, amplifier_ports), blocks.amplifier_net(second, amplifier_ports),
-                     resistance) for name, (first, second, resistance) in resistors.items()]
+        shadows += [(name, blocks.amplifier_net(net_a, amplifier_ports), blocks.amplifier_net(net_b, amplifier_ports),
+                     resistance) for name, (net_a, net_b, resistance) in resistors.items()]
     return regulator, {"core": core, "transient": transient, "tap_noise_ratio": noise_ratio, "shadows": shadows}
 
 

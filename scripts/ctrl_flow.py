@@ -171,20 +171,25 @@ def flow_environment():
     return Path(flow_home), environment
 
 
+def run_logged(command, environment, log, minutes, task):
+    """A tool run with its output in log, failing on a time-out or a non-zero exit."""
+    with open(log, "w") as out:
+        try:
+            done = subprocess.run(command, cwd=WORK, env=environment, stdout=out,
+                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise FlowError(f"{task} timed out after {minutes} minutes, see {log}") from None
+    if done.returncode != 0:
+        raise FlowError(f"{task} failed with exit {done.returncode}, see {log}")
+    return log.read_text(errors="replace")
+
+
 def flow_make(flow_home, environment, targets, log, cores):
     command = [
         "make", "-f", str(flow_home / "Makefile"),
         f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", f"NUM_CORES={cores}", *targets,
     ]
-    with open(log, "w") as out:
-        try:
-            done = subprocess.run(command, cwd=WORK, env=environment, stdout=out,
-                                  stderr=subprocess.STDOUT, timeout=FLOW_MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"flow timed out after {FLOW_MINUTES} minutes, see {log}") from None
-    if done.returncode != 0:
-        raise FlowError(f"flow failed with exit {done.returncode}, see {log}")
-    return log.read_text(errors="replace")
+    return run_logged(command, environment, log, FLOW_MINUTES, "flow")
 
 
 def flow_variables(flow_home, environment, names):
@@ -216,15 +221,8 @@ def corner_timing(environment, corner, liberty, results, reports):
     )
     command = [environment["OPENROAD_EXE"], "-no_init", "-no_splash", "-threads", "1",
                "-exit", str(CORNER_TCL)]
-    with open(log, "w") as out:
-        try:
-            done = subprocess.run(command, cwd=WORK, env=environment, stdout=out,
-                                  stderr=subprocess.STDOUT, timeout=CORNER_MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"timing at {corner} timed out, see {log}") from None
-    if done.returncode != 0:
-        raise FlowError(f"timing at {corner} failed with exit {done.returncode}, see {log}")
-    errors = re.findall(r"^(?:\[ERROR|Error:).*$", log.read_text(errors="replace"), re.M)
+    text = run_logged(command, environment, log, CORNER_MINUTES, f"timing at {corner}")
+    errors = re.findall(r"^(?:\[ERROR|Error:).*$", text, re.M)
     if errors:
         raise FlowError(f"timing at {corner}: {errors[0]}")
 
