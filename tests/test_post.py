@@ -131,7 +131,7 @@ def test_regulation_without_its_file_fails(tmp_path):
 STEP = 3.01e-6  # 10 % point of the 100 ns ramp that starts at 3 us
 
 
-def loadstep_run(stop=6e-6, high=100e-6, deviation=None, tau=0.2e-6, droop=0.15):
+def loadstep_run(stop=9.5e-6, high=100e-6, deviation=None, tau=0.2e-6, droop=0.15):
     time = grid(stop)
     load = -np.interp(time, [0, 3e-6, 3.1e-6, 1], [10e-6, 10e-6, high, high])
     since = np.clip(time - STEP, 0, None)
@@ -194,6 +194,44 @@ def test_loadstep_flat_before_step_has_no_drift(tmp_path):
     assert figures["prestep_drift_mv"] == pytest.approx(0, abs=0.2)
 
 
+def ramp_at_end(slope):
+    def deviation(time):
+        return slope * np.clip(time - 8.5e-6, 0, None)
+    return deviation
+
+
+@pytest.mark.parametrize("slope", [2e3, -0.5e3])
+def test_loadstep_final_drift(tmp_path, slope):
+    # a ramp over the last microsecond moves the second half's average by slope x 0.5 us
+    write_wrdata(tmp_path / "loadstep.dat", loadstep_run(deviation=ramp_at_end(slope)))
+    result, figures = run_post("post_loadstep.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["final_drift_mv"] == pytest.approx(abs(slope) * 0.5e-6 * 1e3, rel=0.02)
+
+
+def test_loadstep_settled_end_has_no_final_drift(tmp_path):
+    write_wrdata(tmp_path / "loadstep.dat", loadstep_run())
+    result, figures = run_post("post_loadstep.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["final_drift_mv"] == pytest.approx(0, abs=1e-3)
+
+
+def test_loadstep_final_value_is_the_settled_state(tmp_path):
+    # a 1 us tail from 0.22 V crosses into the 1 % band of the settled value 2.19 us after the step
+    def tail(time):
+        since = np.clip(time - STEP, 0, None)
+        return 0.2217 * np.exp(-since / 1e-6) * (time >= STEP)
+    write_wrdata(tmp_path / "loadstep.dat", loadstep_run(deviation=tail))
+    result, figures = run_post("post_loadstep.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    # the last microsecond still holds 0.55 mV of the tail, which moves both final and band
+    residual = 0.2217 * (math.exp(-(8.5e-6 - STEP) / 1e-6) - math.exp(-(9.5e-6 - STEP) / 1e-6))
+    band = 0.01 * (2.5 - residual)
+    expected = 1e-6 * math.log(0.2217 * lag(1e-6) / (band + residual))
+    assert expected == pytest.approx(2.186e-6, rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(expected * 1e6, abs=2e-3)
+
+
 def test_loadstep_figures_called_directly(tmp_path):
     path = tmp_path / "loadstep.dat"
     write_wrdata(path, loadstep_run(deviation=droop_then_overshoot))
@@ -205,7 +243,7 @@ def test_loadstep_figures_called_directly(tmp_path):
 @pytest.mark.parametrize("columns, message", [
     (drop_column(loadstep_run(), "i(vload)"), "lacks column i\\(vload\\)"),
     (loadstep_run(high=70e-6), "load after the step"),
-    (loadstep_run(stop=4.3e-6), "less than 1.5 us after the step"),
+    (loadstep_run(stop=8.9e-6), "less than 6 us after the step"),
     (loadstep_run(stop=3.5e-6), "too close to an end"),
     (with_nan(loadstep_run()), "NaN"),
 ])
