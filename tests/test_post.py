@@ -52,12 +52,15 @@ def run_post(script, folder):
 
 # REGULATION
 
-def regulation_run(stop=7.5e-6, slope=4e3, tau=0.4e-6, rise=0.2e-6, fall=7.0e-6):
-    """Start-up from enable with a ramp from 5 us on and clock ripple."""
+WINDOW_START, WINDOW_STOP = post_regulation.WINDOW
+
+
+def regulation_run(stop=WINDOW_STOP + 0.5e-6, slope=4e3, tau=0.4e-6, rise=0.2e-6, fall=WINDOW_STOP):
+    """Start-up from enable with a ramp from a microsecond before the window on and clock ripple."""
     time = grid(stop)
     enable = np.interp(time, [0, rise, rise + 1e-9, fall, fall + 1e-9, 1], [0, 0, 1.8, 1.8, 0, 0])
     since = np.clip(time - (rise + 0.5e-9), 0, None)
-    vneg = (-2.5 * (1 - np.exp(-since / tau)) + slope * np.clip(time - 5e-6, 0, None)
+    vneg = (-2.5 * (1 - np.exp(-since / tau)) + slope * np.clip(time - (WINDOW_START - 1e-6), 0, None)
             + clock_ripple(time, 0.05))
     return {"time": time, "v(vneg)": vneg, "v(en)": enable}
 
@@ -91,6 +94,11 @@ def test_regulation_figures_called_directly(tmp_path):
     assert values["startup_us"] == pytest.approx(expected_startup(-8e3) * 1e6, abs=1e-3)
 
 
+def test_regulation_window_is_late_enough():
+    # start-up is timed against the window, which must lie well after the slowest start-up
+    assert WINDOW_START >= 7e-6 and WINDOW_STOP - WINDOW_START == pytest.approx(1e-6)
+
+
 def drop_column(columns, name):
     return {key: value for key, value in columns.items() if key != name}
 
@@ -105,11 +113,11 @@ def with_nan(columns):
 
 @pytest.mark.parametrize("columns, message", [
     (drop_column(regulation_run(), "v(en)"), "lacks column v\\(en\\)"),
-    (regulation_run(rise=6.5e-6), "not before the window"),
-    (regulation_run(fall=6.5e-6), "enable falls"),
-    (regulation_run(stop=6.8e-6), "outside the run"),
+    (regulation_run(rise=WINDOW_START + 0.5e-6), "not before the window"),
+    (regulation_run(fall=WINDOW_STOP - 0.5e-6), "enable falls"),
+    (regulation_run(stop=WINDOW_STOP - 0.2e-6), "outside the run"),
     (with_nan(regulation_run()), "NaN"),
-    (regulation_run(tau=3e-6), "outside the band at the end"),
+    (regulation_run(slope=1.2e5), "outside the band at the end"),
 ])
 def test_regulation_bad_run_fails(tmp_path, columns, message):
     write_wrdata(tmp_path / "regulation.dat", columns)
