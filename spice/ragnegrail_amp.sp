@@ -15,7 +15,11 @@ xrefsw RTOP ENB VREF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 xrbias RTOP NB VSS sky130_fd_pr__res_xhigh_po_0p35 l=180  ; about 1.2 Mohm, 0.5 uA at tt
 xbiasdiode NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbiasmirror PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbiasdiode PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PB starts at VDD, and at ss and -40 C only the mirror's 0.25 uA pulls it
+* down by the 1.15 V of its working VSG. Every PMOS on PB is short to keep the
+* node light, so PB reaches its working level about 1.1 us after the enable
+* edge there. Until then the amplifier has no tail and no second-stage load.
+xpbiasdiode PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BIAS OFF WHILE DISABLED
 xnboff NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -32,7 +36,7 @@ xkoff K ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 xpreset X EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * FIRST STAGE
-xtail S PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 0.5 uA, 1:1 with the PMOS diode
+xtail S PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 0.5 uA, 1:1 with the PMOS diode
 * Thick-oxide pair because TAP reaches -0.81 V while VDD is 1.98 V. Bodies on
 * the common source to keep the sources low enough for 1.62 V and cold.
 * 20 x 4 um each for an offset sigma near 1 mV.
@@ -47,31 +51,33 @@ xloadmirror X D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58
 * and the systematic offset stays small. Short and narrow to keep X light.
 xsecond OUT X SS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsecondsw SS EN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  ; wide enough to add no degeneration
-xsecondload OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 3 uA, small so PB comes up fast at enable
+xsecondload OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 3 uA
 
 * MILLER RC
-xrzero OUT NZ VSS sky130_fd_pr__res_xhigh_po_0p35 l=120  ; about 690 kohm, crossover near 1.3 MHz at 100 uA and 600 kHz at 10 uA
-xcmiller NZ X sky130_fd_pr__cap_mim_m3_1 w=25 l=25  ; 1.3 pF, integral corner near 180 kHz
+xrzero OUT NZ VSS sky130_fd_pr__res_xhigh_po_0p35 l=120  ; about 690 kohm, crossover near 1.5 MHz at 100 uA and 770 kHz at 10 uA
+xcmiller NZ X sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7  ; 0.65 pF, integral corner near 350 kHz
 
 * PASS CURRENT LIMIT
 * A replica of the pass device at its own channel length, 1/95 of its width,
-* compares against a 32 uA mirror and pulls X down once the pass current
+* compares against a 48 uA mirror and pulls X down once the pass current
 * passes about three times its 100 uA working value. The replica sits in
 * saturation while the pass device is near triode, so the real trip point lies
-* lower. At 25 uA the start-up at ss_1v62_m40 and 100 uA took 5.2 to 6.2 us
-* with the present Miller resistor. The mirror draws only what the replica
-* passes.
+* lower. It holds the gate through the start-up ramp at ss_1v62_m40, where the
+* mirror is weakest, and 48 uA leaves that ramp near full rail. The mirror
+* draws only what the replica passes.
 xsense K OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlimitref K NB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; 64 times the bias diode
+xlimitref K NB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; 96 times the bias diode
 xlimit X K VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SKIP BOOST
-* While the comparator skips, VNEG is beyond its trip point and the error at TAP
-* is far larger than the integrator was sized for, which would then crawl the
-* gate up at about 0.1 V/us for microseconds. A 1 uA pull on X for each skipped
-* cycle lifts the gate by about 40 mV a cycle on its own instead.
+* While the comparator skips, VNEG is beyond its trip point and the gate must
+* rise towards cut-off. A 0.25 uA pull on X lifts the gate by about 0.2 V
+* through the Miller resistor while SKIP is high and leaves it about 25 mV
+* higher for each skipped cycle (tt, pump as its averaged two-port). A stronger
+* pull winds the gate past its working point while the pump skips, and the
+* rail then sags once skipping ends.
 xboostsw XB SKIP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xboost X NB XB VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1 uA, twice the bias diode
+xboost X NB XB VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 0.25 uA, half the bias diode
 
 * RAIL SINK
 * The pump is an actively switched converter that runs backwards once VNEG is
@@ -82,7 +88,7 @@ xboost X NB XB VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 * the pass device is subtracted from a 0.5 uA reference, and the difference is
 * mirrored 80 times onto the rail. The replica itself draws 1/95 of the pass
 * current, about 3.5 uA at 100 uA of load.
-xsinkref SA PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 0.5 uA, 1:1 with the PMOS diode
+xsinkref SA PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 0.5 uA, 1:1 with the PMOS diode
 xsinkreplica SR OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 1/95 of the pass device
 xsinkrdiode SR SR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkrmirror SA SR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
