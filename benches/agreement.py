@@ -21,7 +21,7 @@ REGULATION_DECK = ROOT / "benches" / "regulation.sp"
 CONTROL_IMAGE = ROOT / "build" / "ctrl" / "ragnegrail_ctrl.vvp"
 CONTROL_IMAGE_NAMED = "$ROOT/build/ctrl/ragnegrail_ctrl.vvp"
 LOAD = "100u"
-WINDOW = ("6u", "7u")
+WINDOW = ("7u", "8u")
 
 
 class AgreementError(RuntimeError):
