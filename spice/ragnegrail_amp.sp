@@ -72,7 +72,7 @@ xlimit X K VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 * SKIP BOOST
 * While the comparator skips, VNEG is beyond its trip point and the gate must
 * rise towards cut-off. A 0.25 uA pull on X lifts the gate by about 0.2 V
-* through the Miller resistor while SKIP is high and leaves it about 25 mV
+* through the Miller resistor while SKIP is high and leaves it about 23 mV
 * higher for each skipped cycle (tt, pump as its averaged two-port). A stronger
 * pull winds the gate past its working point while the pump skips, and the
 * rail then sags once skipping ends.

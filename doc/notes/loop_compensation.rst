@@ -61,3 +61,6 @@ Miller capacitor far from its working charge, so the recovery is set by the
 first stage's 0.5 uA tail current and not by the loop. That case needs the
 pump fix or a clamp on the amplifier output before any compensation can meet
 the settling row.
+
+The Miller resistor and capacitor have since moved to about 690 kohm and
+0.65 pF (notes on the light-load start-up and on the load-step recovery).

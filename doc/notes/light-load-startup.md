@@ -44,3 +44,5 @@ Figures are from single `signoff sim` regulation runs on the schematic, window 6
 | Sink, boost, clamp, 690 kohm Miller resistor, 32 uA limit (kept) | -2.493 V, drift 1.3 mV | -2.499 V, drift 1.0 mV | -2.481 V, drift 4.7 mV |
 
 The kicks and the error window were taken out again.
+
+The skip boost, the limit's reference and the Miller capacitor have since changed for the load step and for start-up at 1.98 V (notes on the load-step recovery and on start-up at 1.98 V).

@@ -25,3 +25,5 @@ The limit needs more margin at this corner, for example a longer replica, and th
 ## Fix
 
 The amplifier changes for light load (rail sink, skip boost, gate clamp, a 690 kohm Miller resistor) took away most of the wind-up, but the point still failed until the limit's reference went from 25 to 32 uA. A single `signoff sim` of the regulation bench at ss_1v62_m40, 1.98 V and 100 uA (schematic) then gave -2.481 V in the 7 to 8 us window, a drift of 4.7 mV and 5.18 V of stress. The attempts are in the light-load start-up note.
+
+The same point later missed the start-up row, because the amplifier's PMOS bias came up late and the skip boost was too strong. The amplifier changed again for that, and the limit's reference is now 48 uA (note on start-up at 1.98 V).
