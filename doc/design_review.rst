@@ -321,10 +321,10 @@ named in the notes that each case cites.
        on, and at 100 uA the regulator starts in 5.47 us with 55 mV of
        ripple in the window.
      - moderate
-     - Not fixed. The clock generator's rows run at each corner's own
-       supply.
-     - No row. Recorded in the note on the clock generator timing on the
-       extracted core.
+     - The clock generator is not changed, and its rows run at each
+       corner's own supply. Start-up there is case E2.
+     - Row startup_1v98 for start-up. The edge order is recorded in the
+       note on the clock generator timing on the extracted core.
    * - D4
      - ss_1v62_m40, stability bench. The rail capacitance comes from an .ac
        at the operating point with RUN low, where the clock generator's
@@ -344,3 +344,33 @@ named in the notes that each case cites.
        degrees. The run of ed515e0, with the 78.8 pF of a plate left high,
        gave 78.3 and 66.1 degrees there, which also meet the rows.
      - Rows phase_margin_10u and phase_margin_100u.
+
+Cases met in later runs
+-----------------------
+
+Figures come from ``signoff sim`` runs on the extracted core, named in the
+notes that each case cites.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - ff_1v98_125 load step. Its final window lay on the recovery tail.
+       Settled, it took 2.40 us.
+     - serious
+     - The bench runs 8 us past the step. A 0.65 pF Miller capacitor gives
+       1.42 us.
+     - Rows settling, overshoots and loadstep_drift_after.
+   * - E2
+     - ss devices, 1.98 V, 100 uA. Late PMOS bias and a strong skip boost.
+       Start-up 5.84 us.
+     - serious
+     - Short PMOS bias mirrors, a 0.25 uA boost and a 48 uA limit give
+       3.64 us.
+     - Row startup_1v98.
