@@ -44,12 +44,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* STRESS PAIRS
-* The pairs come from the netlist that this run simulates, so an extracted core is covered
-* device by device under its own net names.
+* STRESS PAIRS AND P-WELL JUNCTIONS
+* The pairs and the junctions come from the netlist that this run simulates, so an extracted
+* core is covered device by device under its own net names.
 shell python3 $ROOT/scripts/stress_pairs.py --running stress --top xdut
+shell python3 $ROOT/scripts/pwell_bias.py --running pwell --top xdut
 source stress_nets.ngs
-save v(vneg) v(en) v(vdd) v(vref_source) i(vvdd) i(vvref) i(vsink) xdut.skip v(xdut.vrail) v(xdut.gate) $stress_nets
+source pwell_nets.ngs
+save v(vneg) v(en) v(vdd) v(vref_source) i(vvdd) i(vvref) i(vsink) xdut.skip v(xdut.vrail) v(xdut.gate) $stress_nets $pwell_nets
 tran 0.5n 7.3u
 
 * OUTPUT
@@ -78,6 +80,7 @@ echo "efficiency_pct = $&efficiency_pct"
 echo "skip_fraction = $&skip_fraction"
 
 source stress_pairs.ngs
+source pwell_bias.ngs
 wrdata regulation.dat v(vneg) v(en) v(xdut.vrail) v(xdut.gate) xdut.skip
 .endc
 

@@ -19,7 +19,7 @@ OUTPUT = os.path.join(ROOT, "doc", "datasheet.rst")
 PLOTS = os.path.join(ROOT, "doc", "datasheet")
 
 # Benches whose deck holds the drawn pump core, simulated as extracted
-EXTRACTED_BENCHES = {"regulation", "loadstep", "supply", "stability", "clkgen", "core", "agreement"}
+EXTRACTED_BENCHES = {"regulation", "loadstep", "supply", "stability", "clkgen", "core", "agreement", "powerup"}
 SOURCES = {"model": "model", "ctrl": "RTL simulation", "flow": "stock flow on the control logic"}
 
 PINS = (("VDD", "supply", "1.62 to 1.98 V", "all blocks, deep n-well"),

@@ -220,6 +220,21 @@ def enable_edge(time, enable):
     return first_crossing(time, enable, (low + high) / 2, rising=True)
 
 
+def ramp_end(time, supply, tolerance=1e-3):
+    """Last entry of a rising supply into its final value within the tolerance."""
+    time, supply = check_waveform(time, supply)
+    final = float(supply[-1])
+    check_final(final)
+    if abs(supply[0]) > abs(final) / 2:
+        raise MeasurementError(f"the supply starts at {supply[0]:.4g} V, not below half of {final:.4g} V")
+    band = tolerance * abs(final)
+    deviation = np.abs(supply - final)
+    last = np.nonzero(deviation > band)[0][-1]
+    a0, a1 = deviation[last], deviation[last + 1]
+    fraction = (a0 - band) / (a0 - a1)
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
 def load_step(time, load, low, high, tolerance=0.2, settle=0.5e-6, fraction=0.1):
     """Start of the last rising load step from about low to about high, in amperes.
 

@@ -59,6 +59,7 @@ def test_rows_are_found_by_their_description():
 
 def test_source_of_each_figure():
     assert datasheet.source("regulation.vout_v") == "extracted core, other blocks schematic"
+    assert datasheet.source("powerup.pwell_forward_v") == "extracted core, other blocks schematic"
     assert datasheet.source("trip.trip_vneg_v") == "schematic"
     assert datasheet.source("model.vout_v") == "model"
     assert datasheet.source("ctrl.failures") == "RTL simulation"

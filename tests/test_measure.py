@@ -204,6 +204,35 @@ def enable_wave(time, rise=0.2e-6, fall=7.0e-6, high=1.8):
                      [0, 0, high, high, 0, 0])
 
 
+def supply_wave(time, end=100e-9, final=1.8, start=0.0):
+    return np.interp(time, [0, end, 1], [start, final, final])
+
+
+@pytest.mark.parametrize("end, final", [(100e-9, 1.8), (200e-9, 1.62)])
+def test_ramp_end_is_where_the_supply_reaches_its_final_value(end, final):
+    # the 0.1 % band is entered 0.1 % of the ramp before its end
+    time = grid(1e-6)
+    assert measure.ramp_end(time, supply_wave(time, end, final)) == pytest.approx(0.999 * end, abs=1e-12)
+
+
+def test_ramp_end_takes_the_last_entry_after_a_dip():
+    time = grid(1e-6)
+    supply = supply_wave(time) - np.interp(time, [0, 300e-9, 310e-9, 320e-9, 1], [0, 0, 0.9, 0, 0])
+    # the supply climbs back from 0.9 V over 10 ns and is within 1.8 mV of 1.8 V 0.02 ns before 320 ns
+    assert measure.ramp_end(time, supply) == pytest.approx(319.98e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("supply, message", [
+    (lambda time: supply_wave(time, start=1.0), "not below half"),
+    (lambda time: np.full_like(time, 1.8), "not below half"),
+    (lambda time: supply_wave(time, final=0.0), "non-zero"),
+])
+def test_supply_without_a_ramp_fails(supply, message):
+    time = grid(1e-6)
+    with pytest.raises(MeasurementError, match=message):
+        measure.ramp_end(time, supply(time))
+
+
 def test_enable_edge_is_the_rising_midpoint():
     time = grid(7.5e-6)
     assert measure.enable_edge(time, enable_wave(time)) == pytest.approx(200.5e-9, abs=1e-12)

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import post_loadstep  # noqa: E402
+import post_powerup  # noqa: E402
 import post_regulation  # noqa: E402
 
 PERIOD = 50e-9
@@ -267,4 +268,79 @@ def test_loadstep_with_time_running_backwards_fails(tmp_path):
 
 def test_loadstep_without_its_file_fails(tmp_path):
     result, _ = run_post("post_loadstep.py", tmp_path)
+    assert result.returncode != 0 and "cannot read" in result.stderr
+
+
+# POWER-UP
+
+RAMP_END = 99.9e-9  # the supply is within 0.1 % of 1.8 V 0.1 ns before its 100 ns ramp ends
+
+
+def powerup_run(stop=5.1e-6, slope=4e3, tau=0.4e-6, on=0.4e-6, ramp=100e-9, final=-2.5):
+    """Supply ramp, output from rest from the given time on, a ramp over the final window and clock ripple."""
+    time = grid(stop)
+    vdd = np.interp(time, [0, ramp, 1], [0, 1.8, 1.8])
+    since = np.clip(time - on, 0, None)
+    vneg = (final * (1 - np.exp(-since / tau)) + slope * np.clip(time - (stop - 0.5e-6), 0, None)
+            + clock_ripple(time, 0.05) * (time >= on))
+    return {"time": time, "v(vneg)": vneg, "v(vdd)": vdd}
+
+
+def expected_powerup_startup(slope=4e3, tau=0.4e-6, on=0.4e-6):
+    # final is -2.5 V plus the ramp's average over the last half microsecond
+    final = -2.5 + slope * 0.25e-6
+    offset = final + 2.5
+    return on - RAMP_END + tau * math.log(2.5 * lag(tau) / (0.02 * abs(final) + offset))
+
+
+def test_powerup_startup_value():
+    assert expected_powerup_startup() == pytest.approx(1.8824e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("slope", [4e3, -8e3])
+def test_powerup_figures(tmp_path, slope):
+    # a 0.3 us start leaves no tail in the final window, whose drift is the ramp's alone
+    write_wrdata(tmp_path / "powerup.dat", powerup_run(slope=slope, tau=0.3e-6))
+    result, figures = run_post("post_powerup.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["startup_us"] == pytest.approx(expected_powerup_startup(slope, 0.3e-6) * 1e6, abs=1e-3)
+    assert figures["final_v"] == pytest.approx(-2.5 + slope * 0.25e-6, abs=1e-4)
+    assert figures["final_drift_mv"] == pytest.approx(abs(slope) * 0.25e-6 * 1e3, rel=0.02)
+    assert set(figures) == {"startup_us", "final_v", "final_drift_mv"}
+
+
+@pytest.mark.parametrize("ramp", [100e-9, 200e-9])
+def test_powerup_figures_called_directly(tmp_path, ramp):
+    path = tmp_path / "powerup.dat"
+    write_wrdata(path, powerup_run(ramp=ramp))
+    values = post_powerup.figures(path)
+    expected = expected_powerup_startup() + RAMP_END - 0.999 * ramp
+    assert values["startup_us"] == pytest.approx(expected * 1e6, abs=1e-3)
+
+
+@pytest.mark.parametrize("columns, message", [
+    (drop_column(powerup_run(), "v(vdd)"), "lacks column v\\(vdd\\)"),
+    (powerup_run(tau=3e-6), "outside the band at the end"),
+    (powerup_run(stop=0.5e-6), "before the end of the supply ramp"),
+    (with_nan(powerup_run()), "NaN"),
+])
+def test_powerup_bad_run_fails(tmp_path, columns, message):
+    write_wrdata(tmp_path / "powerup.dat", columns)
+    result, figures = run_post("post_powerup.py", tmp_path)
+    assert result.returncode != 0
+    assert re.search(message, result.stderr), result.stderr
+    assert figures == {}
+
+
+def test_powerup_with_a_supply_already_up_fails(tmp_path):
+    columns = powerup_run()
+    columns["v(vdd)"] = np.full_like(columns["time"], 1.8)
+    write_wrdata(tmp_path / "powerup.dat", columns)
+    result, figures = run_post("post_powerup.py", tmp_path)
+    assert result.returncode != 0 and "not below half" in result.stderr
+    assert figures == {}
+
+
+def test_powerup_without_its_file_fails(tmp_path):
+    result, _ = run_post("post_powerup.py", tmp_path)
     assert result.returncode != 0 and "cannot read" in result.stderr
