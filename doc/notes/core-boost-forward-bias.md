@@ -1,0 +1,109 @@
+# Forward bias in the switch stages' p-wells
+
+## Design
+
+Each transfer stage sits in its own p-well on its output-side node inside the deep n-well at VDD. Every n+ region in that well must stay at or above the well. One that falls below it is the emitter of a vertical NPN, with the p-well as base and the deep n-well as collector, and the kit's models carry the junction's diode current but not that collector current from VDD.
+
+| Well | Stage | n+ nodes other than the well itself |
+| --- | --- | --- |
+| N1 | 1 | ground (MT1's input side), MT1 gate |
+| N2 | 2 | N1 (MT2's input side), MT2 gate, stage 2 boost node |
+| VNEG | 3 | N2 (MT3's input side), MT3 gate, stage 3 boost node |
+
+The regulation and power-up benches print pwell_forward_v, the largest p-well minus node voltage of any of these junctions over the whole run, and the junction that sets it. scripts/pwell_bias.py lists the junctions from the netlist that the run simulates, so the extracted core is covered under its own net names. The rows pwell_forward, pwell_forward_1v98 and pwell_forward_powerup hold the figure to 0.5 V, where a silicon junction begins to conduct at 125 C.
+
+## Failure
+
+We ran the regulation bench at 100 uA and the power-up bench with `signoff sim` on the extracted core, before the change below. Every figure was set by a boost node.
+
+| Bench and point | pwell_forward_v | Set by |
+| --- | --- | --- |
+| regulation, tt | 1.105 V | stage 3 boost node |
+| regulation, ss_1v62_m40 | 1.120 V | stage 3 boost node |
+| regulation, ff_1v98_125 | 1.058 V | stage 3 boost node |
+| regulation, tt at 1.98 V | 1.176 V | stage 3 boost node |
+| regulation, ss devices at 1.98 V and -40 C | 1.258 V | stage 3 boost node |
+| power-up, tt | 0.951 V | stage 2 boost node |
+| power-up, ss_1v62_m40 | 0.958 V | stage 2 boost node |
+| power-up, ff_1v98_125 | 0.902 V | stage 2 boost node |
+
+A copy of the regulation deck that also wrote the junction voltages out, run on the same netlist, gave each junction at tt.
+
+| Junction | Largest forward bias | Time above 0.5 V |
+| --- | --- | --- |
+| ground in the N1 well | 0.867 V | 64 ns |
+| MT1 gate in the N1 well | 0.274 V | none |
+| N1 in the N2 well | 0.890 V | 84 ns |
+| stage 2 boost node in the N2 well | 0.878 V | 8 ns |
+| MT2 gate in the N2 well | 0.269 V | none |
+| N2 in the VNEG well | 0.862 V | 226 ns |
+| stage 3 boost node in the VNEG well | 1.105 V | 4 ns |
+| MT3 gate in the VNEG well | 0.141 V | none |
+
+From 6 us to the end of the run, regulation and disable included, no junction exceeded 0.25 V at any of the three corners. The excess lies in the first microsecond or two after RUN rises.
+
+## Cause
+
+Three effects add up.
+
+- The boost node at rest. While RUN is low both S lines are high and MK is off, so nothing holds the boost node, and leakage through MK brings it to its well. At the regulation bench's operating point the stage 3 boost node sits on VNEG with S1 high. The first falling S1 then drops it by nearly VDD below VNEG, and the weak keeper, which conducts only once MP has lifted the MT gate, takes about 4 ns to bring it back. With the boost node on its well, MN is also off at rest and the MT gate floats (0.18 to 0.41 V on MT3 at tt).
+- The first plate edges. At rest both plates are low. The first plate2 rise after RUN lifts N2 by nearly a rail while S2 is still high, so N2 rises above N1 before MT2 turns on, and the first falling S2 then drops the stage 2 boost node below N2 by what N2 gained. The first plate1 rise does the same to N1 against ground before MT1 turns on.
+- The charge per cycle. Each switch closes with its input a charge step below its output, about the charge of the cycle over the series capacitance of the two nodes (32 pF between C1 and C2). In regulation, with about 110 uA through each switch, that is about 0.17 V. At tt VNEG moved from -0.1 to -1.45 V between 0.6 and 1.0 us into 200 pF and 100 uA, about 0.7 mA from the pump, and every input junction sat at 0.8 to 0.9 V in each cycle. N2 also rises by that step while S2 is high, which later lands the stage 2 boost node up to 0.6 V below N2.
+
+The junctions clamp the last two near 0.8 to 1.0 V, so the peaks hide how large the steps are. Both come from the rail at which the pump starts. At enable the amplifier's Miller preset and the pass current limit bring VRAIL to VDD before RUN, and the pump runs from its first cycle at full rail.
+
+## Fix
+
+Stage 3 gets a pull-up MR (pfet_g5v0d10v5, 0.42/10 um) from VDD to its boost node, gated by RUN. While RUN is low it holds the boost node at VDD, so MN holds the MT3 gate at VNEG and the first falling S1 drops the boost node onto VNEG. It carries 0.26 uA at ss_1v62_m40, about 10^4 times the keeper's leakage at 125 C, and adds at most 0.13 V to the boost in a skipped cycle at ff_1v98_125, which MK removes once S1 falls. MR sits under CB, and RUN reaches it on met4 along the bottom edge of the array (note on the pump core layout).
+
+Stage 2 gets none. While the pump starts at full rail its boost node rises 0.55 V above VDD in the first cycles, where a p+ drain would conduct into the n-well (attempt 1).
+
+`signoff sim` on the extracted core with MR gave the following. The regulation and power-up runs also wrote the junction voltages out, as above.
+
+| Bench and point | Before | After | Set by after |
+| --- | --- | --- | --- |
+| regulation, tt | 1.105 V | 0.891 V | N1 in the N2 well |
+| regulation, ss_1v62_m40 | 1.120 V | 0.963 V | stage 2 boost node |
+| regulation, ff_1v98_125 | 1.058 V | 0.809 V | stage 2 boost node |
+| regulation, tt at 1.98 V | 1.176 V | 0.928 V | N1 in the N2 well |
+| regulation, ss devices at 1.98 V and -40 C | 1.258 V | 1.014 V | N1 in the N2 well |
+| regulation, ff devices at 1.98 V and -40 C | 1.350 V | 1.033 V | N1 in the N2 well |
+| power-up, tt | 0.951 V | 0.951 V | stage 2 boost node |
+| power-up, ss_1v62_m40 | 0.958 V | 0.959 V | stage 2 boost node |
+| power-up, ff_1v98_125 | 0.902 V | 0.899 V | stage 2 boost node |
+
+The stage 3 boost node now stays within 0.25 V of VNEG at every point that we wrote out, and from 6 us on no junction exceeds 0.25 V. The three rows stay on the pending list.
+
+The other rows that this change could move, from `signoff sim` on the extracted core before and after, were as follows.
+
+| Row | Point | Before | After |
+| --- | --- | --- | --- |
+| efficiency | ff_1v98_125, 100 uA | 33.540 % | 33.531 % |
+| supply_split | ff_1v98_125, 100 uA | 374.81 uA | 375.11 uA |
+| vrating | tt, ss_1v62_m40, ff_1v98_125 at 1.98 V and 100 uA | 108.91, 119.47, 108.28 % | 109.06, 119.17, 108.28 % |
+| stress | ss_1v62_m40 at 1.98 V, 100 uA | 5.240 V | 5.244 V |
+| startup | ss_1v62_m40, 100 uA | 3.94 us | 4.02 us |
+| pump_headroom | ss_1v62_m40 | -2.861 V | -2.852 V |
+| clkgen_overshoot_high | tt, ss_1v62_m40, ff_1v98_125 at 1.98 V | 119.3, 172.1, 105.7 mV | 119.1, 164.1, 106.0 mV |
+| clkgen_overshoot_low | tt, ss_1v62_m40, ff_1v98_125 at 1.98 V | 60.8, 93.8, 45.4 mV | 64.7, 90.1, 43.6 mV |
+| clkgen edge order, smallest | ff_1v98_125, S2 before the plates | 0.769 ns | 0.769 ns |
+| clkgen edge order, slow and hot | ss_1v62_m40 at 1.98 V and 125 C | 0.778 ns | 0.781 ns |
+
+The clock generator's dead time (2.50 to 3.67 ns), pulses (24.39 and 21.05 ns at least) and runts (none) held as before. The line that brings RUN to MR adds about 104 fF to RUN. With that alone the overshoot at tt and 1.98 V rose to 140.8 mV, set by the run latch node reset2n, so the clock generator's RUN load was cut from 10 to 6.5 um a side to keep RUN's total load. The line runs along the bottom edge of the array, because along the top edge beside the S lines it loaded S1 with 15 fF (extraction of a first drawing, not simulated).
+
+## Attempts
+
+The attempts were run on the extracted core before the change, with the added parts as bench-level instances on its nets, in the regulation bench at 100 uA and tt unless stated.
+
+| Attempt | pwell_forward_v | Outcome |
+| --- | --- | --- |
+| 1. Pull-up of 0.42/4 um gated by RUN on both boost nodes | 0.980 V | The stage 3 boost node stayed within 0.144 V of VNEG. The stage 2 boost node still fell 0.98 V below N2 at its first S2, and rose 0.79 V above VDD at 0.69 us (0.55 V without the pull-up), forward-biasing the pull-up's p+ drain. Kept for stage 3 only. |
+| 2. Attempt 1 and 1 nF on VRAIL, as a slower rail | 0.978 V | The pass device still brought VRAIL to 1.71 V before RUN. Not kept. |
+| 3. Attempt 1 and VRAIL held under a ramp of 0.9 V/us from 0.6 us by an ideal clamp | 0.860 V | Below about 0.9 V of rail the plate drivers do not finish a swing in a half cycle, and VNEG did not move until 1.4 us. After that the input junctions still reached 0.72 to 0.86 V. A slower rail alone is no soft start. |
+| 4. Pull-up of 0.42/10 um on stage 3 only | 0.891 V (tt), 0.962 V (ss_1v62_m40), 0.809 V (ff_1v98_125) | Drawn and kept, with the figures above from the drawn core. |
+
+## What remains
+
+The first plate edges and the charge per cycle are set by the start at full rail, which lies in the regulation loop and not in the stages. Keeping every junction below 0.5 V needs the pump's first cycles at a low rail and its output current held to about 0.3 mA until VNEG nears its target. That figure is an estimate from the charge step (0.5 V over 32 pF at 20 MHz), not a simulation. With 100 uA of load the 200 pF then charges at about 1 V/us, which leaves the start-up row's 5 us only if the skip reported after enable is removed as well (note on the skip reported after enable). Once the first cycles no longer lift N2 above ground, stage 2 can take the same pull-up as stage 3.
+
+The regulation bench's operating point leaves the clock generator in a phase with plate2 at VRAIL, which floats at 0.78 V with EN low. The first clock edges stop it, N2 drops about 0.5 V below VNEG, and the divider's current into VNEG then holds N2's junction in the VNEG well at 0.55 V until RUN rises (0.44 V before the change, when MT3's floating gate let it leak). The power-up bench starts from ground and shows no such step.
