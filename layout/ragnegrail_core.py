@@ -351,9 +351,8 @@ def centre(box):
 
 # TRANSFER STAGE
 # MT, MN and for the boosted stages MK sit in a p-well hole of the deep n-well,
-# ringed by a p-tap on OUT. MP and CB sit beside the hole in the n-well at VDD,
-# and the output stage's pull-up MR under CB. The MT gate runs on a met2 line
-# under the devices, the boost node on met3.
+# ringed by a p-tap on OUT. MP and CB sit beside the hole in the n-well at VDD.
+# The MT gate runs on a met2 line under the devices, the boost node on met3.
 
 STAGE_DEVICE_Y = 3.6
 STAGE_RING = 0.6
@@ -363,7 +362,7 @@ def via_pad(cell, bottom, top, x, y, size=0.6):
     via_stack(cell, bottom, top, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def stage(name, width, fingers, boosted, rest=False):
+def stage(name, width, fingers, boosted):
     cell = layout.create_cell(name)
     y0 = STAGE_DEVICE_Y
     mt = mos(cell, "n", width, 0.5, fingers, 2.6, y0)
@@ -442,28 +441,6 @@ def stage(name, width, fingers, boosted, rest=False):
         s_end = cb_x + 13.3
         s_layer = "met2"
     ports["s"] = (s_end, pad_y, s_layer)
-
-    # rest pull-up under CB
-    # Its left end takes the boost node on met2 from the boost line, its right end
-    # leaves on met2 for the VDD riser, and its gate on met2 for the RUN trunk.
-    if rest:
-        mr = mos(cell, "p", REST_W, REST_L, 1, cb_x + 0.5, boost_y + 1.5)
-        tap_x = cb_x - 3.1
-        left = mr["source"]
-        via_pad(cell, "met2", "met3", tap_x, boost_y, 0.5)
-        wire(cell, "met2", tap_x, boost_y, tap_x, centre(left)[1], 0.3)
-        wire(cell, "met2", tap_x, centre(left)[1], left[0] + 0.3, centre(left)[1], 0.3)
-        cuts(cell, "via1", left[0] + 0.08, left[1] + 0.1, left[0] + 0.5, left[3] - 0.1)
-        riser_x = mr["box"][2] + 0.55
-        drain = mr["drain"]
-        rect(cell, "met2", drain[0], drain[1], riser_x + 0.15, drain[3])
-        cuts(cell, "via1", riser_x - 0.075, drain[1] + 0.03, riser_x + 0.075, drain[3] - 0.03)
-        rect(cell, "met1", riser_x - 0.15, drain[1], riser_x + 0.15, drain[3])
-        gate = mr["gate"]
-        cuts(cell, "via1", gate[0] + 0.1, gate[1] + 0.1, gate[0] + 0.6, gate[3] - 0.1)
-        run_y = centre(gate)[1]
-        rect(cell, "met2", gate[0], run_y - 0.15, cb_x + 13.5, run_y + 0.15)
-        ports["rest"] = dict(vdd=(riser_x, drain[3]), run=(cb_x + 13.5, run_y))
     right = (cb_x + 13.5) if boosted else mp["box"][2]
     rect(cell, "hvi", -1.0, -1.0, right + 1.0, hole[3] + 1.0)
     return cell, ports
@@ -473,26 +450,23 @@ def stage(name, width, fingers, boosted, rest=False):
 # The three stages are stacked in one deep n-well. Its n-well frame carries an
 # n-tap ring and a bar between stages on VDD, and a p-tap guard ring on VSS
 # surrounds it. N1 and N2 land on met3 risers at the left edge, S1 and S2 leave
-# on met4 trunks at the right edge, and RUN comes in on a met4 trunk inside them.
+# on met4 trunks at the right edge.
 
-STAGE_SIZES = (("ragnegrail_stage1", 40.0, 4, False, False), ("ragnegrail_stage2", 20.0, 2, True, False),
-               ("ragnegrail_stage3", 16.0, 2, True, True))
-REST_W = 0.42
-REST_L = 10.0
+STAGE_SIZES = (("ragnegrail_stage1", 40.0, 4, False), ("ragnegrail_stage2", 20.0, 2, True),
+               ("ragnegrail_stage3", 16.0, 2, True))
 HOLE_X = 2.5
 HOLE_Y = 2.5
 STAGE_GAP = 2.6
 RISER_X = -5.0
 TRUNK_X = {"s2": 6.0, "s1": 9.0}
-RUN_TRUNK_X = 3.5
 
 
 def switches():
     cell = layout.create_cell("ragnegrail_switches")
     placed = []
     y = HOLE_Y
-    for name, width, fingers, boosted, rest in STAGE_SIZES:
-        child, ports = stage(name, width, fingers, boosted, rest)
+    for name, width, fingers, boosted in STAGE_SIZES:
+        child, ports = stage(name, width, fingers, boosted)
         place(cell, child, HOLE_X, y)
         placed.append((y, ports))
         y += ports["hole"][3] + STAGE_GAP
@@ -522,9 +496,6 @@ def switches():
         bar = (placed[index + 1][0] - 1.6) if index + 1 < len(placed) else height - 1.6
         x1, y1 = HOLE_X + ports["mp"]["source"][0], y0 + ports["mp"]["source"][1]
         rect(cell, "met1", x1, y1, HOLE_X + ports["mp"]["source"][2], bar + 0.3)
-        if "rest" in ports:
-            x, y = ports["rest"]["vdd"]
-            rect(cell, "met1", HOLE_X + x - 0.15, y0 + y - 0.1, HOLE_X + x + 0.15, bar + 0.3)
 
     # VSS guard ring
     tap_ring(cell, "p", -2.6, -2.6, width + 2.6, height + 2.6)
@@ -554,15 +525,6 @@ def switches():
     vneg_y = outputs[2]
     rect(cell, "met2", -3.5, vneg_y - 0.5, HOLE_X + 1.2, vneg_y + 0.5)
     nets["vneg"] = (-3.0, vneg_y)
-
-    # RUN trunk on met4, inside the S trunks
-    for y0, ports in placed:
-        if "rest" in ports:
-            x, y = ports["rest"]["run"]
-            run_x = width + RUN_TRUNK_X
-            rect(cell, "met2", HOLE_X + x - 0.01, y0 + y - 0.15, run_x + 0.3, y0 + y + 0.15)
-            via_pad(cell, "met2", "met4", run_x, y0 + y)
-            nets["run"] = (run_x, y0 + y)
 
     # S1 and S2 trunks
     trunk_top = height + 6.0
@@ -803,7 +765,7 @@ def gen_column(cell, x0, spec):
 
 def load_link(net):
     """A bare met2 link through row A, down to a node load in band R."""
-    return [dict(load=net, size=dict(LOADS)[net], slot=LOAD_SLOTS[net])]
+    return [dict(load=net, size=dict(LOADS)[net])]
 
 
 def column_offsets(spec):
@@ -833,13 +795,13 @@ def gen_row(name, gates):
             span = (legs - 1) * RES_PITCH + RES_WIDTH / 2
             x0 = max(x0, block_right + RES_GAP + span - gate_offset)
         elif "load" in spec:
-            x0 = max(x0, block_right + RES_GAP + spec["slot"] / 2)
+            x0 = max(x0, block_right + RES_GAP + spec["size"] / 2)
         x0 = math.ceil(x0 / 0.005 - 1e-6) * 0.005
         if "resistor" in spec:
             block_right = x0 + gate_offset + RES_WIDTH / 2
             resistors.append(dict(spec["resistor"], x=x0 + gate_offset))
         elif "load" in spec:
-            block_right = x0 + spec["slot"] / 2
+            block_right = x0 + spec["size"] / 2
         found = gen_column(cell, x0, spec)
         links.extend(found)
         last = max(x for x, _, _ in found)
@@ -895,10 +857,7 @@ VDD_LINK_X = 111.0
 VDD_LINE_Y = 362.5
 LOAD_SPINE_Y = 262.8
 
-# RUN's load keeps the 10 um slot in band R that the rows were placed around, so
-# that no channel track of the generator moves.
-LOADS = [("RUN", 6.5)]
-LOAD_SLOTS = {"RUN": 10.0}
+LOADS = [("RUN", 10)]
 
 ROW_A = [
     slow("xr0", "RUN", "runn", 20), load_link("RUN"), nand2("xl2a", "window2", "runp", "set2n"),
@@ -1086,8 +1045,6 @@ VRAIL_RISER_X = -3.5
 VRAIL_PAD_Y = 199.0
 S_LINE_Y = {"s2": 368.0, "s1": 371.0}
 S_LINE_WIDTH = 0.5
-RUN_LINE_Y = -3.0
-RUN_RISER_X = -4.4
 VDD_RISER_X = 8.0
 
 
@@ -1183,20 +1140,6 @@ def build():
         link_x, link_y = gen["s"][node]
         rect(top, "met4", link_x - 0.3, link_y, link_x + 0.3, line_y + 0.5)
         rect(top, "met4", link_x - 0.3, line_y - S_LINE_WIDTH / 2, x + 0.5, line_y + S_LINE_WIDTH / 2)
-
-    # RUN line to the rest pull-up
-    # RUN leaves its pad westward on met3, drops on met4 left of the decap and runs
-    # under the bottom edge of the array, away from the S lines, which it would
-    # otherwise load and pick up. It rises inside the S trunks.
-    pad_y = gen["pads"]["RUN"]
-    x, y = nets["run"]
-    x += SWITCH_X
-    y += SWITCH_Y
-    wire(top, "met3", RUN_RISER_X, pad_y, GEN_LEFT_PAD, pad_y, TRACK)
-    via_pad(top, "met3", "met4", RUN_RISER_X, pad_y)
-    wire(top, "met4", RUN_RISER_X, pad_y, RUN_RISER_X, RUN_LINE_Y, S_LINE_WIDTH)
-    wire(top, "met4", RUN_RISER_X, RUN_LINE_Y, x, RUN_LINE_Y, S_LINE_WIDTH)
-    wire(top, "met4", x, RUN_LINE_Y, x, y, S_LINE_WIDTH)
 
     # VDD from the switch block
     ring_x = SWITCH_X + VDD_RISER_X

@@ -74,7 +74,7 @@ xw2 VDD VSS tap2n ckn window2 ragnegrail_nor2 wa=3.36 wb=0.84
 * edges. The latch nodes carry no load, because a latch that settles slowly
 * delays the plate edge after a RUN edge near the clock edge.
 xr0 VDD VSS RUN runn ragnegrail_slow length=20
-xcrun VSS RUN ragnegrail_load size=6.5  ; the line to the stage 3 pull-up adds about 110 fF, so RUN keeps the load of a 10 um square
+xcrun VSS RUN ragnegrail_load size=10
 xr1 VDD VSS runn runp ragnegrail_inv
 xl1a VDD VSS window1 runp set1n ragnegrail_nand2
 xl1b VDD VSS window1 runn reset1n ragnegrail_nand2

@@ -26,7 +26,7 @@ xd2 VRAIL VSS p2 plate2 ragnegrail_driver
 * transfer stages, MT sized to the Rout budget
 xst1 VDD VSS n1 s1 ragnegrail_stage_first
 xst2 VDD n1 n2 s2 ragnegrail_stage wt=20
-xst3 VDD n2 VNEG s1 RUN ragnegrail_stage_output wt=16
+xst3 VDD n2 VNEG s1 ragnegrail_stage wt=16
 
 * C1 and C2, 36 units each (66 pF at nominal)
 xc1a n1 plate1 ragnegrail_caprow

@@ -21,20 +21,3 @@ xmk boost gate OUT OUT sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 p
 * CB 0.29 pF, about 30 times the boost node
 xcb boost S sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends ragnegrail_stage
-
-* OUTPUT STAGE
-* The boosted stage on VNEG, with MR added. While RUN is low, MR holds the boost
-* node at VDD, so MN holds the MT gate at VNEG and the first falling S after a stop
-* drops the boost node onto VNEG rather than a supply below it. Stage 2 has none:
-* while the pump starts at full rail its boost node rises above VDD, where a p+
-* drain would conduct into the n-well.
-.subckt ragnegrail_stage_output VDD IN OUT S RUN wt=16
-xmt IN gate OUT OUT sky130_fd_pr__nfet_g5v0d10v5 w={wt} l=0.5 nf=2 ad={0.075*wt} as={0.15*wt} pd={1.15*wt} ps={2.3*wt}
-xmp gate S VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6
-xmn gate boost OUT OUT sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6
-xmk boost gate OUT OUT sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.44 ps=1.44
-xcb boost S sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* 0.26 uA at ss_1v62_m40, 10^4 times the keeper's leakage at 125 C, and no more
-* than 0.13 V of boost gained in a skipped cycle at ff_1v98_125
-xmr boost RUN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.13 as=0.13 pd=1.44 ps=1.44
-.ends ragnegrail_stage_output

@@ -14,7 +14,7 @@ The regulation and power-up benches print pwell_forward_v, the largest p-well mi
 
 ## Failure
 
-We ran the regulation bench at 100 uA and the power-up bench with `signoff sim` on the extracted core, before the change below. Every figure was set by a boost node.
+We ran the regulation bench at 100 uA and the power-up bench with `signoff sim` on the extracted core, with the amplifier as it stood before the note on start-up at 1.98 V. Every figure was set by a boost node.
 
 | Bench and point | pwell_forward_v | Set by |
 | --- | --- | --- |
@@ -54,56 +54,25 @@ The junctions clamp the last two near 0.8 to 1.0 V, so the peaks hide how large 
 
 ## Fix
 
-Stage 3 gets a pull-up MR (pfet_g5v0d10v5, 0.42/10 um) from VDD to its boost node, gated by RUN. While RUN is low it holds the boost node at VDD, so MN holds the MT3 gate at VNEG and the first falling S1 drops the boost node onto VNEG. It carries 0.26 uA at ss_1v62_m40, about 10^4 times the keeper's leakage at 125 C, and adds at most 0.13 V to the boost in a skipped cycle at ff_1v98_125, which MK removes once S1 falls. MR sits under CB, and RUN reaches it on met4 along the bottom edge of the array (note on the pump core layout).
-
-Stage 2 gets none. While the pump starts at full rail its boost node rises 0.55 V above VDD in the first cycles, where a p+ drain would conduct into the n-well (attempt 1).
-
-`signoff sim` on the extracted core with MR gave the following. The regulation and power-up runs also wrote the junction voltages out, as above.
-
-| Bench and point | Before | After | Set by after |
-| --- | --- | --- | --- |
-| regulation, tt | 1.105 V | 0.891 V | N1 in the N2 well |
-| regulation, ss_1v62_m40 | 1.120 V | 0.963 V | stage 2 boost node |
-| regulation, ff_1v98_125 | 1.058 V | 0.809 V | stage 2 boost node |
-| regulation, tt at 1.98 V | 1.176 V | 0.928 V | N1 in the N2 well |
-| regulation, ss devices at 1.98 V and -40 C | 1.258 V | 1.014 V | N1 in the N2 well |
-| regulation, ff devices at 1.98 V and -40 C | 1.350 V | 1.033 V | N1 in the N2 well |
-| power-up, tt | 0.951 V | 0.951 V | stage 2 boost node |
-| power-up, ss_1v62_m40 | 0.958 V | 0.959 V | stage 2 boost node |
-| power-up, ff_1v98_125 | 0.902 V | 0.899 V | stage 2 boost node |
-
-The stage 3 boost node now stays within 0.25 V of VNEG at every point that we wrote out, and from 6 us on no junction exceeds 0.25 V. The three rows stay on the pending list.
-
-The other rows that this change could move, from `signoff sim` on the extracted core before and after, were as follows.
-
-| Row | Point | Before | After |
-| --- | --- | --- | --- |
-| efficiency | ff_1v98_125, 100 uA | 33.540 % | 33.531 % |
-| supply_split | ff_1v98_125, 100 uA | 374.81 uA | 375.11 uA |
-| vrating | tt, ss_1v62_m40, ff_1v98_125 at 1.98 V and 100 uA | 108.91, 119.47, 108.28 % | 109.06, 119.17, 108.28 % |
-| stress | ss_1v62_m40 at 1.98 V, 100 uA | 5.240 V | 5.244 V |
-| startup | ss_1v62_m40, 100 uA | 3.94 us | 4.02 us |
-| pump_headroom | ss_1v62_m40 | -2.861 V | -2.852 V |
-| clkgen_overshoot_high | tt, ss_1v62_m40, ff_1v98_125 at 1.98 V | 119.3, 172.1, 105.7 mV | 119.1, 164.1, 106.0 mV |
-| clkgen_overshoot_low | tt, ss_1v62_m40, ff_1v98_125 at 1.98 V | 60.8, 93.8, 45.4 mV | 64.7, 90.1, 43.6 mV |
-| clkgen edge order, smallest | ff_1v98_125, S2 before the plates | 0.769 ns | 0.769 ns |
-| clkgen edge order, slow and hot | ss_1v62_m40 at 1.98 V and 125 C | 0.778 ns | 0.781 ns |
-
-The clock generator's dead time (2.50 to 3.67 ns), pulses (24.39 and 21.05 ns at least) and runts (none) held as before. The line that brings RUN to MR adds about 104 fF to RUN. With that alone the overshoot at tt and 1.98 V rose to 140.8 mV, set by the run latch node reset2n, so the clock generator's RUN load was cut from 10 to 6.5 um a side to keep RUN's total load. The line runs along the bottom edge of the array, because along the top edge beside the S lines it loaded S1 with 15 fF (extraction of a first drawing, not simulated).
+None is kept. The stages are as before, and the rows pwell_forward, pwell_forward_1v98 and pwell_forward_powerup stay on the pending list with their figures.
 
 ## Attempts
 
-The attempts were run on the extracted core before the change, with the added parts as bench-level instances on its nets, in the regulation bench at 100 uA and tt unless stated.
+Attempts 1 to 3 were run on the extracted core with the added parts as bench-level instances on its nets, in the regulation bench at 100 uA and tt. Attempt 4 was drawn, extracted and run with `signoff sim`.
 
 | Attempt | pwell_forward_v | Outcome |
 | --- | --- | --- |
-| 1. Pull-up of 0.42/4 um gated by RUN on both boost nodes | 0.980 V | The stage 3 boost node stayed within 0.144 V of VNEG. The stage 2 boost node still fell 0.98 V below N2 at its first S2, and rose 0.79 V above VDD at 0.69 us (0.55 V without the pull-up), forward-biasing the pull-up's p+ drain. Kept for stage 3 only. |
-| 2. Attempt 1 and 1 nF on VRAIL, as a slower rail | 0.978 V | The pass device still brought VRAIL to 1.71 V before RUN. Not kept. |
+| 1. Pull-up of 0.42/4 um gated by RUN on both boost nodes | 0.980 V | The stage 3 boost node stayed within 0.144 V of VNEG. The stage 2 boost node still fell 0.98 V below N2 at its first S2, and rose 0.79 V above VDD at 0.69 us (0.55 V without the pull-up), forward-biasing the pull-up's p+ drain. |
+| 2. Attempt 1 and 1 nF on VRAIL, as a slower rail | 0.978 V | The pass device still brought VRAIL to 1.71 V before RUN. |
 | 3. Attempt 1 and VRAIL held under a ramp of 0.9 V/us from 0.6 us by an ideal clamp | 0.860 V | Below about 0.9 V of rail the plate drivers do not finish a swing in a half cycle, and VNEG did not move until 1.4 us. After that the input junctions still reached 0.72 to 0.86 V. A slower rail alone is no soft start. |
-| 4. Pull-up of 0.42/10 um on stage 3 only | 0.891 V (tt), 0.962 V (ss_1v62_m40), 0.809 V (ff_1v98_125) | Drawn and kept, with the figures above from the drawn core. |
+| 4. Pull-up MR of 0.42/10 um (pfet_g5v0d10v5) gated by RUN on the stage 3 boost node only, drawn under CB | 0.891 V (tt), 0.963 V (ss_1v62_m40), 0.809 V (ff_1v98_125) at 100 uA | Not kept, because it latches stage 3 off at light load (below). |
+
+Attempt 4 removed the stage 3 boost node's share at 100 uA, where the figures were then set by N1 in the stage 2 well and by the stage 2 boost node. It carried 0.26 uA at ss_1v62_m40 and added at most 0.13 V to the boost node in a single skipped cycle. RUN is low, though, for every skipped cycle, and at light load the comparator skips for microseconds after the start-up overshoot. At ss_1v62_m40 devices with 1.98 V and 10 uA, MR lifted the boost node towards VDD while VNEG sat near -2.7 V. When skipping ended, the falling S1 left the boost node some 3 V above VNEG, so MN held the MT3 gate at VNEG, MK stayed off with that gate and nothing brought the boost node down. MT3 stayed off, the pump delivered through MT3's junction, and the loop held VNEG at -2.4875 V with the rail at 1.647 V and 335 uA from VDD, against 1.267 V and 157 uA without MR (regulation bench, window 11 to 12 us, extracted core). A pull-up that acts only while the regulator is disabled would need BIAS_EN in the core, and after a quick re-enable with VNEG still negative it would lock the stage in the same way.
 
 ## What remains
 
-The first plate edges and the charge per cycle are set by the start at full rail, which lies in the regulation loop and not in the stages. Keeping every junction below 0.5 V needs the pump's first cycles at a low rail and its output current held to about 0.3 mA until VNEG nears its target. That figure is an estimate from the charge step (0.5 V over 32 pF at 20 MHz), not a simulation. With 100 uA of load the 200 pF then charges at about 1 V/us, which leaves the start-up row's 5 us only if the skip reported after enable is removed as well (note on the skip reported after enable). Once the first cycles no longer lift N2 above ground, stage 2 can take the same pull-up as stage 3.
+- The stage 3 boost node still falls about 1.1 V below VNEG at the first falling S1 after a stop, because nothing holds it above its well while RUN is low.
+- The first plate edges and the charge per cycle are set by the start at full rail, which lies in the regulation loop and not in the stages. Keeping every junction below 0.5 V would need the pump's output current held to about 0.3 mA until VNEG nears its target. That figure is an estimate from the charge step (0.5 V over 32 pF at 20 MHz), not a simulation.
+- The first plate edge after a stop lifts its node by the rail before the switch closes, and the drivers need about 0.9 V of rail to swing (attempt 3). Even a soft start would therefore leave the first edges near 0.9 V. We see no cure for that within the present stages and clock generator, so the rows stay open.
 
-The regulation bench's operating point leaves the clock generator in a phase with plate2 at VRAIL, which floats at 0.78 V with EN low. The first clock edges stop it, N2 drops about 0.5 V below VNEG, and the divider's current into VNEG then holds N2's junction in the VNEG well at 0.55 V until RUN rises (0.44 V before the change, when MT3's floating gate let it leak). The power-up bench starts from ground and shows no such step.
+The regulation bench's operating point leaves the clock generator in a phase with plate2 at VRAIL, which floats at 0.78 V with EN low. The first clock edges stop it, N2 drops about 0.5 V below VNEG, and the divider's current into VNEG then holds N2's junction in the VNEG well at 0.44 V until RUN rises. The power-up bench starts from ground and shows no such step.

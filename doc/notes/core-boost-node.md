@@ -2,24 +2,15 @@
 
 ## Design
 
-In stages 2 and 3 the gate of MN (the switch that pulls the MT gate down to the output-side node OUT) is not driven by a logic gate. It is the boost node, which S_k reaches only through the boost capacitor CB (a 12 x 12 um cap_mim_m3_1, about 0.29 pF). Nothing else ties the boost node to a fixed potential, so it has no DC path of its own. The keeper MK (nfet_g5v0d10v5, 0.42/2 um, in the stage's p-well) gives it one while the MT gate is high. Its gate sits on the MT gate, its drain on the boost node and its source on OUT. In stage 3 a pull-up MR (pfet_g5v0d10v5, 0.42/10 um, in the n-well at VDD) gives it another while RUN is low.
+In stages 2 and 3 the gate of MN (the switch that pulls the MT gate down to the output-side node OUT) is not driven by a logic gate. It is the boost node, which S_k reaches only through the boost capacitor CB (a 12 x 12 um cap_mim_m3_1, about 0.29 pF). Nothing else ties the boost node to a fixed potential, so it has no DC path of its own. The keeper MK (nfet_g5v0d10v5, 0.42/2 um, in the stage's p-well) gives it one. Its gate sits on the MT gate, its drain on the boost node and its source on OUT.
 
 ## Normal operation
 
 - While MT conducts, S_k is low and the MT gate is high, so MK is on and parks the boost node on OUT. MN sees zero gate drive and stays off, and MP holds the MT gate at VDD.
 - When S_k rises, CB lifts the boost node by nearly VDD above OUT, so MN turns on and pulls the MT gate down to OUT. MK turns off with the MT gate, so the boost node keeps its charge for the rest of the half cycle while OUT moves with the plate edges.
-- When S_k falls, CB drops the boost node by the same amount, which lands it on OUT if OUT has not moved since the boost. MP lifts the MT gate, MK turns on again and holds the boost node on OUT until the next boost. MR is off while RUN is high.
+- When S_k falls, CB drops the boost node below OUT. MP lifts the MT gate, MK turns on again and restores the boost node to OUT before the next boost. After a stop the boost node rests on OUT, so the first falling S_k drops it about 1.1 V below its p-well for a few nanoseconds (note on forward bias in the switch stages' p-wells).
 
-The keeper is long and weak on purpose. It must let the boost outlast the half cycle at 125 C, and it must not discharge CB in the short time between S_k rising and MN turning the MT gate, and so MK, off. A boost node that lands below OUT sits below its p-well until MK has brought it back, so any change of OUT during the boost shows up as a forward bias at the next falling S_k. In regulation that change is the charge of one cycle, and the boost node stays within 0.25 V of OUT.
-
-## At rest and after a stop
-
-While RUN is low both S lines are high, MK is off and CB keeps whatever charge the boost node had.
-
-- In stage 3, MR pulls the boost node to VDD. MN then holds the MT3 gate at VNEG, and the first falling S1 after RUN rises drops the boost node onto VNEG. In a skipped cycle MR adds at most 0.13 V to the boost (0.77 uA for 50 ns at ff_1v98_125), which MK removes once S1 falls.
-- Stage 2 has no pull-up. After a long stop its boost node has leaked down to N2, MN is off and the MT2 gate floats. The first plate2 rise after RUN also lifts N2 by nearly a rail before S2 falls, so the first falling S2 drives the boost node 0.8 to 1.0 V below N2. Stage 2 is left without MR while the pump starts at full rail, because its boost node then rises 0.55 V above VDD in the first cycles and a p+ drain there would conduct into the n-well.
-
-The note on forward bias in the switch stages' p-wells gives the figures and what remains.
+The keeper is long and weak on purpose. It must let the boost outlast the half cycle at 125 C, and it must not discharge CB in the short time between S_k rising and MN turning the MT gate, and so MK, off.
 
 ## What goes wrong without the keeper
 

@@ -15,9 +15,8 @@ The core is placed left to right in the order of the charge flow. Coordinates ar
 | switch block (deep n-well) | x 480 to 517.8, y 90 to 146.8 | 37.8 x 56.8 |
 | clock generator, over the drivers | x -3.75 to 111.6, y 262.4 to 315.12 | 115.35 x 52.72 |
 | VDD line (met5) and S lines (met4) | along the top edge of the array, y 360.8 to 371.25 | |
-| RUN line (met4) | along the bottom edge of the array at y = -3, from x = -4.4 to the switch block | 0.5 wide |
 
-`make layout` on this drawing prints a bounding box of 532.03 x 374.75 um, or 199,378 um2, for the top cell. The generator sits in the corner that the decap and the drivers left free. The top edge is set by the S1 line and the bottom edge by the RUN line.
+`make layout` on this drawing prints a bounding box of 531.33 x 373.50 um, or 198,452 um2, for the top cell. The generator sits in the corner that the decap and the drivers left free, and the top edge is set by the S1 line.
 
 ## Capacitor arrays
 
@@ -38,7 +37,6 @@ The three transfer stages are stacked in one deep n-well, stage 1 at the bottom.
 
 - Each p-well holds MT and MN, and in stages 2 and 3 also MK, inside a p-tap ring on the stage's output node (N1, N2, VNEG). The MT sources join this ring directly on met1.
 - MP sits beside its hole in the n-well at VDD. CB (12 x 12 um) sits beside MP in stages 2 and 3.
-- In stage 3 the pull-up MR (0.42/10 um) sits under CB in the n-well. Its left end takes the boost node on met2 from the boost line, its right end reaches the n-tap ring above on met1, and its gate leaves on met2 for the RUN trunk, a met4 line 3.5 um right of the block and inside the S trunks.
 - An n-tap ring on VDD runs inside the deep n-well edge, and a bar between stages joins it. Each MP source reaches the bar above it on met1.
 - A p-tap guard ring on VSS surrounds the block. MT1's drain is tied to it on met2.
 - The MT gate runs on a met2 line under the devices to the MN and MP drains and the MK gate. The boost node runs on met3 from the MN gate to the MK drain and up to the CB top plate.
@@ -113,13 +111,13 @@ A slow node must feed its inverter only and stay small. Each resistor therefore 
 
 ### RUN load
 
-The RUN load is a 6.5 x 6.5 um capm on a met3 VSS plate in band R. With the 104 fF of wiring that the line to the stage 3 pull-up adds, RUN carries about the load of a 10 um square. The load's slot in band R is 10 um wide, the width around which row A was placed. Its top plate is a met4 strip over one column of via3, narrower than 3 um, so that a narrow met4 link may join it without the wide-metal spacing rule of the plate trap above. A bare met2 link through row A reaches it, landing 1.2 um or more from the plate (capm.2b_a) and 1.34 um or more from the capm (capm.11). A met3 spine joins its plate to the VSS riser.
+The RUN load is a 10 x 10 um capm on a met3 VSS plate in band R. Its top plate is a met4 strip over one column of via3, narrower than 3 um, so that a narrow met4 link may join it without the wide-metal spacing rule of the plate trap above. A bare met2 link through row A reaches it, landing 1.2 um or more from the plate (capm.2b_a) and 1.34 um or more from the capm (capm.11). A met3 spine joins its plate to the VSS riser.
 
 ### Wiring
 
 The channel holds one met3 track for each net, packed left to right so that nets that do not overlap share a track. Row A links reach their track on met2 and via2, while row B links reach it on met4 and via3, so links from the two sides never meet.
 
-- CLK and RUN are met2 pads at the left end of the channel. RUN also leaves its pad westward on met3, drops on met4 at x = -4.4 um and runs along the bottom edge of the array to the RUN trunk of the switch block. It keeps off the top edge, where beside the S lines it would load S1 with about 15 fF.
+- CLK and RUN are met2 pads at the left end of the channel.
 - P1 and P2 leave row A downwards from the plate gates on met2. p2 turns in at the top of its driver's input, and p1 runs down past its driver and up into the bottom of its input.
 - S1 and S2 rise on met4 at the right end of the channel to y = 371.0 and 368.0 um and run 0.5 um wide and 3 um apart along the top edge of the array to the trunks of the switch block.
 - VDD comes from the n-tap ring of the switch block through a via stack at x = 488 um, up on met4 to a met5 line 3.4 um wide along the top of the array, and down on met4 to the VDD rails of both rows at the generator's right end.
@@ -139,8 +137,8 @@ The schematic has no wire loads, so all of the following add to the generator's 
 | go1, go2 | 26.0, 34.2 fF | 3.0, 4.1 fF | 3.7, 3.8 fF | 3.5, 4.0 fF to the xl1d and xl2d stack nodes |
 | p1 | 14.0 fF | 7.2 fF | 0.6 fF | 1.7 fF to the xp1 stack node |
 | p2 | 17.1 fF | 10.2 fF | 0.5 fF | 1.8 fF to ck |
-| s1 | 110.2 fF | 46.6 fF | 10.8 fF | 29.9 fF to s2 |
-| s2 | 105.2 fF | 39.6 fF | 15.1 fF | 29.9 fF to s1 |
+| s1 | 106.9 fF | 47.1 fF | 10.8 fF | 29.9 fF to s2 |
+| s2 | 104.8 fF | 40.3 fF | 15.2 fF | 29.9 fF to s1 |
 
 ## Ports and labels
 
@@ -164,13 +162,13 @@ We ran the following on the drawing of this note, one thread at a time.
 | Command | Result |
 | --- | --- |
 | `make layout` | the bounding box above, and the generator of 115.35 x 52.72 um from (-3.75, 262.40) with rows of 81.02 and 87.05 um and 12 channel tracks |
-| `signoff run signoff/ragnegrail_core.toml --only drc,lvs,pex -j 1` | drc passes, with no violation in the kit's KLayout deck (sky130A_mr.drc with its FEOL, BEOL and grid rules, one thread) and in Magic's drc(full) style. lvs passes, 240 devices and 6 ports match against the committed schematic, and pex passes with 1.118e+04 fF and no resistors of wiring |
+| `signoff run signoff/ragnegrail_core.toml --only drc,lvs,pex -j 1` | drc passes, with no violation in the kit's KLayout deck (sky130A_mr.drc with its FEOL, BEOL and grid rules, one thread) and in Magic's drc(full) style. lvs passes, 239 devices and 6 ports match against the committed schematic, and pex passes with 1.108e+04 fF and no resistors of wiring |
 | `signoff extract signoff/ragnegrail_core.toml` | match, and the extracted netlist carries the schematic's net names, such as xclk_tap2 for xclk/tap2 |
 | `python3 -m pytest -q tests/test_wells.py` | 8 passed |
 | `$PYTHON_EXE layout/ragnegrail_core_wells.py` | the well figures below, unchanged by the generator |
-| `git apply --check` of the four patches in tests/faults | all apply |
+| `git apply --check` of both patches in tests/faults | both apply |
 
-The transient runs on this drawing are listed in the note on forward bias in the switch stages' p-wells. We did not run the spec or faults groups of the core's configuration on it.
+The transient runs on this drawing are listed in the notes on the clock generator timing and on the efficiency on the extracted core. We did not run the spec or faults groups of the core's configuration on it.
 
 `make extracted` on this drawing gives these loads on the pump nodes (extracted layout, Magic's default extraction style).
 
@@ -185,7 +183,7 @@ Each node carries about 3.07 pF to its own plate besides the units, mostly met4 
 
 ## LVS
 
-The core schematic now holds devices only, and the lvs check compares them with Magic's flat extraction of the whole core. It matches 240 devices and 6 ports, with sizes within 1 %.
+The core schematic now holds devices only, and the lvs check compares them with Magic's flat extraction of the whole core. It matches 264 devices and 6 ports, with sizes within 1 %.
 
 Note that `signoff extract` compares the devices only. On the earlier schematic, which held the junctions and wire loads, it reported a match that the lvs check refused, so a clean `signoff extract` is no evidence of a clean LVS.
 
