@@ -21,7 +21,7 @@ REGULATION_DECK = ROOT / "benches" / "regulation.sp"
 CONTROL_IMAGE = ROOT / "build" / "ctrl" / "ragnegrail_ctrl.vvp"
 CONTROL_IMAGE_NAMED = "$ROOT/build/ctrl/ragnegrail_ctrl.vvp"
 LOAD = "100u"
-WINDOW = ("7u", "8u")
+WINDOW = ("6.5u", "7.5u")
 
 
 class AgreementError(RuntimeError):
@@ -72,7 +72,7 @@ def transistor_deck(env, text):
 
 {blocks.CONTROL}
 save v(vneg)
-tran 0.5n {stop}
+tran 1n {stop}
 meas tran window_average avg v(vneg) from={start} to={stop}
 echo "transistor_vout = $&window_average"
 .endc

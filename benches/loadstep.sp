@@ -13,7 +13,7 @@ rvref vref_source vref 500
 * input events, so a reset released before the first edge never clears its
 * registers. The step at 7 us leaves about 6.6 us of run to settle at 10 uA,
 * and the microsecond before it is checked for drift and skipping. The run goes
-* on 8 us after the step, so the last microsecond, which gives the final value,
+* on 6.5 us after the step, so the last microsecond, which gives the final value,
 * holds the settled 100 uA state and not the tail of the recovery.
 vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 vrst rst_n_source 0 pwl(0 0 30n 0 31n {vdd})
@@ -52,13 +52,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vneg) i(vload) v(vdd) v(xdut.gate) v(xdut.vrail) xdut.skip
-tran 0.4n 15u
+tran 1n 13.5u
 
 * STATE BEFORE AND AFTER THE STEP
 meas tran gate_10u_v avg v(xdut.gate) from=6u to=7u
-meas tran gate_100u_v avg v(xdut.gate) from=14u to=15u
+meas tran gate_100u_v avg v(xdut.gate) from=12.5u to=13.5u
 meas tran vrail_10u_v avg v(xdut.vrail) from=6u to=7u
-meas tran vrail_100u_v avg v(xdut.vrail) from=14u to=15u
+meas tran vrail_100u_v avg v(xdut.vrail) from=12.5u to=13.5u
 meas tran skip_10u_ns integ xdut.skip from=6u to=7u
 let skip_10u_fraction = skip_10u_ns / (v(vdd)[0] * 1u)
 echo "skip_10u_fraction = $&skip_10u_fraction"

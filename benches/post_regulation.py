@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import numpy as np  # noqa: E402
 import measure  # noqa: E402
 
-WINDOW = (7.0e-6, 8.0e-6)
+WINDOW = (6.5e-6, 7.5e-6)
 
 
 def figures(path):

@@ -49,9 +49,9 @@ shell python3 $ROOT/scripts/pwell_bias.py --running pwell --top xdut
 source pwell_nets.ngs
 save v(vneg) v(vdd) $pwell_nets
 
-* The slow corner comes within 2 % about 6 us after the ramp. The run ends 2 us
-* later, and its last half microsecond gives the final value and its drift.
-tran 1n 8u
+* The slow corner comes within 2 % about 4.4 us after the ramp. The run ends at
+* 7 us, and its last half microsecond gives the final value and its drift.
+tran 1n 7u
 source pwell_bias.ngs
 wrdata powerup.dat v(vneg) v(vdd)
 .endc

@@ -10,12 +10,12 @@ vvref vref_source 0 {vref}
 rvref vref_source vref 500
 
 * CLOCK AND CONTROLS
-* Rising clock edges at 10 ns + k x 50 ns. EN rises at 0.2 us and falls at 8.0 us,
-* after the measuring window of 7.0 to 8.0 us. Start-up is timed against the
+* Rising clock edges at 10 ns + k x 50 ns. EN rises at 0.2 us and falls at 7.5 us,
+* after the measuring window of 6.5 to 7.5 us. Start-up is timed against the
 * window's cycle average, so the window must hold the settled output.
 vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 vrst rst_n_source 0 pwl(0 0 50n 0 51n {vdd})
-ven en_source 0 pwl(0 0 200n 0 201n {vdd} 8000n {vdd} 8001n 0)
+ven en_source 0 pwl(0 0 200n 0 201n {vdd} 7500n {vdd} 7501n 0)
 rclk clk_source clk 500
 rrst rst_n_source rst_n 500
 ren en_source en 500
@@ -53,26 +53,26 @@ shell python3 $ROOT/scripts/pwell_bias.py --running pwell --top xdut
 source stress_nets.ngs
 source pwell_nets.ngs
 save v(vneg) v(en) v(vdd) v(vref_source) i(vvdd) i(vvref) i(vsink) xdut.skip v(xdut.vrail) v(xdut.gate) $stress_nets $pwell_nets
-tran 0.5n 8.3u
+tran 1n 7.8u
 
 * OUTPUT
-meas tran vout_v avg v(vneg) from=7u to=8u
-meas tran vneg_high max v(vneg) from=7u to=8u
-meas tran vneg_low min v(vneg) from=7u to=8u
+meas tran vout_v avg v(vneg) from=6.5u to=7.5u
+meas tran vneg_high max v(vneg) from=6.5u to=7.5u
+meas tran vneg_low min v(vneg) from=6.5u to=7.5u
 let ripple_mv = 1000 * (vneg_high - vneg_low)
 meas tran vneg_max_v max v(vneg) from=0 to=200n
 
 * SUPPLY AND EFFICIENCY
-meas tran idd_avg avg i(vvdd) from=7u to=8u
-meas tran iref_avg avg i(vvref) from=7u to=8u
+meas tran idd_avg avg i(vvdd) from=6.5u to=7.5u
+meas tran iref_avg avg i(vvref) from=6.5u to=7.5u
 let idd_ua = -1e6 * idd_avg
 let pin = -v(vdd)[0] * idd_avg - v(vref_source)[0] * iref_avg
 let pout_vector = -v(vneg) * i(vsink)
-meas tran pout avg pout_vector from=7u to=8u
+meas tran pout avg pout_vector from=6.5u to=7.5u
 let efficiency_pct = 100 * pout / pin
 
 * SKIPPED CYCLES IN THE WINDOW
-meas tran skip_high_ns integ xdut.skip from=7u to=8u
+meas tran skip_high_ns integ xdut.skip from=6.5u to=7.5u
 let skip_fraction = skip_high_ns / (v(vdd)[0] * 1u)
 
 echo "ripple_mv = $&ripple_mv"

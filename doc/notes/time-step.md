@@ -88,3 +88,16 @@ Magic writes each finger and each capacitor unit as a device of its own, so the 
 | parallel devices merged | 132 s | -2.492132 V | 15.155 mV | 39.3249 % | 106.809 % |
 
 Each merged group keeps the kit's mismatch spread of the whole group through mult, but a mismatch sample now draws one threshold offset for the group where it drew one a finger, so single samples differ from earlier runs.
+
+## Ceiling of 1 ns on the regulation, load-step and agreement decks
+
+With the later regulation window and the longer load-step run a clean-clone CI run took 139.5 CPU-minutes, over the budget of 120. The regulation, load-step and agreement decks now run with a 1 ns ceiling, as the power-up deck already did. Two `signoff sim` runs of the regulation bench side by side per point, identical but for the ceiling, on the extracted core with the window at 7 to 8 us:
+
+| Point | Ceiling | vout_v | ripple_mv | efficiency_pct | vrating_pct | startup_us | CPU |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, 100 uA | 0.5 ns | -2.4925 V | 14.822 mV | 39.362 % | 106.81 % | 1.921 us | 155 s |
+| tt, 100 uA | 1 ns | -2.4925 V | 14.829 mV | 39.377 % | 107.12 % | 1.926 us | 136 s |
+| ss_1v62_m40 at 1.98 V, 100 uA | 0.5 ns | -2.4871 V | 15.358 mV | 36.043 % | 117.98 % | 3.636 us | 154 s |
+| ss_1v62_m40 at 1.98 V, 100 uA | 1 ns | -2.4871 V | 15.383 mV | 36.058 % | 117.89 % | 3.636 us | 145 s |
+
+The load step at 1 ns, run to 13.5 us, settled in 1.4202, 1.1094 and 0.9522 us at ff_1v98_125, tt and ss_1v62_m40, against 1.4207, 1.1095 and 0.9523 us at 0.4 ns in the CI run, and took about 3.6 CPU-minutes a run instead of 4.9. The rating figure moves by 0.3 points, as between the finer ceilings above.
