@@ -374,3 +374,11 @@ notes that each case cites.
      - Short PMOS bias mirrors, a 0.25 uA boost and a 48 uA limit give
        3.64 us.
      - Row startup_1v98.
+   * - E3
+     - Start-up. The first switch edges forward-bias p-well junctions, up
+       to 1.27 V at the stage 3 boost node.
+     - moderate
+     - Not fixed. A boost pull-up latched stage 3 off at light load. Four
+       attempts are recorded.
+     - Rows pwell_forward, pwell_forward_1v98 and pwell_forward_powerup,
+       listed as missed.

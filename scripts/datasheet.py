@@ -29,15 +29,15 @@ PINS = (("VDD", "supply", "1.62 to 1.98 V", "all blocks, deep n-well"),
         ("EN", "input", "0 to VDD",
          "asynchronous enable. Raise EN once VDD and VREF are up, since start-up is specified from "
          "that edge. With EN tied to VDD through a 0.1 us supply ramp, VNEG came within 2 % of its "
-         "final value 4.37 us after the ramp at ss_1v62_m40 and 100 uA (power-up bench, extracted "
-         "core), which no row covers"),
+         "final value 4.37 us after the ramp at ss_1v62_m40 and 100 uA (power-up bench of the sign-off run), "
+         "which no row covers"),
         ("RST_N", "input", "0 to VDD", "asynchronous reset of the control logic"),
         ("VNEG", "output", "-2.50 V", "10 to 100 uA into 200 pF, bleeds to 0 V while disabled"),
         ("READY", "output", "0 to VDD",
          "high once 100 clock cycles of run have elapsed. READY is a timer and does not show that "
          "VNEG is in its band. At 10 uA, 1.98 V and -40 C with ss devices VNEG was still outside "
          "-2.50 V +/- 75 mV after READY rose, down to -2.37 V until 7.0 us after EN (regulation "
-         "bench, extracted core)"))
+         "bench at that point with a late window, run outside CI, extracted core)"))
 
 CONDITIONS = (("Supply VDD", "1.62", "1.80", "1.98", "V"),
               ("Junction temperature", "-40", "27", "125", "C"),

@@ -36,32 +36,37 @@ The core is drawn, and every bench runs the netlist extracted from its layout, w
 
 ## Results
 
-The figures below come from one clean-clone run of .ci/run with an empty HOME (the whole `signoff run` on both configurations) of commit ed3cbe7. It ended SIGNOFF OPEN on signoff/ragnegrail.toml and SIGNOFF PASS on signoff/ragnegrail_core.toml, with exit 0. Every bench that holds the pump core ran the netlist extracted from its layout, so a figure marked "extracted" comes from the drawn core inside the regulator, whose other blocks are schematics with estimated wire loads. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
+The figures below come from one clean-clone run of .ci/run with an empty HOME (the whole `signoff run` on both configurations) of commit ba44aab. It ended SIGNOFF OPEN on signoff/ragnegrail.toml and SIGNOFF PASS on signoff/ragnegrail_core.toml, with exit 0. Every bench that holds the pump core ran the netlist extracted from its layout, so a figure marked "extracted" comes from the drawn core inside the regulator, whose other blocks are schematics with estimated wire loads. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 | --- | --- | --- | --- | --- | --- |
 | vout_tt | -2.575 to -2.425 V | -2.492 V | tt, 100 uA | extracted | met |
-| vout | -2.575 to -2.425 V | -2.4879 to -2.5056 V | every corner, 10 and 100 uA | extracted | met |
-| vout_mismatch | -2.575 to -2.425 V | -2.4838 to -2.5055 V | tt, 8 samples, 10 and 100 uA | extracted | met |
-| ripple | 40 mV | 19.4 mV | ss_1v62_m40, 100 uA | extracted | met |
-| ripple_mismatch (own) | 40 mV | 16.8 mV | tt, 100 uA, sample 6 | extracted | met |
-| efficiency | 35 % | 33.54 % | ff_1v98_125, 100 uA | extracted | open |
-| efficiency_tt_stretch | 45 % | 39.3 % | tt, 100 uA | extracted | stretch, missed |
-| startup | 5 us | 3.94 us | ss_1v62_m40, 100 uA | extracted | met |
-| settling | 2 us | 1.48 us | ff_1v98_125 | extracted | met |
-| overshoots | 1 | 1 | ff_1v98_125 | extracted | met |
-| loadstep_drift_before (own) | 5 mV | 0.88 mV | ss_1v62_m40 | extracted | met |
+| vout | -2.575 to -2.425 V | -2.4898 to -2.5068 V | every corner, 10 and 100 uA | extracted | met |
+| vout_mismatch | -2.575 to -2.425 V | -2.4854 to -2.5050 V | tt, 8 samples, 10 and 100 uA | extracted | met |
+| ripple | 40 mV | 17.2 mV | ss_1v62_m40, 100 uA | extracted | met |
+| ripple_mismatch (own) | 40 mV | 15.0 mV | tt, 100 uA, sample 1 | extracted | met |
+| efficiency | 35 % | 33.44 % | ff_1v98_125, 100 uA | extracted | open |
+| efficiency_tt_stretch | 45 % | 39.4 % | tt, 100 uA | extracted | stretch, missed |
+| startup | 5 us | 3.70 us | ss_1v62_m40, 100 uA | extracted | met |
+| startup_1v98 | 5 us | 3.64 us | ss_1v62_m40, 1.98 V, 100 uA | extracted | met |
+| settling | 2 us | 1.42 us | ff_1v98_125 | extracted | met |
+| overshoots | 1 | 0 | every corner | extracted | met |
+| loadstep_drift_before (own) | 5 mV | 1.30 mV | ff_1v98_125 | extracted | met |
+| loadstep_drift_after (own) | 0.5 mV | 0.025 mV | ff_1v98_125 | extracted | met |
 | loadstep_skipping_before (own) | 0.02 | 0.0002 | ff_1v98_125 | extracted | met |
-| stress | 5.5 V | 5.24 V | ss_1v62_m40, 1.98 V, 100 uA | extracted | met |
-| vrating (own) | 100 % | 108.3 to 119.8 % | ss_1v62_m40, 1.98 V, no load | extracted | open |
-| noload_current | 300 uA | 136 uA | tt | extracted | met |
+| stress | 5.5 V | 5.09 V | ss_1v62_m40, 1.98 V, no load | extracted | met |
+| vrating (own) | 100 % | 110.3 to 118.8 % | ss_1v62_m40, 1.98 V, no load | extracted | open |
+| pwell_forward (own) | 0.5 V | 1.119 V | ss_1v62_m40, 100 uA | extracted | open |
+| pwell_forward_1v98 (own) | 0.5 V | 1.267 V | ss_1v62_m40, 1.98 V, 100 uA | extracted | open |
+| pwell_forward_powerup (own) | 0.5 V | 0.951 V | tt, 100 uA, power-up | extracted | open |
+| noload_current | 300 uA | 137 uA | tt | extracted | met |
 | pump_headroom | -2.5 V | -2.861 V | ss_1v62_m40, 100 uA | extracted | met |
-| phase_margin_10u | 55 deg | 84.8 deg | ss_1v62_m40 | extracted, averaged | met |
-| phase_margin_100u | 55 deg | 74.1 deg | ss_1v62_m40 | extracted, averaged | met |
-| vout_drift (own) | 5 mV | 1.21 mV | ss_1v62_m40, 100 uA | extracted | met |
+| phase_margin_10u | 55 deg | 75.7 deg | ff_1v98_125 | extracted, averaged | met |
+| phase_margin_100u | 55 deg | 69.0 deg | ss_1v62_m40 | extracted, averaged | met |
+| vout_drift (own) | 5 mV | 0.24 mV | ss_1v62_m40, 10 uA | extracted | met |
 | vneg_before_enable (own) | 0.3 V | 0.0004 V | ff_1v98_125 | extracted | met |
-| skipping_ended (own) | 0.02 | 0.0002 | ff_1v98_125, 10 uA | extracted | met |
-| supply_split (own) | 358 uA | 374.8 uA | ff_1v98_125, 100 uA | extracted | open |
+| skipping_ended (own) | 0.02 | 0.0002 | ff_1v98_125, 100 uA | extracted | met |
+| supply_split (own) | 358 uA | 376.4 uA | ff_1v98_125, 100 uA | extracted | open |
 | skip_trip (own) | -2.70 to -2.585 V | -2.628 V | ss_1v62_m40 | schematic | met |
 | skip_trip_mismatch (own) | -2.70 to -2.585 V | -2.605 to -2.680 V | tt, 8 samples | schematic | met |
 | clkgen dead time (own) | 1.5 to 4 ns | 2.50 to 3.68 ns | ff_1v98_125, ss_1v62_m40 | extracted | met |
@@ -71,8 +76,8 @@ The figures below come from one clean-clone run of .ci/run with an empty HOME (t
 | clkgen_overshoot_high, _low (own) | 10 mV | 172.1 mV, 93.8 mV | ss_1v62_m40, 1.98 V | extracted | open |
 | ragnegrail_core: drc, lvs, pex, pump_headroom, fault | | pass | every corner | extracted | met |
 | core_area | | 198,452 um2 | drawn core | layout | stretch |
-| model_agreement | 30 mV | 2.09 mV | ss_1v62_m40, 100 uA | model against extracted | met |
-| model_vout (own) | -2.575 to -2.425 V | -2.4899 to -2.5047 V | every corner, 100 uA | model | met |
+| model_agreement | 30 mV | 0.16 mV | ss_1v62_m40, 100 uA | model against extracted | met |
+| model_vout (own) | -2.575 to -2.425 V | -2.4900 to -2.5048 V | every corner, 100 uA | model | met |
 | model_3sigma_stretch | -2.54 to -2.46 V | -2.5119 to -2.4733 V | tt, 30 samples, mean and 3 sigma | model | stretch, met |
 | ctrl_bench | 0 | 0 failures | directed and seeded cases | RTL, Verilator | met |
 | ctrl_reset | 0 | 0 unknown outputs | after reset | RTL, Icarus | met |
@@ -82,7 +87,9 @@ The figures below come from one clean-clone run of .ci/run with an empty HOME (t
 
 The stability bench fits the pump's two-port to a transient of the extracted core and closes the small-signal loop with that averaged model ("extracted, averaged"). Its rail capacitance comes from an .ac of the core with its commands held at rest by sources, both plates low and every switch off: 34.6, 30.8 and 38.5 pF at tt, ss_1v62_m40 and ff_1v98_125. Before, the .ac ran at an operating point where the clock generator's latches could leave a plate high, and one such run read 78.8 pF at ss_1v62_m40 with margins of 78.3 and 66.1 degrees (design review case D4). The trip bench holds the divider and the comparator without the core, so its figures come from the schematic alone.
 
-The model (doc/notes/model.md) takes its parameters from block runs at the corner. The agreement bench runs it beside the whole regulator at 100 uA, whose output it matches within 0.39, 2.09 and 0.92 mV at tt, ss_1v62_m40 and ff_1v98_125. doc/datasheet.rst, written by `make datasheet` from the same run, puts the model's ripple, efficiency and noise estimate beside the transistors' and plots both against load. The control logic's bench, reset test and flow are described in doc/notes/ctrl-flow.md and run from the RTL.
+The regulation bench times start-up against the cycle average of its window, 6.5 to 7.5 us, where every point at 100 uA has settled within about 0.1 mV (note on start-up at 1.98 V). The load-step bench runs 6.5 us past the step and takes its final value from the last microsecond. The power-up bench ramps VDD in 0.1 us with EN tied to VDD, and its start-up from the end of the ramp (printed, no row) is 2.03, 4.37 and 2.95 us at tt, ss_1v62_m40 and ff_1v98_125. The regulation and power-up benches also print the largest forward bias of any n+ node in a switch stage's p-well, which the first switch edges after a stop take above 0.5 V (note on forward bias in the switch stages' p-wells).
+
+The model (doc/notes/model.md) takes its parameters from block runs at the corner. The agreement bench runs it beside the whole regulator at 100 uA, whose output it matches within 0.08, 0.16 and 0.05 mV at tt, ss_1v62_m40 and ff_1v98_125. doc/datasheet.rst, written by `make datasheet` from the same run, puts the model's ripple, efficiency and noise estimate beside the transistors' and plots both against load. The control logic's bench, reset test and flow are described in doc/notes/ctrl-flow.md and run from the RTL.
 
 Four planted faults are caught in that run. tests/faults/mt1_bulk_on_input.patch (MT1's p-well on its input-side node, drawn in the layout and the schematic alike) fails pump_headroom. tests/faults/missing_deep_nwell.patch (the switch block without its deep n-well) fails lvs of signoff/ragnegrail_core.toml. tests/faults/ctrl_run_from_present_state.patch (run registered from its own present state) fails ctrl_bench. tests/faults/divider_unit_in_top_string.patch (a divider unit moved from the bottom string to the top one) fails model_vout.
 
@@ -114,25 +121,26 @@ The project needs `signoff`, the team's sign-off command. `make test` runs `sign
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs eight at a time on this machine's eight cores. The whole clean-clone .ci/run of commit ed3cbe7 took 98.2 CPU-minutes (user and system time of the run and its children) and 14.2 minutes of wall time, with pytest, layout, DRC, LVS, extraction, the control logic's flow and the four planted faults included and nothing else on the machine. The budget is 120 CPU-minutes.
+Each ngspice run uses one thread, and signoff runs eight at a time on this machine's eight cores. The whole clean-clone .ci/run of commit ba44aab took 115.3 CPU-minutes (user and system time of the run and its children) and 17.5 minutes of wall time, with pytest, layout, DRC, LVS, extraction, the control logic's flow and the four planted faults included and nothing else on the machine. The budget is 120 CPU-minutes.
 
 signoff's run folders do not show a run's own CPU time. Each run is single-threaded and had a core of its own, so the table gives each run's wall time in that CI run, from the first to the last file of its folder, as its CPU time under CI's load. For the command benches the span starts when signoff writes the run's netlist, just before the command starts.
 
 | Bench | Runs in CI | CPU per run, mean | Longest run |
 | --- | --- | --- | --- |
-| regulation | 29 | 1.89 min | 2.08 min |
-| loadstep | 3 | 2.52 min | 2.53 min |
-| supply | 1 | 2.05 min | 2.05 min |
-| stability | 3 | 1.43 min | 1.44 min |
-| agreement | 3 | 1.83 min | 1.86 min |
-| trip | 3, and 8 samples | 0.63 min | 0.66 min |
-| clkgen | 7 | 0.70 min | 0.71 min |
-| core | 3, and 3 more for the planted fault | 0.63 min | 0.65 min |
-| model | 3, 30 samples, and 3 more for the planted fault | 0.11 min | 0.12 min |
-| ctrl | 1, and 1 more for the planted fault | 0.14 min | 0.14 min |
-| flow | 1 | 1.09 min | 1.09 min |
+| regulation | 29 | 2.10 min | 2.30 min |
+| loadstep | 3 | 3.66 min | 3.73 min |
+| powerup | 3 | 1.76 min | 1.81 min |
+| supply | 1 | 2.19 min | 2.19 min |
+| stability | 3 | 1.55 min | 1.59 min |
+| agreement | 3 | 2.01 min | 2.11 min |
+| trip | 3, and 8 samples | 0.67 min | 0.69 min |
+| clkgen | 7 | 0.75 min | 0.78 min |
+| core | 3, and 3 more for the planted fault | 0.68 min | 0.72 min |
+| model | 3, 30 samples, and 3 more for the planted fault | 0.11 min | 0.13 min |
+| ctrl | 1, and 1 more for the planted fault | 0.16 min | 0.16 min |
+| flow | 1 | 1.13 min | 1.13 min |
 
-A regulation run at tt and 100 uA took 1.85 minutes, within its budget of 2.5. The run of commit ff4d4f5 took 130.7 CPU-minutes and its regulation run at tt 2.73. Two changes brought the cost down (note on the transient step). The regulation and load-step decks select the KLU solver, and the extracted core has its parallel fingers and capacitor units merged into one instance each. Both left the figures of a regulation run at tt unchanged within 0.01 mV. A looser charge tolerance was tried as well and taken out, because it broke the light-load rows at ff_1v98_125.
+A regulation run at tt and 100 uA took 2.30 minutes, within its budget of 2.5. The same design with the regulation window at 7 to 8 us and a 0.5 ns ceiling, with the load step run to 15 us at 0.4 ns and the power-up run to 8 us, took 139.5 CPU-minutes in the clean-clone run of bf86f54. The regulation, load-step and agreement decks now use a 1 ns ceiling, which moves their figures by less than 0.1 mV, 0.03 points of efficiency and 0.3 points of rating (note on the transient step). The KLU solver and the merged parallel devices of the extracted core, from earlier, stay. A looser charge tolerance was tried and taken out, because it broke the light-load rows at ff_1v98_125.
 
 ## Documents
 

@@ -42,6 +42,8 @@ A copy of the regulation deck that also wrote the junction voltages out, run on 
 
 From 6 us to the end of the run, regulation and disable included, no junction exceeded 0.25 V at any of the three corners. The excess lies in the first microsecond or two after RUN rises.
 
+With the present amplifier the clean-clone CI run of ba44aab gives 1.048 to 1.119 V at the regulation points of the output rows, 1.046 to 1.267 V at those at 1.98 V, each set by the stage 3 boost node, and 0.899 to 0.951 V at power-up, set by the stage 2 boost node.
+
 ## Cause
 
 Three effects add up.

@@ -38,7 +38,7 @@ All changes are in the amplifier.
 
 PB now settles about 1.1 us after enable at ss and -40 C. With the amplifier awake that early, the current limit holds the gate during the ramp, which at ss_1v62_m40 and 1.62 V slowed start-up to 4.41 us with the 32 uA reference. The 48 uA reference brings it back to 3.70 us.
 
-Start-up at 100 uA is now 1.92 us at tt, 3.70 us at ss_1v62_m40 and 2.95 us at ff_1v98_125, and 1.68 us (tt) and 3.64 us (ss devices) at 1.98 V. At the crossings of the ranges it is 2.14 us with tt devices at 1.98 V and -40 C, 1.38 and 2.41 us with ff devices at -40 C and 1.98 or 1.62 V, 3.88 us with ff devices at 1.62 V and 125 C, and 2.81 us with ss devices at 1.98 V and 125 C. These are `signoff sim` runs on the extracted core with the window at 11 to 12 us. In every one of them the output at 7 to 8 us lies within 0.10 mV of its settled value, so the regulation bench now measures over 7 to 8 us.
+Start-up at 100 uA is now 1.92 us at tt, 3.70 us at ss_1v62_m40 and 2.95 us at ff_1v98_125, and 1.68 us (tt) and 3.64 us (ss devices) at 1.98 V. At the crossings of the ranges it is 2.14 us with tt devices at 1.98 V and -40 C, 1.38 and 2.41 us with ff devices at -40 C and 1.98 or 1.62 V, 3.88 us with ff devices at 1.62 V and 125 C, and 2.81 us with ss devices at 1.98 V and 125 C. These are `signoff sim` runs on the extracted core with the window at 11 to 12 us. At the corners' own supplies and at 1.98 V the output at 6.5 to 7.5 us lies within 0.11 mV of its settled value, and within 0.51 mV with ff devices at 1.62 V and 125 C, so the regulation bench now measures over 6.5 to 7.5 us. The clean-clone CI run of ba44aab, with that window and a 1 ns ceiling, gives 3.70 us at ss_1v62_m40 and 3.64 us there at 1.98 V.
 
 ## What remains at 10 uA
 
