@@ -14,11 +14,13 @@ which calls ``signoff sim build/crossings/crossings.toml BENCH --corner
 CORNER --samples 0`` for the core, clkgen, trip and stability benches. Every
 bench that holds the core runs its extracted netlist. We ran each bench and
 corner once, as a separate call of that command on a copy of the tree. The
-core, clock generator and stability figures below come from the design with
-the fourth clock generator at commit "Clock generator: plate resistors 200
-and 220 um, chain stages 168 um, xd5 doubled". The trip bench holds no core,
-and its figures come from the commit before it, whose divider and comparator
-are the same.
+core and clock generator figures below come from the design with the fourth
+clock generator at commit "Clock generator: plate resistors 200 and 220 um,
+chain stages 168 um, xd5 doubled". The trip bench holds no core, and its
+figures come from the commit before it, whose divider and comparator are the
+same. The stability figures come from the present amplifier (note on start-up
+at 1.98 V), with ``python3 scripts/crossings.py --bench stability`` at commit
+6a6588c.
 
 Corners
 -------
@@ -71,27 +73,27 @@ Results
    * - ss_1v62_m40
      - -2.861 V
      - -2.628 V
-     - 84.8 / 74.1 deg
+     - 76.5 / 69.0 deg
      - met, smallest margin 0.92 ns, dead time 3.61 to 3.68 ns
    * - ff_1v62_125
      - -2.920 V
      - -2.634 V
-     - 90.3 / 95.3 deg
+     - 76.4 / 83.6 deg
      - met, smallest margin 0.82 ns, dead time 2.66 to 2.83 ns
    * - ss_1v98_125
      - -3.606 V
      - -2.638 V
-     - 87.6 / 81.4 deg
+     - 74.7 / 73.5 deg
      - met, smallest margin 0.78 ns, dead time 2.87 to 3.01 ns
    * - ff_1v98_125_res_high
      - -3.659 V
      - -2.636 V
-     - 89.2 / 86.5 deg
+     - 76.2 / 77.8 deg
      - met, smallest margin 0.80 ns, dead time 2.91 to 3.01 ns
    * - ss_1v62_m40_res_low
      - -2.892 V
      - -2.625 V
-     - 88.2 / 79.2 deg
+     - 78.7 / 73.3 deg
      - met, smallest margin 0.75 ns, dead time 3.19 to 3.29 ns
 
 Every crossing holds the pump headroom, skip trip and phase margin rows and

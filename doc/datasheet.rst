@@ -3,7 +3,7 @@ ragnegrail datasheet
 
 ragnegrail is a regulated -2.50 V rail for the SKY130 microcontroller. It delivers 10 to 100 uA into a 200 pF load from a 1.62 to 1.98 V supply over -40 to 125 C. A two-stage Dickson negative pump on cap_mim_m3_1, with its three nfet_g5v0d10v5 transfer switches in isolated p-wells, runs from a rail that a PMOS pass device sets. A PMOS-input Miller amplifier holds the tap of a res_xhigh_po divider from the 1.2 V reference at ground, and a clocked comparator skips pump cycles below -2.63 V.
 
-This file is written by ``make datasheet`` (scripts/datasheet.py) from the ``signoff run`` of both configurations at commit ed3cbe7, the load sweep (doc/sweep-load.rst) and the model bench of that run. Figures marked extracted come from the drawn pump core as extracted, inside a regulator whose other blocks are schematics with estimated wire loads.
+This file is written by ``make datasheet`` (scripts/datasheet.py) from the ``signoff run`` of both configurations at commit ba44aab, the load sweep (doc/sweep-load.rst) and the model bench of that run. Figures marked extracted come from the drawn pump core as extracted, inside a regulator whose other blocks are schematics with estimated wire loads.
 
 Pins
 ----
@@ -34,7 +34,7 @@ Pins
    * - EN
      - input
      - 0 to VDD
-     - asynchronous enable
+     - asynchronous enable. Raise EN once VDD and VREF are up, since start-up is specified from that edge. With EN tied to VDD through a 0.1 us supply ramp, VNEG came within 2 % of its final value 4.37 us after the ramp at ss_1v62_m40 and 100 uA (power-up bench of the sign-off run), which no row covers
    * - RST_N
      - input
      - 0 to VDD
@@ -46,7 +46,7 @@ Pins
    * - READY
      - output
      - 0 to VDD
-     - high once 100 clock cycles of run have elapsed
+     - high once 100 clock cycles of run have elapsed. READY is a timer and does not show that VNEG is in its band. At 10 uA, 1.98 V and -40 C with ss devices VNEG was still outside -2.50 V +/- 75 mV after READY rose, down to -2.37 V until 7.0 us after EN (regulation bench at that point with a late window, run outside CI, extracted core)
 
 Operating conditions
 --------------------
@@ -108,70 +108,77 @@ Every row of the sign-off, with its limit and its worst figure over the corners 
    * - vout_tt
      - Cycle-averaged output at 100 uA, typical corner
      - at least -2.575, at most -2.425 V
-     - -2.4921 V
+     - -2.4925 V
      - tt iload=100u
      - extracted core, other blocks schematic
      - met
    * - vout
      - Cycle-averaged output, 10 and 100 uA, untrimmed
      - at least -2.575, at most -2.425 V
-     - -2.4879 V
-     - ss_1v62_m40 iload=100u
+     - -2.4898 V
+     - ss_1v62_m40 iload=10u
      - extracted core, other blocks schematic
      - met
    * - vout_mismatch
      - Cycle-averaged output, 10 and 100 uA, every mismatch sample
      - at least -2.575, at most -2.425 V
-     - -2.4838 V
+     - -2.4854 V
      - tt iload=100u sample 6
      - extracted core, other blocks schematic
      - met
    * - ripple
      - Output ripple at 100 uA, peak to peak
      - at most 40 mV
-     - 19.415 mV
+     - 17.217 mV
      - ss_1v62_m40 iload=100u
      - extracted core, other blocks schematic
      - met
    * - efficiency
      - Efficiency at 100 uA, drivers, amplifier and divider counted
      - at least 35 %
-     - 33.54 %
+     - 33.436 %
      - ff_1v98_125 iload=100u
      - extracted core, other blocks schematic
      - missed
    * - startup
      - Enable to within 2% of final at 100 uA
      - at most 5 us
-     - 3.943 us
+     - 3.7044 us
      - ss_1v62_m40 iload=100u
+     - extracted core, other blocks schematic
+     - met
+   * - startup_1v98
+     - Enable to within 2% of final at 100 uA, 1.98 V supply
+     - at most 5 us
+     - 3.6374 us
+     - ss_1v62_m40 iload=100u vdd=1.98
      - extracted core, other blocks schematic
      - met
    * - settling
      - Settling to 1% after a 10 to 100 uA step of 100 ns
      - at most 2 us
-     - 1.4754 us
+     - 1.4202 us
      - ff_1v98_125
      - extracted core, other blocks schematic
      - met
    * - overshoots
      - Excursions past the 1% band beyond the final value after the step
      - at most 1
-     - 1
-     - ff_1v98_125
+     - 0
+     - tt
      - extracted core, other blocks schematic
      - met
    * - stress
      - Largest voltage across any device terminal pair at 1.98 V, start-up included
      - at most 5.5 V
-     - 5.2398 V
-     - ss_1v62_m40 iload=100u vdd=1.98
+     - 5.0873 V
+     - ss_1v62_m40 iload=0 vdd=1.98
      - extracted core, other blocks schematic
      - met
    * - noload_current
      - Supply current with no load
      - at most 300 uA
-     - 135.85 uA
+     - 136.67 uA
      - tt iload=0
      - extracted core, other blocks schematic
      - met
@@ -185,21 +192,21 @@ Every row of the sign-off, with its limit and its worst figure over the corners 
    * - phase_margin_10u
      - Loop phase margin at 10 uA, averaged pump
      - at least 55 deg
-     - 84.761 deg
-     - ss_1v62_m40
+     - 75.719 deg
+     - ff_1v98_125
      - extracted core, other blocks schematic
      - met
    * - phase_margin_100u
      - Loop phase margin at 100 uA, averaged pump
      - at least 55 deg
-     - 74.141 deg
+     - 69.019 deg
      - ss_1v62_m40
      - extracted core, other blocks schematic
      - met
    * - model_agreement
      - Model against transistors, output at 100 uA
      - at most 30 mV
-     - 2.0881 mV
+     - 0.15845 mV
      - ss_1v62_m40
      - extracted core, other blocks schematic
      - met
@@ -255,14 +262,14 @@ Every row of the sign-off, with its limit and its worst figure over the corners 
    * - efficiency_tt_stretch
      - Efficiency at 100 uA, typical corner
      - at least 45 %
-     - 39.325 %
+     - 39.377 %
      - tt iload=100u
      - extracted core, other blocks schematic
      - missed (stretch)
    * - model_3sigma_stretch
      - Model-predicted output at 100 uA, mean and 3 sigma over mismatch
      - at least -2.54, at most -2.46 V
-     - -2.4733 V
+     - -2.4734 V
      - tt, 3sigma of 30 samples
      - model
      - met (stretch)
@@ -276,36 +283,36 @@ Every row of the sign-off, with its limit and its worst figure over the corners 
    * - vout_drift
      - Drift between the halves of the regulation window
      - at most 5 mV
-     - 1.2079 mV
-     - ss_1v62_m40 iload=100u
+     - 0.23507 mV
+     - ss_1v62_m40 iload=10u
      - extracted core, other blocks schematic
      - met
    * - vneg_before_enable
      - Highest output before enable, sink connected
      - at most 0.3 V
-     - 0.00042485 V
+     - 0.00042487 V
      - ff_1v98_125 iload=100u
      - extracted core, other blocks schematic
      - met
    * - vrating
      - Largest voltage on any device terminal pair over that pair's own kit rating, at 1.98 V, start-up and disable included
      - at most 100 %
-     - 119.75 %
+     - 118.79 %
      - ss_1v62_m40 iload=0 vdd=1.98
      - extracted core, other blocks schematic
      - missed
    * - skipping_ended
      - Share of the regulation window with the skip comparator's output high
      - at most 0.02
-     - 0.00016387
+     - 0.00016388
      - ff_1v98_125 iload=100u
      - extracted core, other blocks schematic
      - met
    * - loadstep_drift_before
      - Drift of the 10 uA output over the microsecond before the load step
      - at most 5 mV
-     - 0.876 mV
-     - ss_1v62_m40
+     - 1.3015 mV
+     - ff_1v98_125
      - extracted core, other blocks schematic
      - met
    * - loadstep_skipping_before
@@ -315,17 +322,24 @@ Every row of the sign-off, with its limit and its worst figure over the corners 
      - ff_1v98_125
      - extracted core, other blocks schematic
      - met
+   * - loadstep_drift_after
+     - Drift of the 100 uA output over the last microsecond of the load-step run
+     - at most 0.5 mV
+     - 0.02477 mV
+     - ff_1v98_125
+     - extracted core, other blocks schematic
+     - met
    * - ripple_mismatch
      - Output ripple at 100 uA, peak to peak, every mismatch sample
      - at most 40 mV
-     - 16.755 mV
-     - tt iload=100u sample 6
+     - 15.023 mV
+     - tt iload=100u sample 1
      - extracted core, other blocks schematic
      - met
    * - supply_split
      - VDD current of the whole regulator at 100 uA, recorded block by block
      - at most 358 uA
-     - 374.81 uA
+     - 376.44 uA
      - ff_1v98_125 iload=100u
      - extracted core, other blocks schematic
      - missed
@@ -451,10 +465,31 @@ Every row of the sign-off, with its limit and its worst figure over the corners 
    * - model_vout
      - Model's output at 100 uA
      - at least -2.575, at most -2.425 V
-     - -2.4899 V
+     - -2.49 V
      - ss_1v62_m40
      - model
      - met
+   * - pwell_forward
+     - Largest forward bias of any n+ node in a switch stage's p-well, from enable through disable
+     - at most 0.5 V
+     - 1.119 V
+     - ss_1v62_m40 iload=100u
+     - extracted core, other blocks schematic
+     - missed
+   * - pwell_forward_1v98
+     - Largest forward bias of any n+ node in a switch stage's p-well, from enable through disable, 1.98 V
+     - at most 0.5 V
+     - 1.267 V
+     - ss_1v62_m40 iload=100u vdd=1.98
+     - extracted core, other blocks schematic
+     - missed
+   * - pwell_forward_powerup
+     - Largest forward bias of any n+ node in a switch stage's p-well, power-up with EN tied to VDD
+     - at most 0.5 V
+     - 0.95062 V
+     - tt iload=100u
+     - extracted core, other blocks schematic
+     - missed
    * - pump_headroom
      - Pump alone, rail fully on, output at 100 uA (extracted)
      - at most -2.5 V
@@ -481,32 +516,32 @@ The model (model/ragnegrail_model.py) takes its parameters from block runs at ea
      - Agreement (mV)
      - Noise estimate (uV rms)
    * - tt
+     - -2.4926
      - -2.4925
-     - -2.4921
      - 14.4
-     - 15.2
+     - 14.9
      - 41.0
-     - 39.3
-     - 0.4
-     - 518
+     - 39.4
+     - 0.1
+     - 550
    * - ss_1v62_m40
-     - -2.4899
-     - -2.4879
+     - -2.4900
+     - -2.4898
      - 15.1
-     - 19.4
+     - 17.2
      - 45.5
-     - 43.5
-     - 2.1
-     - 497
+     - 43.7
+     - 0.2
+     - 529
    * - ff_1v98_125
-     - -2.5047
-     - -2.5056
+     - -2.5048
+     - -2.5049
      - 14.2
-     - 16.9
+     - 14.7
      - 33.3
-     - 33.5
-     - 0.9
-     - 530
+     - 33.4
+     - 0.0
+     - 570
 
 Load sweep
 ----------
@@ -524,93 +559,93 @@ From doc/sweep-load.rst, which holds the commands and the date of the run.
      - Result
    * - tt
      - 10
-     - -2.4929
-     - 4.1
-     - 8.68
+     - -2.4927
+     - 2.5
+     - 8.64
      - holds
    * - tt
      - 25
-     - -2.4932
-     - 5.8
-     - 18.06
-     - holds
-   * - tt
-     - 50
-     - -2.4932
-     - 8.8
-     - 28.25
-     - holds
-   * - tt
-     - 75
      - -2.4926
-     - 11.5
-     - 34.77
+     - 4.5
+     - 18.01
+     - holds
+   * - tt
+     - 50
+     - -2.4925
+     - 8.0
+     - 28.21
+     - holds
+   * - tt
+     - 75
+     - -2.4925
+     - 11.4
+     - 34.79
      - holds
    * - tt
      - 100
-     - -2.4921
-     - 15.2
-     - 39.33
+     - -2.4925
+     - 14.9
+     - 39.38
      - holds
    * - ss_1v62_m40
      - 10
-     - -2.4916
-     - 5.0
-     - 9.90
+     - -2.4898
+     - 3.6
+     - 9.80
      - holds
    * - ss_1v62_m40
      - 25
-     - -2.4916
-     - 7.1
-     - 20.42
-     - holds
-   * - ss_1v62_m40
-     - 50
-     - -2.4909
-     - 10.1
-     - 31.64
-     - holds
-   * - ss_1v62_m40
-     - 75
-     - -2.4897
-     - 13.5
-     - 38.70
-     - holds
-   * - ss_1v62_m40
-     - 100
-     - -2.4879
-     - 19.4
-     - 43.54
-     - holds
-   * - ff_1v98_125
-     - 10
-     - -2.4988
-     - 4.7
-     - 6.80
-     - holds
-   * - ff_1v98_125
-     - 25
-     - -2.5021
+     - -2.4898
      - 5.8
-     - 14.48
+     - 20.27
+     - holds
+   * - ss_1v62_m40
+     - 50
+     - -2.4898
+     - 9.5
+     - 31.54
+     - holds
+   * - ss_1v62_m40
+     - 75
+     - -2.4899
+     - 13.3
+     - 38.71
+     - holds
+   * - ss_1v62_m40
+     - 100
+     - -2.4898
+     - 17.2
+     - 43.72
+     - holds
+   * - ff_1v98_125
+     - 10
+     - -2.5068
+     - 3.4
+     - 6.78
+     - holds
+   * - ff_1v98_125
+     - 25
+     - -2.5058
+     - 4.9
+     - 14.49
      - holds
    * - ff_1v98_125
      - 50
-     - -2.5042
-     - 9.4
-     - 23.32
+     - -2.5052
+     - 8.0
+     - 23.27
      - holds
    * - ff_1v98_125
      - 75
-     - -2.5045
-     - 11.7
-     - 29.18
+     - -2.5050
+     - 11.4
+     - 29.19
      - holds
    * - ff_1v98_125
      - 100
-     - -2.5056
-     - 16.9
-     - 33.54
+     - -2.5049
+     - 14.7
+     - 33.44
      - efficiency below 35 %
 
 Plots
