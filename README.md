@@ -78,7 +78,7 @@ The figures below come from one clean-clone run of .ci/run with an empty HOME (t
 | core_area | | 198,452 um2 | drawn core | layout | stretch |
 | model_agreement | 30 mV | 0.16 mV | ss_1v62_m40, 100 uA | model against extracted | met |
 | model_vout (own) | -2.575 to -2.425 V | -2.4900 to -2.5048 V | every corner, 100 uA | model | met |
-| model_3sigma_stretch | -2.54 to -2.46 V | -2.5119 to -2.4733 V | tt, 30 samples, mean and 3 sigma | model | stretch, met |
+| model_3sigma_stretch | -2.54 to -2.46 V | -2.5119 to -2.4734 V | tt, 30 samples, mean and 3 sigma | model | stretch, met |
 | ctrl_bench | 0 | 0 failures | directed and seeded cases | RTL, Verilator | met |
 | ctrl_reset | 0 | 0 unknown outputs | after reset | RTL, Icarus | met |
 | flow_violations | 0 | 0 | stock flow on sky130hd | routed control logic | met |

@@ -6,7 +6,7 @@ The skip comparator is enabled by BIAS_EN together with the amplifier and the di
 
 ## Failure
 
-From its first evaluation after enable, the comparator reports a skip while VNEG is still near 0 V (design review case C6). In the clean-clone CI run of ed3cbe7, SKIP is high from 0.336 to 0.586 us at tt with 100 uA and 1.98 V, and from 0.337 us on without a break at ss_1v62_m40 with no load and 1.98 V, where the pump then skips for real from about 1.5 us. The false skip stops the pump and drives the boost, which costs start-up time. The start-up row is met at every corner all the same (3.94 us at worst against 5 us).
+From its first evaluation after enable, the comparator reports a skip while VNEG is still near 0 V (design review case C6). In the clean-clone CI run of ed3cbe7, SKIP is high from 0.336 to 0.586 us at tt with 100 uA and 1.98 V, and from 0.337 us on without a break at ss_1v62_m40 with no load and 1.98 V, where the pump then skips for real from about 1.5 us. The false skip stops the pump and drives the boost, which costs start-up time. The start-up rows are met at every corner all the same (3.70 us at worst against 5 us in the clean-clone CI run of ba44aab).
 
 ## First attempt: hold SKIP low after enable
 

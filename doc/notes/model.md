@@ -35,23 +35,23 @@ The switch and driver runs take copies of the core's own transistors from the ne
 
 ## Figures
 
-The clean-clone CI run of commit ed3cbe7 gave these figures from its model and agreement benches, on the extracted core with no mismatch.
+The clean-clone CI run of commit ba44aab gave these figures from its model and agreement benches, on the extracted core with no mismatch.
 
 | Figure | tt | ss_1v62_m40 | ff_1v98_125 |
 | --- | --- | --- | --- |
-| VNEG at 100 uA (V) | -2.4925 | -2.4900 | -2.5047 |
-| VNEG of the transistors, agreement bench (V) | -2.4921 | -2.4879 | -2.5056 |
-| Agreement (mV) | 0.39 | 2.09 | 0.92 |
+| VNEG at 100 uA (V) | -2.4926 | -2.4900 | -2.5048 |
+| VNEG of the transistors, agreement bench (V) | -2.4925 | -2.4898 | -2.5049 |
+| Agreement (mV) | 0.08 | 0.16 | 0.05 |
 | Ripple at 100 uA (mV) | 14.4 | 15.1 | 14.2 |
 | Efficiency at 100 uA (%) | 41.0 | 45.5 | 33.3 |
-| ROUT at 100 uA (ohm) | 2144 | 2336 | 2102 |
+| ROUT at 100 uA (ohm) | 2144 | 2336 | 2101 |
 | Divider ratio | 2.0804 | 2.0775 | 2.0816 |
-| Amplifier gain (dB) | 88.2 | 86.9 | 75.9 |
-| Noise estimate, 100 Hz to 10 MHz (uV rms) | 518 | 497 | 530 |
+| Amplifier gain (dB) | 87.1 | 86.2 | 74.8 |
+| Noise estimate, 100 Hz to 10 MHz (uV rms) | 550 | 529 | 570 |
 
-The pump equation gives 88.0 uA at the port voltages of the tt transient, against the 91.5 uA that the transient drew. At ff_1v98_125 the amplifier's gain falls to 75.9 dB and its share of the output grows to -11 mV, against about 0.6 mV at the other two corners.
+The pump equation gives 88.0 uA at the port voltages of the tt transient, against the 91.5 uA that the transient drew. At ff_1v98_125 the amplifier's gain falls to 74.8 dB and its share of the output grows to -11 mV, against about 0.5 mV at the other two corners.
 
-Over the 30 mismatch samples of the stretch row in the same run, the model's output at tt lies within -2.5119 to -2.4733 V as mean and 3 sigma. Each sample's block runs draw their own mismatch, so a sample of the model is not the same part as the transistor sample of the same number.
+Over the 30 mismatch samples of the stretch row in the same run, the model's output at tt lies within -2.5119 to -2.4734 V as mean and 3 sigma. Each sample's block runs draw their own mismatch, so a sample of the model is not the same part as the transistor sample of the same number.
 
 ## Noise
 
@@ -61,7 +61,7 @@ The kit's poly resistors make no thermal noise in .noise, because their body is 
 
 ## Planted fault
 
-tests/faults/divider_unit_in_top_string.patch moves one unit of the divider's bottom string into its top string. In the fault check of the clean-clone CI run of commit ed3cbe7, the model then regulates at -2.207 to -2.220 V over the three corners, and the fault fails the row model_vout of our own.
+tests/faults/divider_unit_in_top_string.patch moves one unit of the divider's bottom string into its top string. In the fault check of the clean-clone CI run of commit ba44aab, the model then regulates at -2.207 to -2.220 V over the three corners, and the fault fails the row model_vout of our own.
 
 ## Failures met
 
