@@ -74,7 +74,7 @@ Attempt 4 removed the stage 3 boost node's share at 100 uA, where the figures we
 ## What remains
 
 - The stage 3 boost node still falls about 1.1 V below VNEG at the first falling S1 after a stop, because nothing holds it above its well while RUN is low.
-- The first plate edges and the charge per cycle are set by the start at full rail, which lies in the regulation loop and not in the stages. Keeping every junction below 0.5 V would need the pump's output current held to about 0.3 mA until VNEG nears its target. That figure is an estimate from the charge step (0.5 V over 32 pF at 20 MHz), not a simulation.
+- The first plate edges and the charge per cycle are set by the start at full rail, which lies in the regulation loop and not in the stages. A copy of the regulation bench that printed every junction, run with `signoff sim` at tt and 100 uA with the present amplifier, gave 0.866 V for ground in the N1 well, 0.857 V for N1 in the N2 well, 0.797 V for N2 in the VNEG well and 0.878 V for the stage 2 boost node, besides the stage 3 boost node's 1.112 V. Keeping every junction below 0.5 V would need the pump's output current held to about 0.3 mA until VNEG nears its target. That figure is an estimate from the charge step (0.5 V over 32 pF at 20 MHz), not a simulation.
 - The first plate edge after a stop lifts its node by the rail before the switch closes, and the drivers need about 0.9 V of rail to swing (attempt 3). Even a soft start would therefore leave the first edges near 0.9 V. We see no cure for that within the present stages and clock generator, so the rows stay open.
 
 The regulation bench's operating point leaves the clock generator in a phase with plate2 at VRAIL, which floats at 0.78 V with EN low. The first clock edges stop it, N2 drops about 0.5 V below VNEG, and the divider's current into VNEG then holds N2's junction in the VNEG well at 0.44 V until RUN rises. The power-up bench starts from ground and shows no such step.
