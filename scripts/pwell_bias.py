@@ -1,6 +1,5 @@
 """Forward bias of every n+ terminal in an isolated p-well, as ngspice control scripts."""
 
-import argparse
 import fnmatch
 import sys
 from dataclasses import dataclass
@@ -93,19 +92,8 @@ def generate(deck, top_instance, output, library_pattern=None, pdk_root=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("deck", nargs="?", help="bench deck holding the top instance")
-    parser.add_argument("output", help="output stem; writes STEM_nets.ngs and STEM_bias.ngs")
-    parser.add_argument("--running", action="store_true",
-                        help="take the deck that the calling ngspice process simulates")
-    parser.add_argument("--top", default="xdut", help="top instance of the IP in the deck")
-    parser.add_argument("--library", default=stress_pairs.LIBRARY_PATTERN,
-                        help="where a cell not included by the deck is found, from the project root")
-    args = parser.parse_args(argv)
     try:
-        if args.running == bool(args.deck):
-            raise StressError("give either a deck or --running")
-        deck = stress_pairs.running_deck() if args.running else args.deck
+        args, deck = stress_pairs.command_arguments(argv, __doc__, "STEM_nets.ngs and STEM_bias.ngs")
         found, nets_path, bias_path = generate(deck, args.top, args.output, args.library)
     except StressError as error:
         print(f"pwell_bias: {error}", file=sys.stderr)

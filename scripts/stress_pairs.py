@@ -450,20 +450,25 @@ def generate(deck, top_instance, output, library_pattern=None, pdk_root=None):
     return devices, pairs, skipped, nets_path, pairs_path
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def command_arguments(argv, description, outputs):
+    """Arguments of a script that writes control scripts for a bench deck, and that deck."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("deck", nargs="?", help="bench deck holding the top instance")
-    parser.add_argument("output", help="output stem; writes STEM_nets.ngs and STEM_pairs.ngs")
+    parser.add_argument("output", help=f"output stem; writes {outputs}")
     parser.add_argument("--running", action="store_true",
                         help="take the deck that the calling ngspice process simulates")
     parser.add_argument("--top", default="xdut", help="top instance of the IP in the deck")
     parser.add_argument("--library", default=LIBRARY_PATTERN,
                         help="where a cell not included by the deck is found, from the project root")
     args = parser.parse_args(argv)
+    if args.running == bool(args.deck):
+        raise StressError("give either a deck or --running")
+    return args, running_deck() if args.running else args.deck
+
+
+def main(argv=None):
     try:
-        if args.running == bool(args.deck):
-            raise StressError("give either a deck or --running")
-        deck = running_deck() if args.running else args.deck
+        args, deck = command_arguments(argv, __doc__, "STEM_nets.ngs and STEM_pairs.ngs")
         devices, pairs, skipped, nets_path, pairs_path = generate(deck, args.top, args.output, args.library)
     except StressError as error:
         print(f"stress_pairs: {error}", file=sys.stderr)
