@@ -19,8 +19,7 @@ def figures(path):
     if time[-1] - step < SETTLED_AFTER:
         raise measure.MeasurementError(
             f"the run ends less than {SETTLED_AFTER * 1e6:g} us after the step")
-    final = measure.final_average(time, vneg, FINAL_WINDOW)
-    after = measure.drift(time, vneg, time[-1] - FINAL_WINDOW, time[-1])
+    final, after = measure.final_window(time, vneg, FINAL_WINDOW)
     settle = measure.settling_time(time, vneg, step, final)
     overshoots = measure.overshoot_count(time, vneg, step, final)
     before = measure.drift(time, vneg, step - PRESTEP_WINDOW, step)

@@ -14,8 +14,7 @@ def figures(path):
     ramp = measure.ramp_end(time, vdd)
     if time[-1] - FINAL_WINDOW <= ramp:
         raise measure.MeasurementError("the final window starts before the end of the supply ramp")
-    final = measure.final_average(time, vneg, FINAL_WINDOW)
-    drift = measure.drift(time, vneg, time[-1] - FINAL_WINDOW, time[-1])
+    final, drift = measure.final_window(time, vneg, FINAL_WINDOW)
     startup = measure.startup_time(time, vneg, ramp, final)
     return {"startup_us": startup * 1e6, "final_v": final, "final_drift_mv": abs(drift) * 1e3}
 

@@ -96,6 +96,14 @@ def final_average(time, value, window=1e-6, period=CLOCK_PERIOD):
     return cycle_average(time, value, start, stop, period)
 
 
+def final_window(time, value, window=1e-6, period=CLOCK_PERIOD):
+    """Cycle average and drift of the whole periods of the window that ends at the last sample."""
+    time, value = check_waveform(time, value)
+    stop = time[-1]
+    start = stop - whole_periods(0.0, window, period) * period
+    return cycle_average(time, value, start, stop, period), drift(time, value, start, stop, period)
+
+
 def ripple(time, value, start, stop):
     """Peak to peak of the raw samples in the window, edges interpolated."""
     time, value = check_waveform(time, value)

@@ -82,6 +82,35 @@ def test_final_average_of_a_short_run_fails():
         measure.final_average(time, time)
 
 
+@pytest.mark.parametrize("slope", [4e3, -1e3])
+def test_final_window_of_a_ramp(slope):
+    # the last 20 periods of a ramp average to its value 0.5 us before the end, and their
+    # halves differ by slope x 0.5 us, with the sign of the slope
+    time = grid(3e-6)
+    value = -2.5 + slope * time + clock_ripple(time, 0.05)
+    average, drift = measure.final_window(time, value)
+    assert average == pytest.approx(-2.5 + slope * 2.5e-6, abs=1e-9)
+    assert drift == pytest.approx(slope * 0.5e-6, rel=1e-6)
+
+
+def test_final_window_of_half_a_microsecond():
+    time = grid(3e-6)
+    average, drift = measure.final_window(time, 2 * time, 0.5e-6)
+    assert average == pytest.approx(5.5e-6, rel=1e-9)
+    assert drift == pytest.approx(0.5e-6, rel=1e-9)
+
+
+def test_final_window_of_a_short_or_garbled_run_fails():
+    time = grid(0.8e-6)
+    with pytest.raises(MeasurementError):
+        measure.final_window(time, time)
+    time = grid(3e-6)
+    value = time.copy()
+    value[10] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.final_window(time, value)
+
+
 def test_ripple_is_peak_to_peak():
     time = grid(2e-6)
     value = -2.5 + 0.02 * np.sin(2 * np.pi * time / PERIOD)
