@@ -59,11 +59,11 @@ xcmiller NZ X sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7  ; 0.65 pF, integral corn
 
 * PASS CURRENT LIMIT
 * A replica of the pass device at its own channel length, 1/95 of its width,
-* compares against a 48 uA mirror and pulls X down once the pass current
-* passes about three times its 100 uA working value. The replica sits in
-* saturation while the pass device is near triode, so the real trip point lies
-* lower. It holds the gate through the start-up ramp at ss_1v62_m40, where the
-* mirror is weakest, and 48 uA leaves that ramp near full rail. The mirror
+* compares against a 48 uA mirror and pulls X down once the replica carries
+* more, far above the pass current of either working point. The replica sits
+* in saturation while the pass device is near triode, so the real trip point
+* lies lower. It holds the gate through the start-up ramp at ss_1v62_m40, where
+* the mirror is weakest, and 48 uA leaves that ramp near full rail. The mirror
 * draws only what the replica passes.
 xsense K OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xlimitref K NB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; 96 times the bias diode
