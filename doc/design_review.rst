@@ -375,10 +375,9 @@ notes that each case cites.
        3.64 us.
      - Row startup_1v98.
    * - E3
-     - Start-up. The first switch edges forward-bias p-well junctions, up
-       to 1.27 V at the stage 3 boost node.
+     - Start-up. First switch edges forward-bias p-well junctions by up
+       to 1.27 V.
      - moderate
-     - Not fixed. A boost pull-up latched stage 3 off at light load. Four
-       attempts are recorded.
-     - Rows pwell_forward, pwell_forward_1v98 and pwell_forward_powerup,
-       listed as missed.
+     - Not fixed. Needs a soft start, drivers that swing from a low rail
+       and boost nodes charged at enable. Five attempts recorded.
+     - Rows pwell_forward, pwell_forward_1v98 and pwell_forward_powerup.

@@ -44,6 +44,8 @@ From 6 us to the end of the run, regulation and disable included, no junction ex
 
 With the present amplifier the clean-clone CI run of ba44aab gives 1.048 to 1.119 V at the regulation points of the output rows, 1.046 to 1.267 V at those at 1.98 V, each set by the stage 3 boost node, and 0.899 to 0.951 V at power-up, set by the stage 2 boost node.
 
+A copy of the regulation bench that printed every junction, run with `signoff sim` at tt and 100 uA with the present amplifier, gave 0.866 V for ground in the N1 well, 0.857 V for N1 in the N2 well, 0.797 V for N2 in the VNEG well and 0.878 V for the stage 2 boost node, besides the stage 3 boost node's 1.112 V.
+
 ## Cause
 
 Three effects add up.
@@ -60,7 +62,7 @@ None is kept. The stages are as before, and the rows pwell_forward, pwell_forwar
 
 ## Attempts
 
-Attempts 1 to 3 were run on the extracted core with the added parts as bench-level instances on its nets, in the regulation bench at 100 uA and tt. Attempt 4 was drawn, extracted and run with `signoff sim`.
+Attempts 1 to 3 were run on the extracted core with the added parts as bench-level instances on its nets, in the regulation bench at 100 uA and tt. Attempt 4 was drawn, extracted and run with `signoff sim`. Attempt 5 ran the schematic core in a deck of its own (below).
 
 | Attempt | pwell_forward_v | Outcome |
 | --- | --- | --- |
@@ -68,13 +70,28 @@ Attempts 1 to 3 were run on the extracted core with the added parts as bench-lev
 | 2. Attempt 1 and 1 nF on VRAIL, as a slower rail | 0.978 V | The pass device still brought VRAIL to 1.71 V before RUN. |
 | 3. Attempt 1 and VRAIL held under a ramp of 0.9 V/us from 0.6 us by an ideal clamp | 0.860 V | Below about 0.9 V of rail the plate drivers do not finish a swing in a half cycle, and VNEG did not move until 1.4 us. After that the input junctions still reached 0.72 to 0.86 V. A slower rail alone is no soft start. |
 | 4. Pull-up MR of 0.42/10 um (pfet_g5v0d10v5) gated by RUN on the stage 3 boost node only, drawn under CB | 0.891 V (tt), 0.963 V (ss_1v62_m40), 0.809 V (ff_1v98_125) at 100 uA | Not kept, because it latches stage 3 off at light load (below). |
+| 5. Ideal plate drivers and an ideal rail loop on a ramped target, in place of the drivers and the amplifier | 1.22 V at the boost nodes, 0.43 to 0.45 V at the transfer junctions with a 3 us ramp | Shows what a soft start could reach (below). |
 
 Attempt 4 removed the stage 3 boost node's share at 100 uA, where the figures were then set by N1 in the stage 2 well and by the stage 2 boost node. It carried 0.26 uA at ss_1v62_m40 and added at most 0.13 V to the boost node in a single skipped cycle. RUN is low, though, for every skipped cycle, and at light load the comparator skips for microseconds after the start-up overshoot. At ss_1v62_m40 devices with 1.98 V and 10 uA, MR lifted the boost node towards VDD while VNEG sat near -2.7 V. When skipping ended, the falling S1 left the boost node some 3 V above VNEG, so MN held the MT3 gate at VNEG, MK stayed off with that gate and nothing brought the boost node down. MT3 stayed off, the pump delivered through MT3's junction, and the loop held VNEG at -2.4875 V with the rail at 1.647 V and 335 uA from VDD, against 1.267 V and 157 uA without MR (regulation bench, window 11 to 12 us, extracted core). A pull-up that acts only while the regulator is disabled would need BIAS_EN in the core, and after a quick re-enable with VNEG still negative it would lock the stage in the same way.
 
-## What remains
+## What a cure needs
 
-- The stage 3 boost node still falls about 1.1 V below VNEG at the first falling S1 after a stop, because nothing holds it above its well while RUN is low.
-- The first plate edges and the charge per cycle are set by the start at full rail, which lies in the regulation loop and not in the stages. A copy of the regulation bench that printed every junction, run with `signoff sim` at tt and 100 uA with the present amplifier, gave 0.866 V for ground in the N1 well, 0.857 V for N1 in the N2 well, 0.797 V for N2 in the VNEG well and 0.878 V for the stage 2 boost node, besides the stage 3 boost node's 1.112 V. Keeping every junction below 0.5 V would need the pump's output current held to about 0.3 mA until VNEG nears its target. That figure is an estimate from the charge step (0.5 V over 32 pF at 20 MHz), not a simulation.
-- The first plate edge after a stop lifts its node by the rail before the switch closes, and the drivers need about 0.9 V of rail to swing (attempt 3). Even a soft start would therefore leave the first edges near 0.9 V. We see no cure for that within the present stages and clock generator, so the rows stay open.
+Attempt 5 is an analysis, not a circuit. We ran the schematic core's clock generator, stages and pump capacitors in a deck outside the repository, with 200 pF, a 100 uA sink and 370 kohm from VNEG to a 1.2 V source in place of the divider. Two ideal plate drivers, behavioural sources through 10 ohm, swing the plates by VRAIL at any rail. An ideal loop sets VRAIL from the error of VNEG against a target that ramps from 0 to -2.5 V from RUN. The deck starts from its operating point with RUN low, as the regulation bench does. The table gives the largest forward bias of the transfer junctions (the input-side node in each well) over the run.
+
+| Target ramp | tt | ss_1v62_m40 | ff_1v98_125 |
+| --- | --- | --- | --- |
+| 2 us | 0.571 V | 0.574 V | 0.594 V |
+| 3 us | 0.426 V | 0.431 V | 0.448 V |
+| 4 us | 0.355 V | not run | 0.371 V |
+
+Every figure was set by N1 in the N2 well, where the charge of a cycle meets the series capacitance of C1 and C2. The boost nodes reached 1.18 to 1.22 V at their first falling S edge in every run, while the rail was still near zero, so that share does not depend on the ramp at all. With the present plate drivers in the same deck and a 3 us ramp, the transfer junctions reached 0.77 V (tt), 0.88 V (ss_1v62_m40) and 0.64 V (ff_1v98_125) when the drivers began to swing, about 0.7 us after RUN.
+
+The rows therefore need three changes, none of them in the stages.
+
+- A soft start that ramps the target of VNEG over about 2.6 us or more. The start-up row allows 5 us from enable to within 2 %, and RUN and the loop's settling take part of that, so the ramp has little room above 3.5 us.
+- Plate drivers whose swing follows the rail from near zero. The present drivers need about 0.9 V of rail before they swing, and their first swing comes at that size.
+- A disabled state that leaves the boost nodes charged for the first falling S edge. With the S lines low while disabled, the keepers would hold each boost node on its well and the rise of S at enable would lift it by VDD. That needs the enable inside the core and a rest for skipped cycles that differs from the rest while disabled, and it would discharge VNEG through the three switches.
+
+Each is new circuitry in the amplifier, the drivers or the clock generator. Within the stages, with the start at full rail and the present drivers, we see no cure, so the rows stay open with their figures.
 
 The regulation bench's operating point leaves the clock generator in a phase with plate2 at VRAIL, which floats at 0.78 V with EN low. The first clock edges stop it, N2 drops about 0.5 V below VNEG, and the divider's current into VNEG then holds N2's junction in the VNEG well at 0.44 V until RUN rises. The power-up bench starts from ground and shows no such step.
