@@ -51,6 +51,15 @@ def run_post(script, folder):
     return result, figures
 
 
+def assert_post_fails(tmp_path, script, columns, message):
+    """Run the post script on the columns written as its data file, which must fail with the message."""
+    write_wrdata(tmp_path / (script.removeprefix("post_").removesuffix(".py") + ".dat"), columns)
+    result, figures = run_post(script, tmp_path)
+    assert result.returncode != 0
+    assert re.search(message, result.stderr), result.stderr
+    assert figures == {}
+
+
 # REGULATION
 
 WINDOW_START, WINDOW_STOP = post_regulation.WINDOW
@@ -121,11 +130,7 @@ def with_nan(columns):
     (regulation_run(slope=1.2e5), "outside the band at the end"),
 ])
 def test_regulation_bad_run_fails(tmp_path, columns, message):
-    write_wrdata(tmp_path / "regulation.dat", columns)
-    result, figures = run_post("post_regulation.py", tmp_path)
-    assert result.returncode != 0
-    assert re.search(message, result.stderr), result.stderr
-    assert figures == {}
+    assert_post_fails(tmp_path, "post_regulation.py", columns, message)
 
 
 def test_regulation_without_its_file_fails(tmp_path):
@@ -257,11 +262,7 @@ def test_loadstep_figures_called_directly(tmp_path):
     (with_nan(loadstep_run()), "NaN"),
 ])
 def test_loadstep_bad_run_fails(tmp_path, columns, message):
-    write_wrdata(tmp_path / "loadstep.dat", columns)
-    result, figures = run_post("post_loadstep.py", tmp_path)
-    assert result.returncode != 0
-    assert re.search(message, result.stderr), result.stderr
-    assert figures == {}
+    assert_post_fails(tmp_path, "post_loadstep.py", columns, message)
 
 
 def test_loadstep_with_time_running_backwards_fails(tmp_path):
@@ -333,20 +334,13 @@ def test_powerup_figures_called_directly(tmp_path, ramp):
     (with_nan(powerup_run()), "NaN"),
 ])
 def test_powerup_bad_run_fails(tmp_path, columns, message):
-    write_wrdata(tmp_path / "powerup.dat", columns)
-    result, figures = run_post("post_powerup.py", tmp_path)
-    assert result.returncode != 0
-    assert re.search(message, result.stderr), result.stderr
-    assert figures == {}
+    assert_post_fails(tmp_path, "post_powerup.py", columns, message)
 
 
 def test_powerup_with_a_supply_already_up_fails(tmp_path):
     columns = powerup_run()
     columns["v(vdd)"] = np.full_like(columns["time"], 1.8)
-    write_wrdata(tmp_path / "powerup.dat", columns)
-    result, figures = run_post("post_powerup.py", tmp_path)
-    assert result.returncode != 0 and "not below half" in result.stderr
-    assert figures == {}
+    assert_post_fails(tmp_path, "post_powerup.py", columns, "not below half")
 
 
 def test_powerup_without_its_file_fails(tmp_path):

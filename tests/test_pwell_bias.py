@@ -10,6 +10,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import pwell_bias  # noqa: E402
+from drive_deck import run_drive_deck  # noqa: E402
 from stress_pairs import StressError  # noqa: E402
 
 
@@ -24,20 +25,23 @@ def test_junctions_are_the_n_plus_terminals_of_isolated_wells(tmp_path):
     }
 
 
-def test_a_deck_without_an_isolated_well_fails(tmp_path):
+def assert_generate_fails(tmp_path, text, message):
     deck = tmp_path / "deck.sp"
-    deck.write_text("no isolated well\nxdut a 0 leaf\n.subckt leaf a b\n"
-                    "xn a a b b sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n.ends leaf\n.end\n")
-    with pytest.raises(StressError, match="holds no NMOS in an isolated p-well"):
+    deck.write_text(text)
+    with pytest.raises(StressError, match=message):
         pwell_bias.generate(deck, "xdut", tmp_path / "case", pdk_root="")
+
+
+def test_a_deck_without_an_isolated_well_fails(tmp_path):
+    assert_generate_fails(tmp_path, "no isolated well\nxdut a 0 leaf\n.subckt leaf a b\n"
+                          "xn a a b b sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n.ends leaf\n.end\n",
+                          "holds no NMOS in an isolated p-well")
     assert not list(tmp_path.glob("case_*"))
 
 
 def test_a_primitive_mos_fails(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("primitive mos\nxdut a 0 leaf\n.subckt leaf a b\nm1 a a b a nch\n.ends leaf\n.end\n")
-    with pytest.raises(StressError, match="primitive MOS has no kit polarity"):
-        pwell_bias.generate(deck, "xdut", tmp_path / "case", pdk_root="")
+    assert_generate_fails(tmp_path, "primitive mos\nxdut a 0 leaf\n.subckt leaf a b\nm1 a a b a nch\n.ends leaf\n.end\n",
+                          "primitive MOS has no kit polarity")
 
 
 def test_missing_deck_fails(tmp_path):
@@ -53,23 +57,12 @@ def run_scripts(tmp_path, drives, save="$pwell_nets"):
     stem = tmp_path / "tiny"
     pwell_bias.generate(CASES / "pwell_tiny.sp", "xdut", stem, pdk_root="")
     sources = [f"v{k} {net} 0 pwl({shape})" for k, (net, shape) in enumerate(drives.items())]
-    deck = tmp_path / "drive.sp"
-    deck.write_text("\n".join([
-        "drive the nets of the tiny wells",
-        *sources,
-        ".control",
-        "set num_threads=1",
+    return run_drive_deck(tmp_path, "drive the nets of the tiny wells", sources, [
         f"source {stem}_nets.ngs",
         f"save {save}",
         "tran 1n 30n",
         f"source {stem}_bias.ngs",
-        ".endc",
-        ".end",
-    ]) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout
+    ])
 
 
 def figure(stdout):
@@ -134,8 +127,5 @@ def test_unsaved_vectors_give_no_figure(tmp_path):
 
 
 def test_a_garbled_deck_fails(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("garbled\nxdut a 0 leaf\n.subckt leaf a b\n"
-                    "xn a a b a sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n.end\n")
-    with pytest.raises(StressError, match="leaf has no .ends"):
-        pwell_bias.generate(deck, "xdut", tmp_path / "case", pdk_root="")
+    assert_generate_fails(tmp_path, "garbled\nxdut a 0 leaf\n.subckt leaf a b\n"
+                          "xn a a b a sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n.end\n", "leaf has no .ends")

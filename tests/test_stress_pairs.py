@@ -11,6 +11,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import stress_pairs  # noqa: E402
+from drive_deck import run_drive_deck  # noqa: E402
 
 TINY_PAIRS = {
     ("0", "out"): ("xdut.xhv d-s", 10.5, "xdut.xhv d-s"),
@@ -129,23 +130,12 @@ def run_ngspice(tmp_path, drives, save=True):
     stem = tmp_path / "tiny"
     stress_pairs.generate(CASES / "stress_tiny.sp", "xdut", stem, pdk_root="")
     sources = [f"v{k} {net} 0 pwl(0 0 {shape})" for k, (net, shape) in enumerate(drives.items())]
-    deck = tmp_path / "drive.sp"
-    deck.write_text("\n".join([
-        "drive the nets of the tiny block",
-        *sources,
-        ".control",
-        "set num_threads=1",
+    return run_drive_deck(tmp_path, "drive the nets of the tiny block", sources, [
         f"source {stem}_nets.ngs" if save else "",
         "save $stress_nets" if save else "",
         "tran 1n 30n",
         f"source {stem}_pairs.ngs",
-        ".endc",
-        ".end",
-    ]) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout
+    ])
 
 
 def run_scripts(tmp_path, drives):
@@ -253,31 +243,24 @@ def test_running_deck_without_one_ngspice_deck_fails(tmp_path, words, message):
 
 def test_deck_generates_its_own_pairs_while_it_runs(tmp_path):
     # 3 V across the junction, rated 5.5 V; the wiring capacitor carries no rating
-    deck = tmp_path / "run.sp"
-    deck.write_text("\n".join([
-        "a deck that measures itself",
+    stdout = run_drive_deck(tmp_path, "a deck that measures itself", [
         "va a 0 pwl(0 0 10n 3 20n 1)",
         "xdut a 0 ext",
         ".subckt ext a b",
         "Cjunction1 a b 1p",
         "Cw0 a b 1f",
         ".ends ext",
-        ".control",
-        "set num_threads=1",
+    ], [
         f"shell {sys.executable} {ROOT / 'scripts' / 'stress_pairs.py'} --running stress --top xdut",
         "source stress_nets.ngs",
         "save $stress_nets",
         "tran 1n 30n",
         "source stress_pairs.ngs",
-        ".endc",
-        ".end",
-    ]) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=tmp_path, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    ])
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", stdout, re.M))
     assert float(figures["vstress_v"]) == pytest.approx(3.0, rel=1e-6)
     assert float(figures["vrating_pct"]) == pytest.approx(100 * 3.0 / 5.5, rel=1e-6)
-    assert "rating set by xdut.cjunction1 anode-cathode (0, a) rated 5.5 volts" in result.stdout
+    assert "rating set by xdut.cjunction1 anode-cathode (0, a) rated 5.5 volts" in stdout
 
 
 def test_giving_both_a_deck_and_running_fails(tmp_path):
