@@ -3,7 +3,7 @@ ragnegrail datasheet
 
 ragnegrail is a regulated -2.50 V rail for the SKY130 microcontroller. It delivers 10 to 100 uA into a 200 pF load from a 1.62 to 1.98 V supply over -40 to 125 C. A two-stage Dickson negative pump on cap_mim_m3_1, with its three nfet_g5v0d10v5 transfer switches in isolated p-wells, runs from a rail that a PMOS pass device sets. A PMOS-input Miller amplifier holds the tap of a res_xhigh_po divider from the 1.2 V reference at ground, and a clocked comparator skips pump cycles below -2.63 V.
 
-This file is written by ``make datasheet`` (scripts/datasheet.py) from the ``signoff run`` of both configurations at commit c3d2513, the load sweep (doc/sweep-load.rst) and the model bench of that run. Figures marked extracted come from the drawn pump core as extracted, inside a regulator whose other blocks are schematics with estimated wire loads.
+This file is written by ``make datasheet`` (scripts/datasheet.py) from the ``signoff run`` of both configurations at commit dc8c927, the load sweep (doc/sweep-load.rst) and the model bench of that run. Figures marked extracted come from the drawn pump core as extracted, inside a regulator whose other blocks are schematics with estimated wire loads.
 
 Pins
 ----

@@ -36,7 +36,7 @@ The core is drawn, and every bench runs the netlist extracted from its layout, w
 
 ## Results
 
-The figures below come from one clean-clone run of .ci/run with an empty HOME (the whole `signoff run` on both configurations) of commit c3d2513. The runs of ba44aab and 104cf1d, whose circuits and benches are the same, gave the same figures. It ended SIGNOFF OPEN on signoff/ragnegrail.toml and SIGNOFF PASS on signoff/ragnegrail_core.toml, with exit 0. Every bench that holds the pump core ran the netlist extracted from its layout, so a figure marked "extracted" comes from the drawn core inside the regulator, whose other blocks are schematics with estimated wire loads. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
+The figures below come from one clean-clone run of .ci/run with an empty HOME (the whole `signoff run` on both configurations) of commit dc8c927. The runs of c3d2513, ba44aab and 104cf1d, whose circuits and benches are the same, gave the same figures. It ended SIGNOFF OPEN on signoff/ragnegrail.toml and SIGNOFF PASS on signoff/ragnegrail_core.toml, with exit 0. Every bench that holds the pump core ran the netlist extracted from its layout, so a figure marked "extracted" comes from the drawn core inside the regulator, whose other blocks are schematics with estimated wire loads. Where a row holds at several points, the worst one is given. signoff/pending lists every row that is not met, with its figures.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -121,26 +121,26 @@ The project needs `signoff`, the team's sign-off command. `make test` runs `sign
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs eight at a time on this machine's eight cores. The whole clean-clone .ci/run of commit c3d2513 took 110.2 CPU-minutes (user and system time of the run and its children) and 16.8 minutes of wall time, with pytest, layout, DRC, LVS, extraction, the control logic's flow and the four planted faults included and nothing else on the machine. The same work took 115.3 and 119.2 CPU-minutes in the runs of ba44aab and 104cf1d on the same machine, so a run can come within a few percent of the budget of 120 CPU-minutes.
+Each ngspice run uses one thread, and signoff runs eight at a time on this machine's eight cores. The whole clean-clone .ci/run of commit dc8c927 took 111.6 CPU-minutes (user and system time of the run and its children) and 17.0 minutes of wall time, with pytest, layout, DRC, LVS, extraction, the control logic's flow and the four planted faults included and nothing else on the machine. The same work took 110.2, 115.3 and 119.2 CPU-minutes in the runs of c3d2513, ba44aab and 104cf1d on the same machine, so a run can come within a few percent of the budget of 120 CPU-minutes.
 
 signoff's run folders do not show a run's own CPU time. Each run is single-threaded and had a core of its own, so the table gives each run's wall time in that CI run, from the first to the last file of its folder, as its CPU time under CI's load. For the command benches the span starts when signoff writes the run's netlist, just before the command starts.
 
 | Bench | Runs in CI | CPU per run, mean | Longest run |
 | --- | --- | --- | --- |
-| regulation | 29 | 1.90 min | 2.07 min |
-| loadstep | 3 | 3.55 min | 3.66 min |
-| powerup | 3 | 1.76 min | 1.84 min |
-| supply | 1 | 2.20 min | 2.20 min |
-| stability | 3 | 1.58 min | 1.65 min |
-| agreement | 3 | 2.05 min | 2.11 min |
-| trip | 3, and 8 samples | 0.70 min | 0.76 min |
-| clkgen | 7 | 0.73 min | 0.76 min |
-| core | 3, and 3 more for the planted fault | 0.69 min | 0.75 min |
-| model | 3, 30 samples, and 3 more for the planted fault | 0.12 min | 0.14 min |
-| ctrl | 1, and 1 more for the planted fault | 0.14 min | 0.14 min |
-| flow | 1 | 1.17 min | 1.17 min |
+| regulation | 29 | 1.98 min | 2.17 min |
+| loadstep | 3 | 3.50 min | 3.58 min |
+| powerup | 3 | 1.88 min | 1.92 min |
+| supply | 1 | 2.28 min | 2.28 min |
+| stability | 3 | 1.46 min | 1.46 min |
+| agreement | 3 | 1.90 min | 1.93 min |
+| trip | 3, and 8 samples | 0.70 min | 0.73 min |
+| clkgen | 7 | 0.82 min | 0.87 min |
+| core | 3, and 3 more for the planted fault | 0.63 min | 0.65 min |
+| model | 3, 30 samples, and 3 more for the planted fault | 0.11 min | 0.12 min |
+| ctrl | 1, and 1 more for the planted fault | 0.14 min | 0.15 min |
+| flow | 1 | 1.08 min | 1.08 min |
 
-A regulation run at tt and 100 uA took 2.02 minutes, within its budget of 2.5. The same design with the regulation window at 7 to 8 us and a 0.5 ns ceiling, with the load step run to 15 us at 0.4 ns and the power-up run to 8 us, took 139.5 CPU-minutes in the clean-clone run of bf86f54. The regulation, load-step and agreement decks now use a 1 ns ceiling, which moves their figures by less than 0.1 mV, 0.03 points of efficiency and 0.3 points of rating (note on the transient step). The KLU solver and the merged parallel devices of the extracted core, from earlier, stay. A looser charge tolerance was tried and taken out, because it broke the light-load rows at ff_1v98_125.
+A regulation run at tt and 100 uA took 2.08 minutes, within its budget of 2.5. The same design with the regulation window at 7 to 8 us and a 0.5 ns ceiling, with the load step run to 15 us at 0.4 ns and the power-up run to 8 us, took 139.5 CPU-minutes in the clean-clone run of bf86f54. The regulation, load-step and agreement decks now use a 1 ns ceiling, which moves their figures by less than 0.1 mV, 0.03 points of efficiency and 0.3 points of rating (note on the transient step). The KLU solver and the merged parallel devices of the extracted core, from earlier, stay. A looser charge tolerance was tried and taken out, because it broke the light-load rows at ff_1v98_125.
 
 ## Documents
 

@@ -82,7 +82,7 @@ Attempt 5 is an analysis, not a circuit. We ran the schematic core's clock gener
 | --- | --- | --- | --- |
 | 2 us | 0.571 V | 0.574 V | 0.594 V |
 | 3 us | 0.426 V | 0.431 V | 0.448 V |
-| 4 us | 0.355 V | not run | 0.371 V |
+| 4 us | 0.355 V | 0.357 V | 0.371 V |
 
 Every figure was set by N1 in the N2 well, where the charge of a cycle meets the series capacitance of C1 and C2. The boost nodes reached 1.18 to 1.22 V at their first falling S edge in every run, while the rail was still near zero, so that share does not depend on the ramp at all. With the present plate drivers in the same deck and a 3 us ramp, the transfer junctions reached 0.77 V (tt), 0.88 V (ss_1v62_m40) and 0.64 V (ff_1v98_125) when the drivers began to swing, about 0.7 us after RUN.
 
